@@ -1,0 +1,16 @@
+* deadtime: the soma at the default code; T0 = (10/f(10 nA) - 1/f(1 nA))/9 from rates over
+* three periods each (row dead_time). benches/deadtime_post.py computes it and fails if a rate is missing.
+.include benches/fixture.spice
+.control
+alterparam isyn=1e-9
+reset
+save v(spike) v(q)
+tran 100n 1m 0 0.5u
+wrdata dead_1n.txt v(spike) v(q)
+alterparam isyn=1e-8
+reset
+save v(spike) v(q)
+tran 10n 100u 0 0.1u
+wrdata dead_10n.txt v(spike) v(q)
+.endc
+.end

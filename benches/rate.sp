@@ -1,0 +1,10 @@
+* rate: the soma at the default code with 1 nA in (make neuron); prints the spike rate
+.include benches/fixture.spice
+.control
+alterparam isyn=1e-9
+reset
+save v(spike) v(q)
+tran 100n 2.3m 0 0.5u
+wrdata rate_1n.txt v(spike) v(q)
+.endc
+.end

@@ -1,0 +1,18 @@
+"""Post script of benches/rate.sp: the spike rate at 1 nA over eight periods."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure.bench import load, spikes_and_flop  # noqa: E402
+from measure.rates import rate_hz  # noqa: E402
+
+
+def main():
+    t, (spike, q) = load(os.path.join(os.environ["SIGNOFF_DIR"], "rate_1n.txt"), 2)
+    f = rate_hz(spikes_and_flop(t, spike, q, float(os.environ["SIGNOFF_VDD"])), periods=8, skip=1)
+    print(f"rate_1na_hz = {f:.6g}")
+    print(f"gain_khz_per_na = {f / 1e3:.5g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,17 @@
+* startup: a 10 us ramp of supply, reference and bias with every node starting at 0 V (uic),
+* 1 nA in; settle_ms is the time from which every spike period lies within 1% of the period of
+* an op-started run (row startup). benches/startup_post.py compares the two runs.
+.include benches/fixture.spice
+.control
+alterparam isyn=1e-9
+reset
+save v(spike) v(q)
+tran 100n 1.3m 0 0.5u
+wrdata startup_ref.txt v(spike) v(q)
+alterparam ramp0=0
+reset
+save v(spike) v(q)
+tran 100n 12m 0 0.5u uic
+wrdata startup_ramp.txt v(spike) v(q)
+.endc
+.end

@@ -1,0 +1,32 @@
+* soma: the top level of sopifn. Wires the blocks; included by every neuron deck.
+* Not drawn: the wires between blocks carry estimated loads (Cw_*, 0.1 fF/um of expected
+* route, to VSS). The drawn integrator core will later replace its schematic and its Cw_*.
+* Ports: IN (synapse node), VREF (0.3 V), IBIAS (bench sinks 10 nA), T0..T4 (trim code,
+* T4 the MSB), SPIKE (to the counter flop), VDD, VSS.
+.include cells/ota.spice
+.include cells/integrator.spice
+.subckt soma IN VREF IBIAS T0 T1 T2 T3 T4 SPIKE VDD VSS
+Xbias IBIAS PB NB VDD VSS bias
+Xint IN OUT CO VREF GSH GFB GREF INT INTB PB NB VDD VSS integrator
+Xbsh SH GSH VDD VSS booster
+Xbfb FB GFB VDD VSS booster
+Xbref REF GREF VDD VSS booster
+Xthr VREF VTHR T0 T1 T2 T3 T4 VSS threshold
+Xcmp CO VTHR FIRE PB VDD VSS comparator
+Xos FIRE SH FB REF INT INTB SPK VREF PB NB VDD VSS oneshot
+Xbuf SPK SPIKE VDD VSS spikebuf
+* wire loads between blocks (route length estimated from the floorplan sketch)
+Cw_co CO VSS 5f
+Cw_vthr VTHR VSS 4f
+Cw_fire FIRE VSS 3f
+Cw_sh SH VSS 3f
+Cw_fb FB VSS 3f
+Cw_ref REF VSS 3f
+Cw_gsh GSH VSS 2f
+Cw_gfb GFB VSS 2f
+Cw_gref GREF VSS 2f
+Cw_int INT VSS 4f
+Cw_intb INTB VSS 4f
+Cw_spk SPK VSS 3f
+Cw_vref VREF VSS 10f
+.ends soma

@@ -1,0 +1,60 @@
+# cells/: the soma's blocks, one SPICE subcircuit a file
+
+Hand-written SPICE for ngspice 45 on the SKY130 kit (sky130A, libs.tech/combined).
+The kit's model files set `scale = 1e-6`, so W, L, pd, ps are in um and ad, as in um2,
+written without unit suffixes.
+
+## Rules every cell keeps
+
+- One block a file: `cells/NAME.spice` holds `.subckt NAME ...` and nothing else but comments.
+- Every MOSFET is a kit subcircuit (`XM... d g s b sky130_fd_pr__...`) with ad, as, pd, ps.
+  For one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+- A short comment beside each device gives the reason for its size.
+- No `m=` on our own subcircuits, and none on kit devices either (copies made with m share
+  one mismatch draw): repeat the instance or widen the device.
+- Resistors and capacitors are the kit's (res_xhigh_po, cap_mim_m3_1). Plain `C` elements appear
+  only as estimated wire loads, named `Cw_<net>`, at 0.1 fF per um of expected route, to VSS.
+- No ideal source, switch, delay or amplifier inside or between blocks.
+- Every separately biased well and deep n-well carries the kit's parasitic well diode
+  (pw2dn, ps2dn and the n-well junction) with an estimated area, so its capacitance and
+  leakage are simulated.
+
+## Supplies, bias and levels (the interface between blocks)
+
+| net | meaning |
+|---|---|
+| VDD, VSS | 0.55..0.65 V rail and ground |
+| VREF | 0.3 V reference, fed by the bench through 10 kOhm: only the divider draws DC from it |
+| PB | gate line of pfet_01v8_lvt current sources with source at VDD. The bias block's diode is one PB unit: pfet_01v8_lvt W=4 L=2 carrying IBIAS = 10 nA. A consumer's source of k x 10 nA is W=4k L=2 (or k units) |
+| NB | gate line of nfet_01v8_lvt current sinks with source at VSS. One NB unit: nfet_01v8_lvt W=4 L=2 carrying 10 nA |
+| logic | VSS..VDD; a switch control is active high (high = switch closed) |
+| GSH, GFB, GREF | boosted gates from the boosters: about 2*VDD when closed, VSS when open |
+
+## Blocks and ports (port order as written here)
+
+| cell | ports |
+|---|---|
+| cinv | A Y SP SN BN1 BN2 BP1 BP2 |
+| ota | INP INM OUT PB NB VDD VSS |
+| integrator | IN OUT CO VREF GSH GFB GREF INT INTB PB NB VDD VSS |
+| booster | IN G VDD VSS |
+| comparator | INP INN OUT PB VDD VSS (OUT high while INP < INN) |
+| oneshot | FIRE SH FB REF INT INTB SPK VREF PB NB VDD VSS |
+| threshold | VREF VTHR T0 T1 T2 T3 T4 VSS (T4 is the MSB; a high bit shorts its segment) |
+| spikebuf | A Y VDD VSS |
+| bias | IBIAS PB NB VDD VSS |
+| soma | IN VREF IBIAS T0 T1 T2 T3 T4 SPIKE VDD VSS (the top; included by the decks) |
+
+The oneshot has a VREF port beyond the plan's list, since its trip is referred to VREF.
+
+## Reset sequence (oneshot outputs)
+
+| step | SH | FB | REF | INT |
+|---|---|---|---|---|
+| integrate | 0 | 0 | 0 | 1 |
+| phi1, about 0.15 us | 1 | 1 | 0 | 1 |
+| gap, at least 20 ns | 0 | 1 | 0 | 0 |
+| phi2, about 0.55 us | 0 | 1 | 1 | 0 |
+| end | FB falls first, REF second, INT rises last | | | |
+
+SPK is a pulse of the oneshot for each spike (driven into spikebuf).
