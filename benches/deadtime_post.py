@@ -13,7 +13,7 @@ def main():
     f = {}
     for name, key in (("dead_1n.txt", 1), ("dead_10n.txt", 10)):
         t, (spike, q) = load(os.path.join(folder, name), 2)
-        f[key] = rate_hz(spikes_and_flop(t, spike, q, vdd), periods=3, skip=1)
+        f[key] = rate_hz(spikes_and_flop(t, spike, q, vdd), periods=3, skip=0)
     print(f"rate_1na_hz = {f[1]:.6g}")
     print(f"rate_10na_hz = {f[10]:.6g}")
     print(f"dead_us = {dead_time_s(f[1], f[10]) * 1e6:.4g}")

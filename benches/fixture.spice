@@ -5,8 +5,13 @@
 * the supply, reference and bias at their values from t = 0; ramp0 = 0 ramps all three from
 * zero over 10 us (the start-up bench).
 .include cells/soma.spice
-* the divider's res_xhigh_po has a false operating point of kilovolts: gmin stepping first
-.options noopiter
+* the divider's res_xhigh_po has a false operating point of kilovolts: gmin stepping first.
+* Transients: a Newton iteration that fails at a reset edge leaves its last iterate as the start
+* of the next try, and the string's behavioural resistors can converge at kilovolts from there
+* (docs/design-notes.md). trtol = 1 makes the step follow the truncation error closely through the
+* resets and reltol = 1e-4 tightens convergence; with a maximum step of 0.2 us (less at high
+* currents) every run at tt converged. Both only make the simulation stricter.
+.options noopiter trtol=1 reltol=1e-4
 .param isyn = 1e-9
 .param code = 19
 .param ramp0 = 1

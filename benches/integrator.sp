@@ -1,6 +1,7 @@
 * integrator block bench: full reset sequences with the boosters, injected charge, ramp start,
 * switch resistances at the boosters' own levels, leakage into IN.
-* Drive: SH, FB, REF logic pulses (10 ns edges, 10 kOhm) into one booster each; INT/INTB at VDD
+* Drive (the oneshot's sequence: REF rises with SH): SH, FB, REF logic pulses (10 ns edges,
+* 10 kOhm) into one booster each; INT/INTB at VDD
 * levels through 10 kOhm. Synapse: ISYN = 2 nA into IN (from 0.4 us; IN has no DC path at the
 * operating point) with {csyn}. VREF = {vref} via 10 kOhm.
 * Timeline (us): idle from the operating point; reset A at 0.5 (sets the state); reset B at 2.0
@@ -25,7 +26,7 @@ isyn 0 in pwl(0 0 300n 0 400n 2n 3100n 2n 3105n 12n 3200n 12n 3205n 2n)
 csyn in 0 {csyn}
 vsh shs 0 pwl(0 0 500n 0 510n {vdd} 650n {vdd} 660n 0 2000n 0 2010n {vdd} 2150n {vdd} 2160n 0 4500n 0 4510n {vdd} 4650n {vdd} 4660n 0)
 vfb fbs 0 pwl(0 0 500n 0 510n {vdd} 1230n {vdd} 1240n 0 2000n 0 2010n {vdd} 2730n {vdd} 2740n 0 4500n 0 4510n {vdd} 5230n {vdd} 5240n 0)
-vrf rfs 0 pwl(0 0 680n 0 690n {vdd} 1260n {vdd} 1270n 0 2180n 0 2190n {vdd} 3430n {vdd} 3440n 0 4680n 0 4690n {vdd} 5260n {vdd} 5270n 0)
+vrf rfs 0 pwl(0 0 500n 0 510n {vdd} 1260n {vdd} 1270n 0 2000n 0 2010n {vdd} 3430n {vdd} 3440n 0 4500n 0 4510n {vdd} 5260n {vdd} 5270n 0)
 vit its 0 pwl(0 {vdd} 650n {vdd} 660n 0 1290n 0 1300n {vdd} 2150n {vdd} 2160n 0 2600n 0 2610n {vdd} 4650n {vdd} 4660n 0 5290n 0 5300n {vdd})
 vib ibs 0 pwl(0 0 650n 0 660n {vdd} 1290n {vdd} 1300n 0 2150n 0 2160n {vdd} 2600n {vdd} 2610n 0 4650n 0 4660n {vdd} 5290n {vdd} 5300n 0)
 rsh shs sh 10k
@@ -142,6 +143,8 @@ echo "int_ramp_start_mv = $rampstart"
 echo "int_qinj_fc = $qinj"
 echo "int_qinj_fc_0v55 = $qinj55"
 echo "int_qinj_fc_0v65 = $qinj65"
+let qmove = abs($qinj65 - $qinj55)
+echo "int_qinj_move_fc = $&qmove"
 echo "int_cin_pf = $cin"
 echo "int_gsh_v = $gshv"
 echo "int_gfb_v = $gfbv"

@@ -4,8 +4,9 @@
 * INT and INTB load S_int's gates (10 fF each); SPK drives the spike buffer (Y loaded by 20 fF).
 * Bias from the bias cell on its own supply source, so os_idd_na is the one-shot, its three boosters
 * and the spike buffer: the average supply current over 200 us with one spike (a 5 kHz rate).
-* Phases at VDD/2 of the oneshot's outputs: phi1 = SH high; gap = SH falling to REF rising;
-* phi2 = REF high. The run is repeated at 0.55 V and 0.65 V (alterparam) for the supply move.
+* Phases at VDD/2 of the oneshot's outputs: phi1 = SH high; phi2 = SH falling to REF falling (the gap
+* included); REF rises with SH (S_ref closes in phi1). os_ref_sh_ns = SH rising - REF rising.
+* The run is repeated at 0.55 V and 0.65 V (alterparam) for the supply move.
 .param vsup = {vdd}
 vdd vdd 0 {vsup}
 vddb vddb 0 {vsup}
@@ -41,20 +42,20 @@ meas tran tint_f when v(int)=vh fall=1 td=1.9u
 meas tran tint_r when v(int)=vh rise=1 td=1.9u
 meas tran iavg avg i(vdd) from=1u to=201u
 let os_phi1_us = (tsh_f - tsh_r)*1e6
-let os_gap_ns = (tref_r - tsh_f)*1e9
-let os_phi2_us = (tref_f - tref_r)*1e6
+let os_ref_sh_ns = (tsh_r - tref_r)*1e9
+let os_phi2_us = (tref_f - tsh_f)*1e6
 let os_phi12_us = os_phi1_us + os_phi2_us
 let os_fb_ref_ns = (tref_f - tfb_f)*1e9
 let os_ref_int_ns = (tint_r - tref_f)*1e9
-let os_int_gap_ns = (tref_r - tint_f)*1e9
+let os_int_sh_ns = (tint_f - tsh_f)*1e9
 let os_idd_na = -iavg*1e9
 echo "os_phi1_us = $&os_phi1_us"
-echo "os_gap_ns = $&os_gap_ns"
+echo "os_ref_sh_ns = $&os_ref_sh_ns"
 echo "os_phi2_us = $&os_phi2_us"
 echo "os_phi12_us = $&os_phi12_us"
 echo "os_fb_ref_ns = $&os_fb_ref_ns"
 echo "os_ref_int_ns = $&os_ref_int_ns"
-echo "os_int_gap_ns = $&os_int_gap_ns"
+echo "os_int_sh_ns = $&os_int_sh_ns"
 echo "os_idd_na = $&os_idd_na"
 set p12 = $&os_phi12_us
 alterparam vsup = 0.55
@@ -65,7 +66,7 @@ meas tran a_sh_r when v(sh)=vh rise=1 td=1.9u
 meas tran a_sh_f when v(sh)=vh fall=1 td=1.9u
 meas tran a_ref_r when v(ref)=vh rise=1 td=1.9u
 meas tran a_ref_f when v(ref)=vh fall=1 td=1.9u
-let os_phi12_us_0v55 = (a_sh_f - a_sh_r + a_ref_f - a_ref_r)*1e6
+let os_phi12_us_0v55 = (a_ref_f - a_sh_r)*1e6
 echo "os_phi12_us_0v55 = $&os_phi12_us_0v55"
 set p55 = $&os_phi12_us_0v55
 alterparam vsup = 0.65
@@ -76,7 +77,7 @@ meas tran b_sh_r when v(sh)=vh rise=1 td=1.9u
 meas tran b_sh_f when v(sh)=vh fall=1 td=1.9u
 meas tran b_ref_r when v(ref)=vh rise=1 td=1.9u
 meas tran b_ref_f when v(ref)=vh fall=1 td=1.9u
-let os_phi12_us_0v65 = (b_sh_f - b_sh_r + b_ref_f - b_ref_r)*1e6
+let os_phi12_us_0v65 = (b_ref_f - b_sh_r)*1e6
 echo "os_phi12_us_0v65 = $&os_phi12_us_0v65"
 let os_phi12_move_pct = 100*abs(os_phi12_us_0v65 - $p55)/$p12
 echo "os_phi12_move_pct = $&os_phi12_move_pct"

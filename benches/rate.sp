@@ -4,7 +4,7 @@
 alterparam isyn=1e-9
 reset
 save v(spike) v(q)
-tran 100n 2.3m 0 0.5u
+tran 100n 1.2m 0 0.2u
 wrdata rate_1n.txt v(spike) v(q)
 .endc
 .end

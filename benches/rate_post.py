@@ -1,4 +1,4 @@
-"""Post script of benches/rate.sp: the spike rate at 1 nA over eight periods."""
+"""Post script of benches/rate.sp: the spike rate at 1 nA over four periods from the first spike on."""
 import os
 import sys
 
@@ -9,7 +9,7 @@ from measure.rates import rate_hz  # noqa: E402
 
 def main():
     t, (spike, q) = load(os.path.join(os.environ["SIGNOFF_DIR"], "rate_1n.txt"), 2)
-    f = rate_hz(spikes_and_flop(t, spike, q, float(os.environ["SIGNOFF_VDD"])), periods=8, skip=1)
+    f = rate_hz(spikes_and_flop(t, spike, q, float(os.environ["SIGNOFF_VDD"])), periods=4, skip=0)
     print(f"rate_1na_hz = {f:.6g}")
     print(f"gain_khz_per_na = {f / 1e3:.5g}")
 

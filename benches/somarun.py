@@ -25,9 +25,11 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{ROOT}' )
 """
 
-# rates over eight periods for the gain (plan, Benches and rows); fewer at the low end, where
-# the rate error allowed is large against the period-to-period spread
-PERIODS = {1e-10: 3, 3e-10: 4, 1e-9: 8, 3e-9: 8, 8e-9: 8, 1e-8: 8}
+# periods averaged for a rate, counted from the first spike on (the first ramp starts from the
+# operating point, every later one from a reset); periods at tt differ by less than 0.05 %
+PERIODS = {1e-10: 2, 3e-10: 3, 1e-9: 4, 3e-9: 4, 8e-9: 4, 1e-8: 4}
+# longest step: the resets (tens of ns) must be resolved (benches/fixture.spice)
+TMAX = 0.2e-6
 
 
 class Corner:
@@ -88,20 +90,20 @@ class Corner:
         control = [f"alterparam code={code}"]
         for k, current in enumerate(currents):
             period = 1.0 / (5e12 * current)
-            stop = period * (PERIODS[current] + 2.5)
+            stop = period * (PERIODS[current] + 1.1) * 1.3  # room for a soma 25 % slow
             control += [f"alterparam isyn={current:g}", "reset", "save v(spike) v(q)",
-                        f"tran {period / 200:.4g} {stop:.4g} 0 {period / 100:.4g}",
+                        f"tran {period / 200:.4g} {stop:.4g} 0 {min(period / 400, TMAX):.4g}",
                         f"wrdata r{k}.txt v(spike) v(q)"]
         where, _ = self.run(self.deck(control, temp, vdd), tag)
         level_vdd = self.vdd if vdd is None else vdd
         out = {}
         for k, current in enumerate(currents):
             t, (spike, q) = load(os.path.join(where, f"r{k}.txt"), 2)
-            out[current] = rate_hz(spikes_and_flop(t, spike, q, level_vdd), periods=PERIODS[current], skip=1)
+            out[current] = rate_hz(spikes_and_flop(t, spike, q, level_vdd), periods=PERIODS[current], skip=0)
         return out
 
     def gain(self, code, temp=None, vdd=None):
-        """g_trim in kHz/nA at a code: rates at 1 nA and 8 nA over eight periods."""
+        """g_trim in kHz/nA at a code: rates at 1 nA and 8 nA."""
         f = self.rates(code, [1e-9, 8e-9], temp, vdd, tag=f"gain_c{code}")
         return g_trim(f[1e-9], f[8e-9]) * 1e-12  # Hz/A to kHz/nA
 

@@ -6,12 +6,12 @@
 alterparam isyn=1e-9
 reset
 save v(spike) v(q)
-tran 100n 1.3m 0 0.5u
+tran 100n 1.3m 0 0.2u
 wrdata startup_ref.txt v(spike) v(q)
 alterparam ramp0=0
 reset
 save v(spike) v(q)
-tran 100n 12m 0 0.5u uic
+tran 100n 12m 0 0.2u uic
 wrdata startup_ramp.txt v(spike) v(q)
 .endc
 .end

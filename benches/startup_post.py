@@ -11,7 +11,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     t, (spike, q) = load(os.path.join(folder, "startup_ref.txt"), 2)
-    ref_period = 1 / rate_hz(spikes_and_flop(t, spike, q, vdd), periods=4, skip=1)
+    ref_period = 1 / rate_hz(spikes_and_flop(t, spike, q, vdd), periods=4, skip=0)
     t, (spike, q) = load(os.path.join(folder, "startup_ramp.txt"), 2)
     edges = spikes_and_flop(t, spike, q, vdd)
     print(f"ref_period_us = {ref_period * 1e6:.5g}")

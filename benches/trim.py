@@ -1,6 +1,6 @@
 """trim: the production trim at 27 C and 0.6 V (rows gain, gain_mismatch, trim_mim).
 
-Rates over eight periods at 1 nA and 8 nA at the default code give the untrimmed gain; the
+Rates over four periods at 1 nA and 8 nA at the default code give the untrimmed gain; the
 needed swing follows from gain ~ 1/dV, the code from VTHR(code) of a DC run of the divider,
 then neighbours until both are worse. Also prints the comparator's offset at this corner and
 sample, from a DC sweep of the comparator alone.

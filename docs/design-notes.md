@@ -22,3 +22,44 @@ bracket" although code 0 was 0.43 % from the target. Cause: at an end of the cod
 no neighbour beyond to prove it the best. Fix: an end code counts as the trim when the target lies
 within half a step (its step to the measured neighbour) of it; otherwise the search raises, with
 the best code found attached.
+
+## soma: no operating point with a constant synapse current
+The rate deck found no operating point: Newton put IN at 44 V, every homotopy failed, and the
+transient operating point that ngspice falls back to left the divider's string at hundreds of
+volts (the false solution of the threshold note above) and VREF at 1.78 V. Cause: the soma is a
+relaxation oscillator; with a constant current into IN and the one-shot idle, IN has no DC path,
+so no DC solution exists. Fix: the bench fixture holds IN at the reference for the operating point
+(`.ic v(in)={vref*ramp0}`), the state each ramp starts from, and releases it at t = 0.
+
+## integrator: the reset left the ramp start 40..50 mV low
+In the whole soma at tt, 1 nA (schematic, rate deck), the second interval was 173 us against 234 us
+for the first, and the loop then fired every 0.7 us. Cause: the plan's phi1 shorts Cf with S_sh
+while S_int ties OUT to CO, so IN, CO and OUT meet halfway (IN at 0.3 V, CO near 0.1 V) and only
+the OTA, with tens of nA, can bring them back to VREF; phi1 (0.16 us) and phi2 (0.41 us) are far too
+short, so IN ended phi2 36 mV high and CO 13 mV low, and the OTA's wells took a 40 mV kick. The
+integrator block bench had not shown it: its resets start from CO near VREF. Fix: S_ref closes at
+the start of phi1 (oneshot: REF = A AND NOT D4), so IN, CO and OUT are written to VREF through
+switches within tens of ns and phi2 only has to settle the OTA's own trip (a few mV). The oneshot
+bench now measures phi2 from SH's fall to REF's fall.
+
+## integrator: the integrating capacitance was 1.11 pF, not 1 pF
+With four 250 fF MIM units the ramp slopes at 1 nA and 10 nA gave 1.10 and 1.13 pF (tt, rate
+deck): the OTA's IN-OUT capacitance (the Miller overlap of the I4 inverters' drain-side devices,
+W = 208 um a cinv) adds about 0.11 pF to Cf. Fix: the MIM is sized for the rates, not for 1 pF:
+0.82 pF gave -4.6 % at 100 pA and -11.5 % at 10 nA (untrimmed, default code); 0.74 pF (four
+9.62 um units) centres 100 pA and 10 nA on 5.00 kHz/nA.
+
+## simulation: the divider's string ran away to kilovolts in transients
+Runs of the whole soma ended in "timestep too small" or in a ramp that never ends, with the
+string's nodes at +-10 kV in alternating signs. Found by writing every node (ASCII raw file) up to
+the failing step: in one step (1 us cut eight times to 3.9 ns at a reset) only the string's nodes
+left their values; the rest of the circuit was normal. Cause: a Newton iteration that fails at a
+reset edge leaves its last iterate as the start of the next try; the kit's res_xhigh_po body is a
+behavioural resistor that turns negative above a few hundred volts, so a string thrown far out in
+a failed iteration converges there (ngspice's tolerance scales with the node voltage), and the
+comparator then fires on a VTHR of kilovolts. The string alone, driven by VREF steps of several
+volts in 10 ns, never left its solution. What was tried at tt (runs of 100 pA, 1 nA, 10 nA):
+method=gear (resets not resolved, interval 1620 us for 2095), gear with maxord=1, KLU, pivrel,
+rshunt and gshunt, itl4 = 50..100: each still failed in one of the runs. What held: the default
+trapezoidal method with trtol = 1 (the timestep follows the truncation error seven times more
+closely than ngspice's default) and a maximum step of 0.2 us (0.02 us at 10 nA).
