@@ -7,9 +7,9 @@ import os
 SWW = 2
 INBW = 4
 P = dict(
-  t1=dict(k=8, mim=None, m=2),     # phi1 timer
+  t1=dict(k=16, mim=None, m=2),    # phi1 timer: about 0.08 us at tt (k=8 gave 0.156 us); S_sh and S_ref settle IN, CO, OUT in about 20 ns at slow
   tg=8,          # gap: loads of the second detector on T1_C
-  t2=dict(k=4, mim=(2.6,2.6), m=2),     # phi2 timer
+  t2=dict(k=8, mim=(2.6,2.6), m=2),     # phi2 timer: about 0.2 us at tt (k=4 gave 0.41 us; phi1 now writes VREF, so phi2 only settles the trip)
   te1=2,         # FB -> REF: loads of the second detector on T2_C
   te2=6,         # REF -> INT (inverters)
 )

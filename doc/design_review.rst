@@ -36,8 +36,9 @@ list of raw errors omitted; with MIM at 1.15 and T0 = 1 us a comparator firing 2
 the gain stuck near -5 %, and no row combined offset with MIM spread.
 
 Rule adopted: the comparator's 3-sigma offset is at most 10 mV, with all other raw errors within
-20 %; a row of signoff/soma.toml (cmp_offset_3sigma) checks it by a fixed-seed mismatch run of the
-comparator's block bench.
+20 %; a row of signoff/soma.toml (cmp_offset) checks it by a fixed-seed mismatch run (30 samples)
+of the comparator's block bench. Status: still open; at tt the 3-sigma offset is 13 mV
+(signoff sim, comparator bench, schematic), listed in signoff/pending.
 
 4. The junctions of the floating wells were missing from the simulated circuit
 ------------------------------------------------------------------------------
@@ -48,3 +49,7 @@ through pseudo-resistors carrying sub-pA, and for the well bias when hot.
 
 Fix: every separately biased well and deep n-well carries the kit's parasitic well diode with an
 estimated area (cells/README.md states the rule), to be kept in the netlist used after extraction.
+Open part: the kit's diode models give no operating point with neither terminal at ground, so the
+diodes of wells whose far side is VDD (an isolated p-well over its deep n-well) are returned to VSS:
+the capacitance is there, but such a diode leaks out of the p-well where the real junction leaks
+into it. The comparator's isolated p-well has no diode at all. Both are listed in signoff/pending.

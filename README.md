@@ -21,7 +21,7 @@ common-centroid layout.
  IN --+--  +-v------------|--------------+
 synapse   | integrator   |               | CO   +------------+ FIRE +----------+ SPK +----------+
           | OTA (8 composite FBB         |----->| comparator |----->| oneshot  |---->| spikebuf |--> SPIKE
-          | inverters), Cf 1 pF MIM,     |      +------------+      | phi1/phi2|     +----------+
+          | inverters), Cf 0.74 pF MIM,  |      +------------+      | phi1/phi2|     +----------+
           | S_sh, S_fb, S_ref, S_int     |                          +-+--+--+--+
           +----^-------^-------^---------+                            |SH|FB|REF, INT/INTB
                |GSH    |GFB    |GREF                                  |  |  |
@@ -29,8 +29,9 @@ synapse   | integrator   |               | CO   +------------+ FIRE +----------+
 ```
 
 The input current discharges Cf from VREF (0.3 V) down to VTHR (about 0.1 V); the comparator
-fires, and the one-shot resets Cf in two non-overlapping phases (phi1: Cf shorted with the OTA in
-unity feedback; phi2: Cf's output plate to VREF), so each ramp starts at the reference. The
+fires, and the one-shot resets Cf in two phases (phi1: Cf shorted and IN, CO and OUT written to
+VREF through the switches; phi2: Cf's output plate held at VREF while the OTA, in unity feedback,
+settles IN at its own trip), so each ramp starts at the reference. The
 rate is f = I / (Cf * dV + I * T0), about 5 kHz/nA with dV = 0.2 V and a dead time T0 under 1 us.
 
 ## Results

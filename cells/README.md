@@ -45,16 +45,22 @@ written without unit suffixes.
 | bias | IBIAS PB NB VDD VSS |
 | soma | IN VREF IBIAS T0 T1 T2 T3 T4 SPIKE VDD VSS (the top; included by the decks) |
 
-The oneshot has a VREF port beyond the plan's list, since its trip is referred to VREF.
+The oneshot has a VREF port beyond the plan's list, meant for a trip referred to VREF; this cut
+leaves it unconnected inside and refers its timers to the bias (cells/oneshot.spice says why).
 
 ## Reset sequence (oneshot outputs)
 
 | step | SH | FB | REF | INT |
 |---|---|---|---|---|
 | integrate | 0 | 0 | 0 | 1 |
-| phi1, about 0.15 us | 1 | 1 | 0 | 1 |
-| gap, at least 20 ns | 0 | 1 | 0 | 0 |
-| phi2, about 0.55 us | 0 | 1 | 1 | 0 |
+| phi1, about 0.15 us | 1 | 1 | 1 | 1 |
+| gap, about 35 ns | 0 | 1 | 1 | 0 |
+| phi2, about 0.4 us | 0 | 1 | 1 | 0 |
 | end | FB falls first, REF second, INT rises last | | | |
+
+REF rises with SH, not after the gap as in the plan: in phi1, S_sh, S_fb, S_int and S_ref are all
+closed, so IN, CO and OUT are written to VREF through switches instead of being slewed there by
+the OTA's few tens of nA (docs/design-notes.md, "the reset left the ramp start 40..50 mV low").
+S_int opens a few ns before S_sh; CO is held by S_ref throughout.
 
 SPK is a pulse of the oneshot for each spike (driven into spikebuf).

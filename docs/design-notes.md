@@ -63,3 +63,12 @@ method=gear (resets not resolved, interval 1620 us for 2095), gear with maxord=1
 rshunt and gshunt, itl4 = 50..100: each still failed in one of the runs. What held: the default
 trapezoidal method with trtol = 1 (the timestep follows the truncation error seven times more
 closely than ngspice's default) and a maximum step of 0.2 us (0.02 us at 10 nA).
+
+## stability bench: the loop gain never crossed 0 dB
+The first run at tt (schematic) found no crossing in the integrating loop: -v(in)/v(inm) with a
+voltage source at the OTA's gate levelled off near +1.4 dB up to 100 MHz. Cause: the OTA's own
+gate-drain (Miller) capacitance carries the injected voltage from INM straight to OUT and through
+Cf back to IN, so a voltage injection alone does not measure the loop here. Fix: Middlebrook's
+double injection (a voltage and a current injection at the same point); with it the loop gain
+rolls off to -17 dB and the phase margins are 83, 96 and 156 degrees (phi2; integrating with OUT
+near 0.3 and 0.06 V).
