@@ -58,9 +58,11 @@ class Corner:
         if vdd is not None:
             lines.append(f".param vdd={vdd:g}")
         if self.mim != 1:
-            # MIM capacitance scaled by {mim} (trim_mim): area capacitance and edge pinned
-            lines.append(f".param sw_cap_mim_ca={2.0e-15 * self.mim:.6g}")
-            lines.append(".param sw_cap_mim_dw=1.5e-7")
+            # MIM capacitance scaled by {mim} (trim_mim): area capacitance and edge pinned. Written
+            # in the kit's own form: ngspice keeps a .param with a GAUSS term over a later plain
+            # one, so a plain override is silently ignored (docs/design-notes.md)
+            lines.append(f".param sw_cap_mim_ca = {{{2.0e-15 * self.mim:.6g}}} + 0*GAUSS(0,0.027,1)")
+            lines.append(".param sw_cap_mim_dw = {1.5e-7} + 0*AGAUSS(0,2.4e-08,1)")
         lines.append(f".include {self.netlist}")
         if fixture:
             lines.append(f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}")

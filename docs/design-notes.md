@@ -72,3 +72,11 @@ Cf back to IN, so a voltage injection alone does not measure the loop here. Fix:
 double injection (a voltage and a current injection at the same point); with it the loop gain
 rolls off to -17 dB and the phase margins are 83, 96 and 156 degrees (phi2; integrating with OUT
 near 0.3 and 0.06 V).
+
+## trim bench: the MIM override changed nothing
+The trim at tt with MIM at 0.85 and 1.15 of nominal searched the same codes and measured the same
+rates to five digits as the nominal run. Cause: the override was a plain `.param sw_cap_mim_ca=...`
+after the kit's files, and ngspice keeps a .param written with a GAUSS term (the kit's form) over a
+later plain one, whatever the order; a three-line deck printing the parameter confirmed it. Fix:
+benches/somarun.py writes the override in the kit's own form, `{value} + 0*GAUSS(...)`, which
+does take the last definition (checked the same way).
