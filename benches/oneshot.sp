@@ -4,6 +4,8 @@
 * INT and INTB load S_int's gates (10 fF each); SPK drives the spike buffer (Y loaded by 20 fF).
 * Bias from the bias cell on its own supply source, so os_idd_na is the one-shot, its three boosters
 * and the spike buffer: the average supply current over 200 us with one spike (a 5 kHz rate).
+* os_pulses: SH's high time over the 200 us in units of the first phi1, 1 for one sequence a FIRE
+* (the one-shot ran free at fast once: docs/design-notes.md).
 * Phases at VDD/2 of the oneshot's outputs: phi1 = SH high; phi2 = SH falling to REF falling (the gap
 * included); REF rises with SH (S_ref closes in phi1). os_ref_sh_ns = SH rising - REF rising.
 * The run is repeated at 0.55 V and 0.65 V (alterparam) for the supply move.
@@ -41,6 +43,9 @@ meas tran tfb_f when v(fb)=vh fall=1 td=1.9u
 meas tran tint_f when v(int)=vh fall=1 td=1.9u
 meas tran tint_r when v(int)=vh rise=1 td=1.9u
 meas tran iavg avg i(vdd) from=1u to=201u
+* one FIRE must give one sequence: the time SH is high over the run, in units of phi1
+let shhi = v(sh) gt vh
+meas tran tshhi integ shhi from=1u to=201u
 let os_phi1_us = (tsh_f - tsh_r)*1e6
 let os_ref_sh_ns = (tsh_r - tref_r)*1e9
 let os_phi2_us = (tref_f - tsh_f)*1e6
@@ -57,6 +62,8 @@ echo "os_fb_ref_ns = $&os_fb_ref_ns"
 echo "os_ref_int_ns = $&os_ref_int_ns"
 echo "os_int_sh_ns = $&os_int_sh_ns"
 echo "os_idd_na = $&os_idd_na"
+let os_pulses = tshhi/(tsh_f - tsh_r)
+echo "os_pulses = $&os_pulses"
 set p12 = $&os_phi12_us
 alterparam vsup = 0.55
 reset

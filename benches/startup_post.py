@@ -13,7 +13,8 @@ def main():
     t, (spike, q) = load(os.path.join(folder, "startup_ref.txt"), 2)
     ref_period = 1 / rate_hz(spikes_and_flop(t, spike, q, vdd), periods=4, skip=0)
     t, (spike, q) = load(os.path.join(folder, "startup_ramp.txt"), 2)
-    edges = spikes_and_flop(t, spike, q, vdd)
+    # the counter flop is judged once the 10 us ramp of supply, reference and bias is over
+    edges = spikes_and_flop(t, spike, q, vdd, after=10e-6)
     print(f"ref_period_us = {ref_period * 1e6:.5g}")
     print(f"settle_ms = {settle_time(edges, ref_period) * 1e3:.4g}")
 

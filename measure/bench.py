@@ -21,25 +21,34 @@ def load(path, nvec):
     return t, [cols[2 * k + 1] for k in range(nvec)]
 
 
-def spikes_and_flop(t, spike, q, vdd):
-    """Rising edges of SPIKE, after checking that the flop toggles once per spike.
+# a spike that rises less than this before the end of a run is dropped: the flop toggles about
+# 0.2 us after SPIKE rises at tt, and a run may stop in between
+TAIL = 2e-6
+
+
+def spikes_and_flop(t, spike, q, vdd, after=0.0):
+    """Rising edges of SPIKE from `after` on, after checking that the flop toggles once per spike.
 
     Each interval from one spike's rising edge to the next (and after the last one) must hold
     exactly one transition of the toggle flop's Q; Q is not judged before the first spike.
+    Spikes before `after` (the start-up bench's supply ramp, when the flop is not yet powered)
+    are neither judged nor returned, nor is a spike less than TAIL before the end of the run.
     """
     level = vdd / 2
-    edges = edge_times(t, spike, level, edge="rise")
-    if len(edges) == 0:
+    every = edge_times(t, spike, level, edge="rise")
+    judged = (every >= after) & (every <= t[-1] - TAIL)
+    if not judged.any():
         raise MeasureError("SPIKE never rises: the soma does not spike")
     q_edges = np.sort(np.concatenate([edge_times(t, q, level, edge="rise"),
                                       edge_times(t, q, level, edge="fall")]))
-    bounds = list(edges) + [t[-1]]
-    for k in range(len(edges)):
+    # each judged spike's interval ends at the next spike, judged or not
+    bounds = list(every) + [t[-1]]
+    for k in np.flatnonzero(judged):
         n = int(np.count_nonzero((q_edges >= bounds[k]) & (q_edges < bounds[k + 1])))
         if n != 1:
             raise MeasureError(f"the counter flop toggled {n} times after the spike at "
-                               f"{edges[k] * 1e6:.3f} us (expected once per spike)")
-    return edges
+                               f"{every[k] * 1e6:.3f} us (expected once per spike)")
+    return every[judged]
 
 
 def mean_power(t, currents, volts, start, stop):

@@ -52,6 +52,39 @@ def test_double_toggle_fails():
         spikes_and_flop(t, spike, q, 0.6)
 
 
+def test_spikes_before_after_are_not_judged():
+    # a double toggle at the first spike (t = 20 us), as the flop does while the supply ramps
+    t, spike, q = square_spikes(toggles=[2, 1, 1, 1, 1], step=0.02e-6)
+    edges = spikes_and_flop(t, spike, q, 0.6, after=30e-6)
+    assert np.allclose(edges, [40e-6, 60e-6, 80e-6, 100e-6], atol=0.2e-6)
+    with pytest.raises(MeasureError, match="toggled 2 times"):
+        spikes_and_flop(t, spike, q, 0.6, after=10e-6)
+
+
+def test_a_miss_after_the_ramp_still_fails():
+    t, spike, q = square_spikes(toggles=[1, 1, 0, 1, 1])
+    with pytest.raises(MeasureError, match="toggled 0 times"):
+        spikes_and_flop(t, spike, q, 0.6, after=30e-6)
+
+
+def test_a_spike_at_the_end_of_the_run_is_dropped():
+    # the run stops 0.5 us after the fifth spike, before the flop could toggle: not a miss
+    t, spike, q = square_spikes(toggles=[1, 1, 1, 1, 0])
+    keep = t <= 100.5e-6
+    edges = spikes_and_flop(t[keep], spike[keep], q[keep], 0.6)
+    assert np.allclose(edges, [20e-6, 40e-6, 60e-6, 80e-6], atol=0.2e-6)
+    # the dropped spike's own toggle, in the tail, is not counted against the spike before it
+    t, spike, q = square_spikes(toggles=[1, 1, 1, 1, 1])
+    keep = t <= 100.5e-6
+    edges = spikes_and_flop(t[keep], spike[keep], q[keep], 0.6)
+    assert np.allclose(edges, [20e-6, 40e-6, 60e-6, 80e-6], atol=0.2e-6)
+    # the same miss 5 us before the end is judged
+    t, spike, q = square_spikes(toggles=[1, 1, 1, 1, 0])
+    keep = t <= 105e-6
+    with pytest.raises(MeasureError, match="toggled 0 times"):
+        spikes_and_flop(t[keep], spike[keep], q[keep], 0.6)
+
+
 def test_no_spike_is_an_error_not_a_zero():
     t = np.linspace(0, 1e-3, 100)
     with pytest.raises(MeasureError, match="never rises"):

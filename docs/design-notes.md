@@ -80,3 +80,26 @@ after the kit's files, and ngspice keeps a .param written with a GAUSS term (the
 later plain one, whatever the order; a three-line deck printing the parameter confirmed it. Fix:
 benches/somarun.py writes the override in the kit's own form, `{value} + 0*GAUSS(...)`, which
 does take the last definition (checked the same way).
+
+## one-shot: ran free at the fast corner
+The neuron deck at fast (ff, 70 C, 0.65 V) spiked every 3 to 4 us at 1 nA with FIRE low and CO
+flat near VREF, and so took hours. The oneshot block bench at fast showed it alone: after each
+sequence, node A rose again from VSS to AN's trip in about 3.5 us. Cause: the set path (two series
+LVT pfets, W=1 L=1 and W=1 L=0.5) leaks several nA at ff and 70 C, more than the 5 nA NB sink that
+alone held A low in the idle state; the block bench measured only the first sequence after FIRE and
+its 725 nA supply current at fast was taken for leakage. Fix: a low keeper on A, an nfet gated by AN
+in series with four NB units (about 40 nA, bias-limited at every corner), and a new figure,
+`os_pulses` (SH's high time over 200 us in units of phi1), held to one sequence per FIRE by the row
+os_single. A first keeper without the bias limit (nfet W=0.42 L=4 gated by AN) held A at 0.15 V
+against FIRE at slow: the set lost. Block bench after the fix (schematic, /tmp runs of
+`signoff sim signoff/soma.toml oneshot`): os_pulses 1.008 tt, 0.997 slow, 1.003 fast.
+
+## counter-flop check: spikes at the ends of a run
+Two benches failed on the check that the counter flop toggles once per spike, with the soma
+working. The trim at tt, mismatch sample 6: a spike rose 0.22 us before the run stopped, and the
+flop (0.2 us behind SPIKE) had not toggled yet. The start-up bench at fast: the soma spiked at
+6.3 us, during the 10 us supply ramp, and the flop, not yet powered up, toggled twice. Fix
+(measure/bench.py, with tests): spikes less than 2 us before the end of a run, and, in the start-up
+bench, spikes during the ramp, are neither judged nor used; the interval of the last judged spike
+still ends at the next spike, so a dropped spike's toggle is not counted against it (a first cut
+counted it and failed the trim at fast: two toggles after the spike at 140 us).
