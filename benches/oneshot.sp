@@ -28,7 +28,7 @@ cgfb gfb 0 10f
 cgrf gref 0 10f
 cint int 0 10f
 cintb intb 0 10f
-xsb spk spike vdd 0 spikebuf
+xsb spk spike pb vdd 0 spikebuf
 cspike spike 0 20f
 .control
 set num_threads=1

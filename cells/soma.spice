@@ -14,7 +14,7 @@ Xbref REF GREF VDD VSS booster
 Xthr VREF VTHR T0 T1 T2 T3 T4 VSS threshold
 Xcmp CO VTHR FIRE PB VDD VSS comparator
 Xos FIRE SH FB REF INT INTB SPK VREF PB NB VDD VSS oneshot
-Xbuf SPK SPIKE VDD VSS spikebuf
+Xbuf SPK SPIKE PB VDD VSS spikebuf
 * wire loads between blocks (route length estimated from the floorplan sketch)
 Cw_co CO VSS 5f
 Cw_vthr VTHR VSS 4f

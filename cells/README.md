@@ -41,7 +41,7 @@ written without unit suffixes.
 | comparator | INP INN OUT PB VDD VSS (OUT high while INP < INN) |
 | oneshot | FIRE SH FB REF INT INTB SPK VREF PB NB VDD VSS |
 | threshold | VREF VTHR T0 T1 T2 T3 T4 VSS (T4 is the MSB; a high bit shorts its segment) |
-| spikebuf | A Y VDD VSS |
+| spikebuf | A Y PB VDD VSS |
 | bias | IBIAS PB NB VDD VSS |
 | soma | IN VREF IBIAS T0 T1 T2 T3 T4 SPIKE VDD VSS (the top; included by the decks) |
 
@@ -63,4 +63,7 @@ closed, so IN, CO and OUT are written to VREF through switches instead of being 
 the OTA's few tens of nA (docs/design-notes.md, "the reset left the ramp start 40..50 mV low").
 S_int opens a few ns before S_sh; CO is held by S_ref throughout.
 
-SPK is a pulse of the oneshot for each spike (driven into spikebuf).
+SPK is a pulse of the oneshot for each spike (driven into spikebuf). The spikebuf has a PB port
+beyond the plan's list: SPIKE rises with SPK and is stretched to about 2.5 us (tt) by a
+bias-derived timer, since the counter flop (sky130_fd_sc_hd__dfxtp_1, HVT pfets) needs its clock
+high for 0.5..0.75 us at 0 C and 0.6 V; SPIKE's rising edge is the spike's time.

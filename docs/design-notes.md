@@ -103,3 +103,14 @@ flop (0.2 us behind SPIKE) had not toggled yet. The start-up bench at fast: the 
 bench, spikes during the ramp, are neither judged nor used; the interval of the last judged spike
 still ends at the next spike, so a dropped spike's toggle is not counted against it (a first cut
 counted it and failed the trim at fast: two toggles after the spike at 140 us).
+
+## spike buffer: the counter flop missed every spike at 0 C
+The tempco bench at tt stopped at its 0 C run: the counter flop never toggled. SPIKE was SPK
+buffered, high for about 0.45 us; the kit's sky130_fd_sc_hd__dfxtp_1 has HVT pfets, and at 0.6 V
+and 0 C its slave latch needs the clock high for 0.5..0.75 us (spikebuf deck at tt and 0 C: toggles
+with a 0.75 us pulse; the soma deck: never with 0.45 us). Fix: spikebuf stretches SPIKE with a
+static latch and a bias-derived timer (one PB unit into a 5.3 x 5.3 um MIM), about 2.5 us; row
+sb_width holds it within 1..5 us. Spikebuf bench (schematic): width 2.55 us tt, 3.76 slow, 1.65
+fast, 2.80 at tt and 0 C, where the flop now toggles. At the slow corner (ss, 0 C, 0.55 V) the flop
+needs its clock high for about 40 us (spikebuf deck with a 40 us pulse), longer than the period at
+10 nA; no stretch can serve there, and the slow corner's neuron rows stay open (signoff/pending).
