@@ -40,27 +40,28 @@ spike buffer), long enough to clock the counter's flop at 0 C.
 ## Results
 
 Every figure here is a **schematic** figure (no core is drawn, so none is from an extracted
-layout, and the Verilog-A model is not built). Each comes from `signoff sim signoff/soma.toml BENCH
---corner CORNER` run on 2026-12-24 on the circuits of this commit, one bench at a time; the CI run
-(`.ci/run`, below) runs them all again and its verdict is the sign-off. "n/m" is not measured:
-at the slow corner the bench's counter flop does not toggle (signoff/pending, slow_counter_flop).
-Rows marked *own* are the project's block rows (plan's budgets and the second review's cases), not
-rows of the specification. Pending rows are listed, with reasons, in signoff/pending.
+layout, and the Verilog-A model is not built). They come from the CI run of commit f4b2fdd
+(`.ci/run` on a clean clone, 2026-12-24: `signoff run signoff/soma.toml`, verdict SIGNOFF OPEN,
+20 of 36 rows passed, every other one on the pending list), read from its report and bench logs.
+"n/m" is not measured: at the slow corner's 0 C and 0.55 V the bench's counter flop does not
+toggle (signoff/pending, slow_counter_flop). Rows marked *own* are the project's block rows (plan's
+budgets and the second review's cases), not rows of the specification. Pending rows are listed,
+with reasons, in signoff/pending.
 
 | row | limit | tt (27 C, 0.6 V) | slow (ss, 0 C, 0.55 V) | fast (ff, 70 C, 0.65 V) | status |
 |---|---|---|---|---|---|
 | function_tt | rate error <= 10 %, tt | 4.07 % (519.1 Hz, 5171.8 Hz, 47964 Hz) | - | - | met |
 | function | rate error <= 20 % | 4.07 % | n/m | 7.58 % | pending (slow) |
-| gain | 4.9..5.1 kHz/nA after trim | 4.9996 (code 17) | n/m | 4.9634 (code 22) | pending (slow) |
-| gain_mismatch | 4.9..5.1 kHz/nA, 6 seeds, tt | 4.964..5.030 | - | - | met |
-| trim_mim | 4.9..5.1 kHz/nA, MIM 0.85 / 1.15 | 5.0486 / 4.9891 | n/m | 5.0605 / 4.9887 | pending (slow) |
+| gain | 4.9..5.1 kHz/nA after trim | 4.9995 (code 17; 4.832 untrimmed) | 5.0122 (code 10; 4.395) | 4.9634 (code 22; 5.294) | met |
+| gain_mismatch | 4.9..5.1 kHz/nA, 6 seeds, tt | 4.962..5.019 (codes 16..18) | - | - | met |
+| trim_mim | 4.9..5.1 kHz/nA, MIM 0.85 / 1.15 | 5.0485 / 4.9890 | 4.9840 / 4.9693 | 5.0605 / 4.9887 | met |
 | inl | <= 1 % | 1.261 % | n/m | 0.837 % | pending |
-| dead_time | <= 1.4 us | 1.646 us | n/m | 1.166 us | pending (out of reach, runs/dead_time.md) |
-| lowend_hot | <= 10 % at 70 C, slow and fast | - | n/m | 0.53 % | pending (slow) |
+| dead_time | <= 1.4 us | 1.646 us | n/m | 1.178 us | pending (out of reach, runs/dead_time.md) |
+| lowend_hot | <= 10 % at 70 C, slow and fast | - | 9.54 % | 0.53 % | met |
 | lowend_hot_fast | <= 5 % at 70 C, fast (stretch) | - | - | 0.53 % | met |
 | tempco | <= 3 % over 0..70 C | 1.392 % | n/m | 8.17 % | pending |
-| supply | <= 1 % over 0.55..0.65 V | 1.125 % | n/m | 4.66 % | pending |
-| power | <= 260 nW, tt | 190.2 nW | - | - | met |
+| supply | <= 1 % over 0.55..0.65 V | 1.126 % | n/m | 4.66 % | pending |
+| power | <= 260 nW, tt | 190.6 nW | - | - | met |
 | model_match | <= 3 % | not built | - | - | pending |
 | stability | phase margin >= 60 deg | 83.1 deg | 86.9 deg | 94.7 deg | met |
 | startup | <= 10 ms | 0.328 ms | n/m | 0.286 ms | pending (slow) |
@@ -113,7 +114,7 @@ Run times on this machine (8 cores): one trim search at tt (the divider's DC run
 codes 19, 17, 16 and 18, each from 1 nA and 8 nA runs, then the comparator's offset) took 8 min
 15 s of wall time, read from the file times of its run on 2026-12-24 (09:17:41 to 09:25:56, with
 eight ngspice runs sharing the cores); it is a measured figure, not a timed test. The whole CI run
-(`.ci/run` on a clean clone) took CI_TIME.
+(`.ci/run` on a clean clone) took 2957 s (49 min), on 2026-12-24 for commit f4b2fdd, with an empty HOME.
 
 ## Layout of the repository
 
