@@ -2,7 +2,7 @@
 * (toggle flop of the counter) plus 20 fF of route, with edges within 50 ns at every corner.
 * The kit's flop has HVT pfets; at 0.6 V and 0 C (tt) it needs its clock high for 0.5..0.75 us
 * to toggle, longer than SPK (about 0.45 us), so Y is stretched: it rises with A and stays high
-* until a bias-derived timer (one PB unit into about 65 fF, about 2 us) trips, or until A falls
+* until a bias-derived timer (one PB unit into about 65 fF; 2.55 us at tt, spikebuf bench) trips, or until A falls
 * if A is longer. The timer runs only while Y is high and is held empty while Y is low.
 * Logic: YI = NAND(AN, NAND(YI, DN)) = A OR (YI AND NOT tripped); every node is driven by a
 * static gate, so no node is held by a weak device (the leakage trap of the one-shot's A node).
@@ -18,7 +18,8 @@ XMPYA YI AN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XMPYB YI HN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNYA YI AN YI_m VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNYB YI_m HN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* HN = NAND(YI, DN): low (hold) while YI is high and the timer has not tripped; minimum sizes
+* HN = NAND(YI, DN): low (hold) while YI is high and the timer has not tripped; pfets W=0.5 L=0.5
+* (it only holds YI), nfets as YI's
 XMPHA HN YI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPHB HN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNHA HN YI HN_m VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -31,7 +32,7 @@ XMNYN YN YI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.243
 XMPTW TU YN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPTS TC PB TU VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNTR TC YN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* timing capacitor 5.3 x 5.3 um (about 57 fF; with the node's devices about 65 fF): 2 us = C*Vtrip/10 nA
+* timing capacitor 5.3 x 5.3 um (about 57 fF; with the node's devices about 65 fF): C*Vtrip/10 nA, planned as 2 us
 XCT TC VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 * detector: nfet W=1 L=0.5 (the NB unit's W/L) against one PB unit: DN falls as TC reaches the
 * nfet's Vgs at 10 nA, a bias-derived level; the load is cut by YN high after the trip

@@ -81,7 +81,7 @@ with reasons, in signoff/pending.
 | os_single (own) | one sequence per FIRE (0.9..1.1 phi1) | 1.006 | 0.997 | 1.002 | met |
 | os_idd (own) | <= 20 nA, tt | 8.68 nA | - | - | met |
 | thr_iref (own) | <= 30 nA | 24.3 nA | 21.1 nA | 28.6 nA | met |
-| sb_rise, sb_fall, sb_width (own) | <= 50 ns; 1..5 us | 2.6 / 3.1 ns; 2.55 us | 19.3 / 20.1 ns; 3.76 us | 1.6 / 1.6 ns; 1.65 us | met |
+| sb_rise, sb_fall, sb_width (own) | <= 50 ns; 1..5 us | 3.1 / 3.3 ns; 2.55 us | 19.3 / 20.1 ns; 3.76 us | 1.6 / 1.6 ns; 1.65 us | met |
 
 Parts not built yet (signoff/pending, keys without a colon): the drawn and extracted integrator
 core, the Verilog-A model, the planted faults, the datasheet, the runs at the corners' crossings,

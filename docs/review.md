@@ -4,9 +4,9 @@ One line per finding R1..R7 of the design review (design-review.md of the projec
 "Serious findings"): the check that answers it (a bench of signoff/soma.toml or a unit test in
 tests/), its figure at the typical corner, and whether it holds. Figures are from schematic
 simulations at tt (27 C, 0.6 V), run with `signoff sim signoff/soma.toml BENCH --corner tt` on
-2026-12-24 on the circuits of this commit (the block benches, trim, linearity, deadtime), unless a
-line says otherwise; figures at slow or fast are from `signoff sim ... --corner slow|fast` the
-same day (the OTA's and integrator's from the day's earlier session, on the same cells). The findings' other corners are
+2026-12-24; every figure below, at tt and at the other corners, was checked against the CI run of
+commit f4b2fdd (`.ci/run` on a clean clone, the same circuits as this file's commit), whose logs
+made the figures quoted. The findings' other corners are
 judged by the `signoff run` in CI (its table is in the README); where a finding needs them, the
 line says so and gives what was run there.
 
@@ -15,7 +15,7 @@ line says so and gives what was run there.
 | R1 the reset does not re-initialise Cf | integrator bench: `int_ramp_start_mv` (CO - VREF after S_int closes, extrapolated from the ramp); S_sh boosted T-switch, S_ref closing with S_sh in phi1 | int_ramp_start_mv = +5.83 mV (3 % of the 0.2 V swing, a fixed part the trim absorbs); R_sh 4.57 kOhm, R_ref 4.47 kOhm at tt, R_sh 23.2 kOhm at slow | partly: at tt and fast (-3.1 mV) yes; at slow the ramp starts 18.8 mV low (CI run of f4b2fdd) and S_sh misses its 20 kOhm (row int_rsh, pending); the ramp start has no row of its own yet, and the crossings are not run |
 | R2 starving only the PMOS halves | ota bench: `ota_trip_offset_mv`, `ota_gm_us`, `ota_a0_db_min`; rows ota_trip, ota_gm, ota_gm_slow, ota_a0 | trip +0.30 mV, gm 3.34 uS, A0 9.2 dB (least over OUT 0.05..0.32 V), 201 nA | partly: trip and gm hold at tt; A0 misses 40 dB at every corner, gm misses 1.5 uS at slow (1.13) and the trip misses 5 mV at slow (-12.6) and fast (-13.6): rows ota_a0, ota_gm_slow, ota_trip in pending |
 | R3 low end against the chord | unit test `test_r3_low_end_against_the_trimmed_gain` (f = I/(Q + I*T0), known +4.7 %); lowend bench at slow and fast, 70 C | unit test passes (+4.7 % known answer); the lowend bench runs at 70 C at slow and fast: 9.54 % at slow, 0.53 % at fast (CI run of f4b2fdd) | yes: the measurement holds and the row is met at both corners (slow with little margin) |
-| R4 supply-drift budget | oneshot bench `os_phi12_move_pct`; integrator bench `int_qinj_move_fc`; the supply row | os_phi12_move_pct 9.9 %; int_qinj_move_fc 0.70 fC; supply drift 1.125 % (4.66 % at fast) | no: the one-shot's phases (3 %) and the injected charge's move (0.5 fC) miss their budgets, and the supply row misses 1 % (rows os_move, int_qinj_move, supply in pending) |
+| R4 supply-drift budget | oneshot bench `os_phi12_move_pct`; integrator bench `int_qinj_move_fc`; the supply row | os_phi12_move_pct 9.9 %; int_qinj_move_fc 0.70 fC; supply drift 1.126 % (4.66 % at fast) | no: the one-shot's phases (3 %) and the injected charge's move (0.5 fC) miss their budgets, and the supply row misses 1 % (rows os_move, int_qinj_move, supply in pending) |
 | R5 dead-time and linearity budget | comparator bench `cmp_delay_us`; oneshot `os_phi12_us`; deadtime and linearity benches; unit test `test_r5_inl_of_the_soma_law_after_trim` | comparator delay 0.319 us; phi1 + phi2 0.431 us; T0 1.646 us; INL 1.261 % (at the trimmed code 17) | no: the comparator misses 0.2 us and T0 misses 1.4 us (three attempts, runs/dead_time.md); INL misses 1 % at tt and meets it at fast (0.84 %); the slow corner's 0 C runs are not measured (pending) |
-| R6 trim law and range | threshold bench (VTHR at every code, steps); unit tests of the trim search on a nonlinear law (tests/test_trim.py); trim bench | VTHR 0.14993 V at code 0, 0.11095 V at 16, 0.10131 V at 19 (default), 0.05014 V at 31; trim at tt: code 17, 4.832 -> 4.9996 kHz/nA; MIM 0.85 and 1.15: codes 23 and 10, 5.0486 and 4.9891; six mismatch samples: 4.964..5.030 | yes at every corner (CI run of f4b2fdd): slow 4.395 -> 5.0122 at code 10, MIM 4.9840 and 4.9693; fast 5.294 -> 4.9634 at code 22, MIM 5.0605 and 4.9887 |
-| R7 dead time measured from CO = VTHR | deadtime bench: T0 = (10/f(10 nA) - 1/f(1 nA))/9 from the rates; unit tests `test_r7_*` | T0 = 1.646 us from f(1 nA) 5171.8 Hz and f(10 nA) 48038 Hz; unit tests test_r7_* pass | yes, the measurement holds (no CO = VTHR timing; a missing rate fails); the figure misses the 1.4 us row at tt (pending) |
+| R6 trim law and range | threshold bench (VTHR at every code, steps); unit tests of the trim search on a nonlinear law (tests/test_trim.py); trim bench | VTHR 0.14993 V at code 0, 0.11095 V at 16, 0.10131 V at 19 (default), 0.05014 V at 31; trim at tt: code 17, 4.832 -> 4.9995 kHz/nA; MIM 0.85 and 1.15: codes 23 and 10, 5.0485 and 4.9890; six mismatch samples: 4.962..5.019 | yes at every corner (CI run of f4b2fdd): slow 4.395 -> 5.0122 at code 10, MIM 4.9840 and 4.9693; fast 5.294 -> 4.9634 at code 22, MIM 5.0605 and 4.9887 |
+| R7 dead time measured from CO = VTHR | deadtime bench: T0 = (10/f(10 nA) - 1/f(1 nA))/9 from the rates; unit tests `test_r7_*` | T0 = 1.646 us from f(1 nA) 5171.7 Hz and f(10 nA) 48037 Hz; unit tests test_r7_* pass | yes, the measurement holds (no CO = VTHR timing; a missing rate fails); the figure misses the 1.4 us row at tt (pending) |
