@@ -14,6 +14,14 @@
 * (ISYN + 10 nA for 100 ns at 3.10 us) in the same state (IN floating, CO held by S_ref, OUT tied
 * to CO through S_int); the 2 nA background slope (3.25..3.40 us) is taken out of both steps. Ramp start: CO fitted over 9.0..11.9 us,
 * extrapolated back to INT's rise, minus VREF.
+* T0_loop (instances x3 at 1 nA and x4 at 10 nA, their own boosters, one reset with the plan's
+* phases: phi1 0.15 us from 0.5 us, phi2 0.35 us to FB's fall at 1.0 us, REF 1.03, INT 1.06 us):
+* the I-dependent charge that phi2 leaves for the next ramp, as time: residue(I) = IN's integrating
+* level (fitted over 2.5..4.5 us and extrapolated back to INT's rise) minus IN at FB's fall;
+* T0_loop = C_IN,eff * (residue(10 nA) - residue(1 nA))/9 nA, with C_IN,eff the capacitance seen at
+* IN measured below (int_cin_pf). tau2 itself is the ota bench's (ota_tau2_us): a fit to IN in phi2
+* here reads the switches' kicks, not the small-signal settling.
+* IN at the end of phi1 (reset A, SH falling at 0.655 us) minus VREF, at 0.55 and 0.65 V.
 .include cells/ota.spice
 .include cells/integrator.spice
 vdd vdd 0 {vdd}
@@ -38,6 +46,38 @@ xbsh sh gsh vdd 0 booster
 xbfb fb gfb vdd 0 booster
 xbrf rf gref vdd 0 booster
 x1 in out co vref gsh gfb gref int intb pb nb vdd 0 integrator
+* IN of each instance is held at VREF for the operating point: with every switch open it has no
+* DC path, and an IN left to float put the OTA at a rail there, so the pseudo-resistor wells (ms to
+* settle) started the run at the wrong levels and IN sat 5 mV low in phi2.
+.ic v(in)={vref} v(in3)={vref} v(in4)={vref}
+* ---- T0_loop instances: 1 nA (x3) and 10 nA (x4), synapse from 0.3 us
+isyn3 0 in3 pwl(0 0 300n 0 350n 1n)
+csyn3 in3 0 {csyn}
+isyn4 0 in4 pwl(0 0 300n 0 350n 10n)
+csyn4 in4 0 {csyn}
+vsh3 shs3 0 pwl(0 0 500n 0 510n {vdd} 650n {vdd} 660n 0)
+vfb3 fbs3 0 pwl(0 0 500n 0 510n {vdd} 995n {vdd} 1005n 0)
+vrf3 rfs3 0 pwl(0 0 500n 0 510n {vdd} 1025n {vdd} 1035n 0)
+vit3 its3 0 pwl(0 {vdd} 640n {vdd} 650n 0 1055n 0 1065n {vdd})
+vib3 ibs3 0 pwl(0 0 640n 0 650n {vdd} 1055n {vdd} 1065n 0)
+rsh3 shs3 sh3 10k
+rfb3 fbs3 fb3 10k
+rrf3 rfs3 rf3 10k
+rit3 its3 int3 10k
+rib3 ibs3 intb3 10k
+rsh4 shs3 sh4 10k
+rfb4 fbs3 fb4 10k
+rrf4 rfs3 rf4 10k
+rit4 its3 int4 10k
+rib4 ibs3 intb4 10k
+xbsh3 sh3 gsh3 vdd 0 booster
+xbfb3 fb3 gfb3 vdd 0 booster
+xbrf3 rf3 gref3 vdd 0 booster
+xbsh4 sh4 gsh4 vdd 0 booster
+xbfb4 fb4 gfb4 vdd 0 booster
+xbrf4 rf4 gref4 vdd 0 booster
+x3 in3 out3 co3 vref gsh3 gfb3 gref3 int3 intb3 pb nb vdd 0 integrator
+x4 in4 out4 co4 vref gsh4 gfb4 gref4 int4 intb4 pb nb vdd 0 integrator
 * second instance, driven by sources, for the switch resistances and the leakage into IN
 vrefx vrefx 0 {vref}
 vin2 in2 0 {vref}
@@ -51,7 +91,7 @@ vintb2 intb2 0 0
 x2 in2 out2 co2 vrefx gsh2 gfb2 gref2 int2 intb2 pb nb vdd 0 integrator
 .control
 set num_threads=1
-save v(in) v(co) v(gsh) v(gref) v(gfb) v(vref) v(vdd) i(vin2) i(vco2)
+save v(in) v(co) v(in3) v(in4) v(gsh) v(gref) v(gfb) v(vref) v(vdd) i(vin2) i(vco2)
 let run = 0
 while run lt 3
   if run eq 1
@@ -72,7 +112,20 @@ while run lt 3
   let ceff = 1e-15 / (vc2 - vc1 - slope * 170n)
   let q = ceff * (va - vb - slope * 325n) * 1e15
   let ctot = ceff
+  meas tran vp1 find v(in) at=655n
+  meas tran vrp1 find v(vref) at=655n
+  let p1r = (vp1 - vrp1)*1000
   if run eq 0
+    meas tran a3e find v(in3) at=995n
+    meas tran a3f find v(in3) at=2.5u
+    meas tran a3g find v(in3) at=4.5u
+    meas tran a4e find v(in4) at=995n
+    meas tran a4f find v(in4) at=2.5u
+    meas tran a4g find v(in4) at=4.5u
+    let r3 = (a3f - (a3g - a3f)/2u*(2.5u - 1.06u) - a3e)*1000
+    let r4 = (a4f - (a4g - a4f)/2u*(2.5u - 1.06u) - a4e)*1000
+    set r3v = "$&r3"
+    set r4v = "$&r4"
     let vddc = v(vdd)[0]
     set vddc = "$&vddc"
     set qinj = "$&q"
@@ -93,9 +146,11 @@ while run lt 3
   end
   if run eq 1
     set qinj55 = "$&q"
+    set p155 = "$&p1r"
   end
   if run eq 2
     set qinj65 = "$&q"
+    set p165 = "$&p1r"
   end
   let run = run + 1
 end
@@ -139,6 +194,12 @@ foreach vc 0.05 0.1 0.15 0.2 0.25 0.3
     set rmax = "$&r"
   end
 end
+let t0l = $cin*1e-12*($r4v - $r3v)*1e-3/9n*1e6
+echo "int_t0loop_us = $&t0l"
+echo "int_residue_1na_mv = $r3v"
+echo "int_residue_10na_mv = $r4v"
+echo "int_in_phi1_0v55_mv = $p155"
+echo "int_in_phi1_0v65_mv = $p165"
 echo "int_ramp_start_mv = $rampstart"
 echo "int_qinj_fc = $qinj"
 echo "int_qinj_fc_0v55 = $qinj55"

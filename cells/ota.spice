@@ -10,11 +10,12 @@
 * Wells: BN1, the drain-side nfet p-wells of the input pair, fed from VDD by a pseudo-resistor;
 * BP1, the drain-side pfet n-wells, fed towards VSS by a pseudo-resistor. Each settles where the
 * pseudo-resistor's current meets the well's own junction current: 0.4..0.5 V forward at tt.
-* BN2 and BP2, the source-side wells, follow NB and PB through pseudo-resistors: NB is an LVT
-* nfet's Vgs at 10 nA and PB lies an LVT pfet's |Vgs| below VDD, so their forward bias is about
-* 0.3 V at tt, more at the slow corner and near nil at the fast one, where the pfets alone would
-* otherwise starve the tail of its headroom (a source-side well on the far rail put the trip
-* 23 mV off at fast). The load pair's nfets sit in the substrate (VSS): weaker, which holds the
+* The source-side wells of the input pair sit on NB and PB themselves: NB is an LVT nfet's Vgs at
+* 10 nA and PB lies an LVT pfet's |Vgs| below VDD, so their forward bias is about 0.3 V at tt, more
+* at the slow corner and near nil (pfets: reverse) at the fast one, where the pfets would otherwise
+* take the tail's headroom (a source-side well on the far rail put the trip 23 mV off at fast).
+* Tied directly, not through pseudo-resistors: long MOS diodes there dropped 0.17 V and cut gm
+* from 3.7 to 2.8 uS at tt (design notes). Their junctions draw pA from the bias lines. The load pair's nfets sit in the substrate (VSS): weaker, which holds the
 * mirror node X near the output's level at every corner.
 .subckt ota INP INM OUT PB NB VDD VSS
 * ---- input pair: I1 (INP -> X), I4 (INM -> OUT), rails SPA / SNA
@@ -28,10 +29,12 @@ XI2b X X SPB VSS VSS VSS BP1 PB cinv
 XI3a X OUT SPB VSS VSS VSS BP1 PB cinv
 XI3b X OUT SPB VSS VSS VSS BP1 PB cinv
 * ---- tails (bias units: PB pfet_01v8_lvt W=4 L=2 = 10 nA, NB nfet_01v8_lvt W=4 L=2 = 10 nA)
-* input pair source and sink: 36 units each; at tt they hold about 0.1 V and set the current
-* (gm 4 uS); at the slow corner they leave saturation and the composites set it
-XMSA SPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=4 ad=20.88 as=31.32 pd=1.16 ps=75.2
-XMKA SNA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=2 nf=4 ad=20.88 as=31.32 pd=1.16 ps=75.2
+* input pair source and sink: W=136 L=2 in four fingers (34 unit widths; a wide finger carries a
+* little less per um than the unit, so the current is the measured one, not a copy); at tt they hold about
+* 0.1 V and set the current (gm 3.5 uS, 222 nA in all against the 230 nA row; 36 units gave 232 nA
+* for 3.7 uS); at the slow corner they leave saturation and the composites set it
+XMSA SPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=136 l=2 nf=4 ad=19.72 as=29.58 pd=1.16 ps=71.16
+XMKA SNA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=136 l=2 nf=4 ad=19.72 as=29.58 pd=1.16 ps=71.16
 * load pair source: 8 units (80 nA); holds X up, no gm of its own (common mode on a shared source)
 XMSB SPB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * ---- pseudo-resistors (edge dummies in the layout): MOS diodes, nA while far from their level,

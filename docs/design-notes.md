@@ -114,3 +114,49 @@ sb_width holds it within 1..5 us. Spikebuf bench (schematic): width 2.55 us tt, 
 fast, 2.80 at tt and 0 C, where the flop now toggles. At the slow corner (ss, 0 C, 0.55 V) the flop
 needs its clock high for about 40 us (spikebuf deck with a 40 us pulse), longer than the period at
 10 nA; no stretch can serve there, and the slow corner's neuron rows stay open (signoff/pending).
+
+## OTA: a wide pfet finger carried a fifth of the current per um
+The first cut of the new composite (pfet_01v8, L=0.15, source-side W=384 in one finger, drain-side
+W=128) carried 15 nA at the slow corner (ss, 0 C, 0.55 V, 0.25 V of drive, source-side well 0.3 V
+forward), where the single-device table promised about 120 nA. Cause: the kit bins the pfet by
+finger width, and a wide finger carries much less per um than a narrow one: 0.325 nA/um at W=1,
+0.087 at W=5, 0.061 at W=64 in one finger, 0.378 at W=64 in 64 fingers (scratch runs at the slow
+corner, Vds 0.15 V). Fix: every pfet of the composite is drawn in 1 um fingers (nf = W); the same
+current costs a fifth of the gate and drain capacitance. The nfet shows no such effect (0.39..0.58
+nA/um from W=0.42 to 64 at L=0.35).
+
+## OTA: source-side wells on the far rail took the tail's headroom at fast
+With every well fed towards the far rail, the pfets at ff and 70 C were so strong that the tail
+node SPA fell to 0.32..0.36 V, a few mV above the input: the input pair's pfet stack had no
+headroom, the gain fell below 0 dB over the output range and the trip moved 23..64 mV (ota
+characterisation at fast, schematic). Cause: the pfet's current per um moves about 100x from the
+slow to the fast corner at the drive the 0.3 V input leaves, the nfet's about 25x. Fix: the
+source-side wells, which set the composite's current, sit on the bias lines (nfet p-wells on NB,
+pfet n-wells on PB): their forward bias follows the bias devices' thresholds, about 0.3 V at tt,
+more at slow and none (pfets: reverse) at fast. Trip at fast: -5.9 mV.
+
+## OTA: pseudo-resistors from the bias lines to the source-side wells starved the pair
+Long LVT MOS diodes (W=0.42 L=4) between NB/PB and the source-side wells left those wells 0.17 V
+short of the bias lines (BN2 at 0.135 V against NB at 0.30 V, tt): the diodes need that much
+gate-source voltage to pass the wells' own junction and diode currents. gm at tt fell from 3.7 to
+2.8 uS. Fix: the source-side wells are tied to the bias lines directly; only the drain-side wells
+are fed by pseudo-resistors from the far rail.
+
+## integrator bench: IN floating at the operating point left the wells wrong
+The first T0_loop run put IN 5 mV below VREF in phi2 at tt. Cause: with every boosted switch open at
+t = 0, IN has no DC path, so the operating point floated it to about 0.05 V and the OTA's output
+to the rail; the pseudo-resistor wells, which need milliseconds to move, kept the levels of that
+state for the whole 12 us run. Fix: the bench holds every IN at VREF for the operating point
+(.ic), as the soma's fixture does.
+
+## comparator: two choices between delay and offset
+The comparator from the first landing fired 0.38 us after the crossing at tt (two-slope bench),
+but its offset moved 4.4 mV over 0..70 C and 2.9 mV over supply, and its 3-sigma offset was 13.8 mV.
+The new comparator (clamp on X, a replica-referenced second stage, nfets on VSS) holds its offset
+within 0.5 mV over temperature and supply at tt and slow and has a 3-sigma offset of 8.6 mV, but
+fires 0.62 us after the crossing. Through the 0.5 %/mV of gain that an offset move costs, the old
+one spends most of the supply row (1 %) by itself; the new one adds about 0.3 us to the dead time
+(deadtime bench at tt: T0 1.30 us with the old comparator, about 1.60 us with the new one, read
+from the spike times since the bench's 10 nA run was too short for three periods with Cf = 1 pF).
+The new one is kept: its offset serves the tempco and supply rows, which the dead time does not
+reach at slow either way. The delay attempts are in runs/cmp_delay.md.
