@@ -29,20 +29,21 @@ XI2b X X SPB VSS VSS VSS BP1 PB cinv
 XI3a X OUT SPB VSS VSS VSS BP1 PB cinv
 XI3b X OUT SPB VSS VSS VSS BP1 PB cinv
 * ---- tails (bias units: PB pfet_01v8_lvt W=4 L=2 = 10 nA, NB nfet_01v8_lvt W=4 L=2 = 10 nA)
-* input pair source and sink: W=136 L=2 in four fingers (34 unit widths; a wide finger carries a
+* input pair source and sink: W=128 L=2 in four fingers (32 unit widths; a wide finger carries a
 * little less per um than the unit, so the current is the measured one, not a copy); at tt they hold about
-* 0.1 V and set the current (gm 3.5 uS, 222 nA in all against the 230 nA row; 36 units gave 232 nA
+* 0.1 V and set the current (gm 3.5 uS, 223 nA in all against the 230 nA row; 36 units gave 232 nA
 * for 3.7 uS); at the slow corner they leave saturation and the composites set it
-XMSA SPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=136 l=2 nf=4 ad=19.72 as=29.58 pd=1.16 ps=71.16
-XMKA SNA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=136 l=2 nf=4 ad=19.72 as=29.58 pd=1.16 ps=71.16
+XMSA SPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=4 ad=18.56 as=27.84 pd=1.16 ps=67.16
+XMKA SNA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=4 ad=18.56 as=27.84 pd=1.16 ps=67.16
 * load pair source: 8 units (80 nA); holds X up, no gm of its own (common mode on a shared source)
 XMSB SPB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * ---- pseudo-resistors (edge dummies in the layout): MOS diodes, nA while far from their level,
 * sub-pA near it
-* BN1 from VDD: LVT pfet diode, W=0.42 L=0.5
-XPN1 BN1 BN1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* BP1 to VSS: LVT nfet diode, W=0.42 L=0.5
-XPP1 BP1 BP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BN1 from VDD: LVT pfet diode, W=1 L=0.35 (W=0.42 L=0.5 left BN1 at 0.33 V at slow, less forward
+* bias than the source-side wells on NB; W=4 put it at 0.58 V at fast, forward-biasing OUT's junctions)
+XPN1 BN1 BN1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* BP1 to VSS: LVT nfet diode, W=1 L=0.15
+XPP1 BP1 BP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- parasitic well junctions (areas in um2, perimeters in um, estimated from the arrays)
 * drain-side p-wells (4 x W=30 nfets of the input pair) to their deep n-well, about 160 um2; the
 * source-side ones (4 x W=60) about 280 um2. Returned to VSS: the kit's diode gives ngspice 45 no operating point
