@@ -1,16 +1,17 @@
 * deadtime: the soma at the default code; T0 = (10/f(10 nA) - 1/f(1 nA))/9 from rates over
-* three periods each (row dead_time); maximum step 0.2 us (0.05 us at 10 nA), fixture.spice. benches/deadtime_post.py computes it and fails if a rate is missing.
+* three periods each (row dead_time), from SPIKE's rising edges; maximum step 0.2 us (0.05 us at
+* 10 nA), fixture.spice. benches/deadtime_post.py computes it and fails if a rate is missing.
 .include benches/fixture.spice
 .control
 alterparam isyn=1e-9
 reset
-save v(spike) v(q)
+save v(spike)
 tran 100n 1.2m 0 0.2u
-wrdata dead_1n.txt v(spike) v(q)
+wrdata dead_1n.txt v(spike)
 alterparam isyn=1e-8
 reset
-save v(spike) v(q)
+save v(spike)
 tran 10n 100u 0 0.05u
-wrdata dead_10n.txt v(spike) v(q)
+wrdata dead_10n.txt v(spike)
 .endc
 .end

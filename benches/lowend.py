@@ -8,7 +8,7 @@ from measure.rates import lowend_err_pct
 def main():
     corner = Corner()
     code, gain, _, _ = corner.trim(default_code())
-    f = corner.rates(code, [1e-10], temp=corner.temp, vdd=corner.vdd, tag="lowend")[1e-10]
+    f = corner.rates(code, [1e-10], temp=corner.temp, vdd=corner.vdd)[1e-10]
     print(f"code = {code}")
     print(f"rate_100pa_hz = {f:.6g}")
     print(f"err_pct = {lowend_err_pct(f, gain * 1e12):.4g}")

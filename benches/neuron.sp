@@ -1,24 +1,28 @@
-* neuron: the soma at the default trim code; rates at 100 pA, 1 nA and 10 nA (rows function_tt, function)
-* The spike and flop waveforms go to files; benches/neuron_post.py turns them into rates.
+* neuron: the soma at the default trim code; rates at 100 pA, 1 nA and 10 nA (rows function_tt,
+* function) and the counter flop's misses (row counter). The SPIKE and Q waveforms go to files;
+* benches/neuron_post.py takes the rates from SPIKE's rising edges alone and counts, apart, the
+* spikes after which Q does not toggle exactly once.
 * Run lengths: 2 periods at 100 pA, 4 at 1 nA and 10 nA, from the first spike on (the first ramp,
-* from the operating point, is not a period; every period starts from a reset). Maximum step
-* 0.2 us (0.05 us at 10 nA): the resets must be resolved (fixture.spice).
+* from the operating point, is not a period; every period starts from a reset), with room for a
+* soma about 25 % slow (the function row allows 20 %), so that a slow corner gives a figure, not
+* a missing rate. Maximum step 0.2 us (0.05 us at 10 nA): the resets must be resolved
+* (fixture.spice).
 .include benches/fixture.spice
 .control
 alterparam isyn=1e-10
 reset
 save v(spike) v(q)
-tran 1u 6.5m 0 0.2u
+tran 1u 8m 0 0.2u
 wrdata neuron_100p.txt v(spike) v(q)
 alterparam isyn=1e-9
 reset
 save v(spike) v(q)
-tran 100n 1.2m 0 0.2u
+tran 100n 1.35m 0 0.2u
 wrdata neuron_1n.txt v(spike) v(q)
 alterparam isyn=1e-8
 reset
 save v(spike) v(q)
-tran 10n 130u 0 0.05u
+tran 10n 140u 0 0.05u
 wrdata neuron_10n.txt v(spike) v(q)
 .endc
 .end

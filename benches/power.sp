@@ -5,8 +5,8 @@
 .control
 alterparam isyn=1e-9
 reset
-save v(spike) v(q) i(vdd) i(vref)
+save v(spike) i(vdd) i(vref)
 tran 100n 1.3m 0 0.2u
-wrdata power_1n.txt v(spike) v(q) i(vdd) i(vref)
+wrdata power_1n.txt v(spike) i(vdd) i(vref)
 .endc
 .end

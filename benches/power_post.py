@@ -3,15 +3,15 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.bench import load, mean_power, spikes_and_flop  # noqa: E402
+from measure.bench import load, mean_power, spike_edges  # noqa: E402
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    t, (spike, q, i_vdd, i_vref) = load(os.path.join(folder, "power_1n.txt"), 4)
-    edges = spikes_and_flop(t, spike, q, vdd)
+    t, (spike, i_vdd, i_vref) = load(os.path.join(folder, "power_1n.txt"), 3)
+    edges = spike_edges(t, spike, vdd)
     if len(edges) < 3:
         raise SystemExit(f"power: {len(edges)} spikes, need 3 for two whole periods")
     # whole periods from the second spike to the last

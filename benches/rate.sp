@@ -3,8 +3,8 @@
 .control
 alterparam isyn=1e-9
 reset
-save v(spike) v(q)
+save v(spike)
 tran 100n 1.2m 0 0.2u
-wrdata rate_1n.txt v(spike) v(q)
+wrdata rate_1n.txt v(spike)
 .endc
 .end

@@ -3,16 +3,24 @@
 Each deck includes the corner's $SIGNOFF_HEADER (models, temperature, seed, parameters) and
 $SIGNOFF_NETLIST (the listed leaf cells), then the same bench fixture as the neuron decks
 (benches/fixture.spice, which includes cells/soma.spice). Every ngspice run is one process on
-one thread in its own folder under $SIGNOFF_DIR; a run that fails, or prints an error, stops
-the bench with a non-zero exit. Runs are limited by simulated time, never by wall-clock time.
+one thread in its own folder under $SIGNOFF_DIR; independent runs (the 1 nA and 8 nA transients
+of a gain, the gains at several temperatures or supplies) go side by side, at most PARALLEL at
+once. A run that fails, or prints an error, stops the bench with a non-zero exit. Runs are
+limited by simulated time, never by wall-clock time.
+
+Rates come from SPIKE's rising edges alone; the counter flop on SPIKE is the bench's load, and
+whether it toggles is the neuron bench's figure (counter_misses), never a reason to stop here.
+Every process of a sample draws the same mismatch: signoff's header sets the seed, and the soma
+decks differ only in .control lines.
 """
 import os
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from measure.bench import load, spikes_and_flop  # noqa: E402
+from measure.bench import load, spike_edges  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.rates import g_trim, rate_hz  # noqa: E402
 from measure.trim import trim_search  # noqa: E402
@@ -25,11 +33,76 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{ROOT}' )
 """
 
+# ngspice processes of one bench at once (one thread each)
+PARALLEL = 2
 # periods averaged for a rate, counted from the first spike on (the first ramp starts from the
 # operating point, every later one from a reset); periods at tt differ by less than 0.05 %
-PERIODS = {1e-10: 2, 3e-10: 3, 1e-9: 4, 3e-9: 4, 8e-9: 4, 1e-8: 4}
+PERIODS = {1e-10: 2, 3e-10: 3, 1e-9: 4, 3e-9: 4, 1e-8: 4}
+# the production trim's gain, and every gain compared with it (tempco, supply): eight periods at
+# 1 nA and 8 nA (the specification's trim)
+GAIN_CURRENTS = (1e-9, 8e-9)
+GAIN_PERIODS = 8
 # longest step: the resets (tens of ns) must be resolved (benches/fixture.spice)
 TMAX = 0.2e-6
+
+
+def ngspice_failure(log, returncode):
+    """The reason a finished ngspice run cannot be trusted, or None."""
+    bad = [ln for ln in log.splitlines() if ln.lower().startswith(("error", "fatal"))
+           or "timestep too small" in ln.lower() or "simulation(s) aborted" in ln.lower()]
+    if returncode != 0 or bad:
+        return "; ".join(bad[:3]) or f"exit {returncode}"
+    return None
+
+
+def run_side_by_side(jobs, parallel=PARALLEL, poll=0.2):
+    """Run commands, at most `parallel` at once, in the order given; returns their logs in that order.
+
+    jobs: list of (argv, folder). Each command's stdout and stderr go to folder/run.log. When one
+    fails (non-zero exit, or an error line in its log), the runs still going are stopped and
+    SystemExit names the failed folder. The wait is a poll of the runs' own exit, not a time limit.
+    """
+    if parallel < 1:
+        raise ValueError("parallel must be at least 1")
+    logs = [None] * len(jobs)
+    todo = list(enumerate(jobs))
+    running = []          # (index, folder, Popen, log file)
+    failed = None
+    try:
+        while (todo and failed is None) or running:
+            while todo and failed is None and len(running) < parallel:
+                k, (argv, folder) = todo.pop(0)
+                out = open(os.path.join(folder, "run.log"), "w")
+                running.append((k, folder, subprocess.Popen(argv, cwd=folder, stdout=out,
+                                                            stderr=subprocess.STDOUT), out))
+            still = []
+            for k, folder, proc, out in running:
+                if proc.poll() is None:
+                    still.append((k, folder, proc, out))
+                    continue
+                out.close()
+                with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as f:
+                    logs[k] = f.read()
+                why = ngspice_failure(logs[k], proc.returncode)
+                if why and failed is None:
+                    failed = f"ngspice failed in {folder}: {why}"
+            running = still
+            if failed:
+                for _, _, proc, out in running:
+                    proc.kill()
+                    proc.wait()
+                    out.close()
+                running = []
+            elif running:
+                time.sleep(poll)
+    finally:
+        for _, _, proc, out in running:
+            proc.kill()
+            proc.wait()
+            out.close()
+    if failed:
+        raise SystemExit(failed)
+    return logs
 
 
 class Corner:
@@ -58,9 +131,14 @@ class Corner:
         if vdd is not None:
             lines.append(f".param vdd={vdd:g}")
         if self.mim != 1:
-            # MIM capacitance scaled by {mim} (trim_mim): area capacitance and edge pinned. Written
-            # in the kit's own form: ngspice keeps a .param with a GAUSS term over a later plain
-            # one, so a plain override is silently ignored (docs/design-notes.md)
+            # MIM capacitance at {mim} of the kit's nominal (trim_mim: 0.85 and 1.15), area
+            # capacitance and edge pinned, at every corner. The row scales the nominal on purpose,
+            # not the corner's own value: 0.85..1.15 of nominal brackets the kit's cap corners
+            # (-11 %..+11.5 %), and scaling a corner's value again (cap low 0.89 x 0.85, cap high
+            # 1.115 x 1.15) would ask a raw gain error of -22 %..+32 %, more than the trim reaches
+            # (plan, Gain and trim; review V2). Written in the kit's own form: ngspice keeps a
+            # .param with a GAUSS term over a later plain one, so a plain override is silently
+            # ignored (docs/design-notes.md)
             lines.append(f".param sw_cap_mim_ca = {{{2.0e-15 * self.mim:.6g}}} + 0*GAUSS(0,0.027,1)")
             lines.append(".param sw_cap_mim_dw = {1.5e-7} + 0*AGAUSS(0,2.4e-08,1)")
         lines.append(f".include {self.netlist}")
@@ -68,8 +146,8 @@ class Corner:
             lines.append(f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}")
         return "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
 
-    def run(self, text, tag):
-        """Run one deck in its own folder; returns (folder, log). Exits non-zero on any failure."""
+    def _folder(self, text, tag):
+        """A fresh numbered folder holding the deck and its .spiceinit."""
         self.runs += 1
         where = os.path.join(self.folder, f"{self.runs:03d}_{tag}")
         os.makedirs(where, exist_ok=True)
@@ -77,37 +155,70 @@ class Corner:
             f.write(SPICEINIT)
         with open(os.path.join(where, "run.sp"), "w") as f:
             f.write(text)
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
-        log = proc.stdout + proc.stderr
-        with open(os.path.join(where, "run.log"), "w") as f:
-            f.write(log)
-        bad = [ln for ln in log.splitlines() if ln.lower().startswith(("error", "fatal"))
-               or "timestep too small" in ln.lower() or "simulation(s) aborted" in ln.lower()]
-        if proc.returncode != 0 or bad:
-            raise SystemExit(f"ngspice failed in {where}: " + ("; ".join(bad[:3]) or f"exit {proc.returncode}"))
-        return where, log
+        return where
 
-    def rates(self, code, currents, temp=None, vdd=None, tag="rates"):
-        """Spike rates (Hz) at each synapse current, at one trim code, in one ngspice process."""
-        control = [f"alterparam code={code}"]
-        for k, current in enumerate(currents):
-            period = 1.0 / (5e12 * current)
-            stop = period * (PERIODS[current] + 1.1) * 1.3  # room for a soma 25 % slow
-            control += [f"alterparam isyn={current:g}", "reset", "save v(spike) v(q)",
-                        f"tran {period / 200:.4g} {stop:.4g} 0 {min(period / 400, TMAX):.4g}",
-                        f"wrdata r{k}.txt v(spike) v(q)"]
-        where, _ = self.run(self.deck(control, temp, vdd), tag)
-        level_vdd = self.vdd if vdd is None else vdd
+    def run_many(self, decks):
+        """Run decks [(text, tag)] side by side (at most PARALLEL at once); returns [(folder, log)]."""
+        folders = [self._folder(text, tag) for text, tag in decks]
+        logs = run_side_by_side([(["ngspice", "-b", "run.sp"], where) for where in folders])
+        return list(zip(folders, logs))
+
+    def run(self, text, tag):
+        """Run one deck in its own folder; returns (folder, log). Exits non-zero on any failure."""
+        return self.run_many([(text, tag)])[0]
+
+    def rate_deck(self, code, current, periods, temp=None, vdd=None):
+        """One transient at one code and synapse current; SPIKE goes to spike.txt."""
+        period = 1.0 / (5e12 * current)
+        stop = period * (periods + 1.1) * 1.3  # room for a soma 25 % slow
+        control = [f"alterparam code={code}", f"alterparam isyn={current:g}", "reset",
+                   "save v(spike)",
+                   f"tran {period / 200:.4g} {stop:.4g} 0 {min(period / 400, TMAX):.4g}",
+                   "wrdata spike.txt v(spike)"]
+        return self.deck(control, temp, vdd)
+
+    def rates_many(self, points):
+        """Spike rates (Hz) for points [(code, current, periods, temp, vdd)], run side by side.
+
+        Each point is its own ngspice process; the longest runs (lowest currents) start first.
+        Returns {point: rate}. A missing or garbled waveform, or too few spikes, stops the bench.
+        """
+        order = sorted(points, key=lambda p: (p[1], p[3] is None, p[3] or 0, p[4] or 0))
+        decks = []
+        for code, current, periods, temp, vdd in order:
+            tag = f"c{code}_{current * 1e12:.0f}pa" + (f"_{temp:g}c" if temp is not None else "") \
+                + (f"_{vdd * 1e3:.0f}mv" if vdd is not None else "")
+            decks.append((self.rate_deck(code, current, periods, temp, vdd), tag))
         out = {}
-        for k, current in enumerate(currents):
-            t, (spike, q) = load(os.path.join(where, f"r{k}.txt"), 2)
-            out[current] = rate_hz(spikes_and_flop(t, spike, q, level_vdd), periods=PERIODS[current], skip=0)
+        for point, (where, _) in zip(order, self.run_many(decks)):
+            code, current, periods, temp, vdd = point
+            level_vdd = self.vdd if vdd is None else vdd
+            try:
+                t, (spike,) = load(os.path.join(where, "spike.txt"), 1)
+                out[point] = rate_hz(spike_edges(t, spike, level_vdd), periods=periods, skip=0)
+            except MeasureError as err:
+                raise SystemExit(f"rate at code {code}, {current:g} A in {where}: {err}") from None
         return out
 
+    def rates(self, code, currents, temp=None, vdd=None):
+        """Spike rates (Hz) at each synapse current, at one trim code: {current: rate}."""
+        pts = [(code, c, PERIODS[c], temp, vdd) for c in currents]
+        got = self.rates_many(pts)
+        return {p[1]: got[p] for p in pts}
+
+    def gains(self, conditions):
+        """g_trim in kHz/nA at each (code, temp, vdd): 1 nA and 8 nA over GAIN_PERIODS periods.
+
+        Every transient of every condition runs side by side (at most PARALLEL at once).
+        """
+        pts = {cond: [(cond[0], c, GAIN_PERIODS, cond[1], cond[2]) for c in GAIN_CURRENTS]
+               for cond in conditions}
+        got = self.rates_many([p for ps in pts.values() for p in ps])
+        return {cond: g_trim(got[ps[0]], got[ps[1]]) * 1e-12 for cond, ps in pts.items()}
+
     def gain(self, code, temp=None, vdd=None):
-        """g_trim in kHz/nA at a code: rates at 1 nA and 8 nA."""
-        f = self.rates(code, [1e-9, 8e-9], temp, vdd, tag=f"gain_c{code}")
-        return g_trim(f[1e-9], f[8e-9]) * 1e-12  # Hz/A to kHz/nA
+        """g_trim in kHz/nA at a code: rates at 1 nA and 8 nA, the two transients side by side."""
+        return self.gains([(code, temp, vdd)])[(code, temp, vdd)]
 
     def vthr_table(self, temp=None, vdd=None):
         """VTHR at every code from a DC run of the divider alone (threshold cell, VREF through 10 kOhm)."""
@@ -127,8 +238,11 @@ class Corner:
         table = {}
         for line in log.splitlines():
             if line.startswith("vthr_"):
-                name, value = line.split("=")
-                table[int(name.strip()[5:])] = float(value)
+                try:
+                    name, value = line.split("=")
+                    table[int(name.strip()[5:])] = float(value)
+                except ValueError:
+                    raise SystemExit(f"the divider's DC run printed a garbled line: {line!r}") from None
         if sorted(table) != list(range(32)):
             raise SystemExit(f"the divider's DC run gave VTHR for {len(table)} of 32 codes")
         wrong = [c for c, v in table.items() if not 0 < v < self.vref]

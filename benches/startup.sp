@@ -5,13 +5,13 @@
 .control
 alterparam isyn=1e-9
 reset
-save v(spike) v(q)
+save v(spike)
 tran 100n 1.3m 0 0.2u
-wrdata startup_ref.txt v(spike) v(q)
+wrdata startup_ref.txt v(spike)
 alterparam ramp0=0
 reset
-save v(spike) v(q)
+save v(spike)
 tran 100n 12m 0 0.2u uic
-wrdata startup_ramp.txt v(spike) v(q)
+wrdata startup_ramp.txt v(spike)
 .endc
 .end

@@ -1,9 +1,12 @@
 """trim: the production trim at 27 C and 0.6 V (rows gain, gain_mismatch, trim_mim).
 
-Rates over four periods at 1 nA and 8 nA at the default code give the untrimmed gain; the
-needed swing follows from gain ~ 1/dV, the code from VTHR(code) of a DC run of the divider,
-then neighbours until both are worse. Also prints the comparator's offset at this corner and
-sample, from a DC sweep of the comparator alone.
+Rates over eight periods at 1 nA and 8 nA at the default code give the untrimmed gain; the
+needed swing follows from gain ~ 1/dV, the code from VTHR(code) of a DC run of the divider at
+this corner, and that code is measured; a neighbour is measured only if its gain misses
+5.00 kHz/nA by more than half a step (measure/trim.py). The 1 nA and 8 nA transients of a code
+run side by side, one thread each. With SIGNOFF_MIM set (row trim_mim) the MIM is 0.85 or 1.15 of
+the kit's nominal (benches/somarun.py says why the nominal). Also prints the comparator's offset
+at this corner and sample, from a DC sweep of the comparator alone.
 """
 from somarun import Corner, default_code
 
@@ -29,6 +32,7 @@ def main():
     code, gain, untrimmed, trace = corner.trim(default_code())
     print("trace: " + ", ".join(f"code {c} -> {g:.4f} kHz/nA" for c, g in trace))
     print(f"code = {code}")
+    print(f"codes_measured = {len(trace)}")
     print(f"gain_untrimmed_khz_per_na = {untrimmed:.5g}")
     print(f"gain_khz_per_na = {gain:.5g}")
     print(f"cmp_offset_mv = {comparator_offset_mv(corner):.4g}")

@@ -1,4 +1,4 @@
-"""Reading the soma's bench waveforms: spike edges, the counter flop, whole-period averages.
+"""Reading the soma's bench waveforms: spike edges, the counter flop's misses, whole-period averages.
 
 Used by the post scripts of the neuron decks and by the command benches. The waveform files
 are ngspice `wrdata` output: pairs of columns (time, value) for each saved vector, in the order
@@ -21,34 +21,49 @@ def load(path, nvec):
     return t, [cols[2 * k + 1] for k in range(nvec)]
 
 
-# a spike that rises less than this before the end of a run is dropped: the flop toggles about
-# 0.2 us after SPIKE rises at tt, and a run may stop in between
+def spike_edges(t, spike, vdd):
+    """Rising edges of SPIKE (crossings of VDD/2): every rate comes from these alone.
+
+    The counter flop on SPIKE is the bench's load, not its clock of record: whether it toggles is
+    judged apart (counter_misses), so a flop that cannot toggle (the kit's hd flop at ss, 0 C,
+    0.55 V) never hides the rates. Raises MeasureError when SPIKE never rises.
+    """
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"VDD must be positive, not {vdd!r}")
+    every = edge_times(t, spike, vdd / 2, edge="rise")
+    if every.size == 0:
+        raise MeasureError("SPIKE never rises: the soma does not spike")
+    return every
+
+
+# a spike that rises less than this before the end of a run is not judged for the counter flop:
+# the flop toggles about 0.2 us after SPIKE rises at tt, and a run may stop in between
 TAIL = 2e-6
 
 
-def spikes_and_flop(t, spike, q, vdd, after=0.0):
-    """Rising edges of SPIKE from `after` on, after checking that the flop toggles once per spike.
+def counter_misses(t, spike, q, vdd, after=0.0):
+    """Judged spikes whose interval does not hold exactly one toggle of the counter flop's Q.
 
-    Each interval from one spike's rising edge to the next (and after the last one) must hold
-    exactly one transition of the toggle flop's Q; Q is not judged before the first spike.
-    Spikes before `after` (the start-up bench's supply ramp, when the flop is not yet powered)
-    are neither judged nor returned, nor is a spike less than TAIL before the end of the run.
+    A spike's interval runs from its rising edge to the next spike's (judged or not), or to the
+    end of the run. Spikes before `after` (a supply ramp, when the flop is not yet powered) and
+    spikes less than TAIL before the end of the run are not judged. Returns (misses, judged);
+    raises MeasureError when no spike can be judged (a count over nothing is not a pass).
     """
     level = vdd / 2
-    every = edge_times(t, spike, level, edge="rise")
+    every = spike_edges(t, spike, vdd)
     judged = (every >= after) & (every <= t[-1] - TAIL)
     if not judged.any():
-        raise MeasureError("SPIKE never rises: the soma does not spike")
+        raise MeasureError(f"no spike to judge the counter flop by: {every.size} spike(s), "
+                           f"none from {after * 1e6:.3g} us to {TAIL * 1e6:.3g} us before the end")
     q_edges = np.sort(np.concatenate([edge_times(t, q, level, edge="rise"),
                                       edge_times(t, q, level, edge="fall")]))
-    # each judged spike's interval ends at the next spike, judged or not
     bounds = list(every) + [t[-1]]
+    misses = 0
     for k in np.flatnonzero(judged):
         n = int(np.count_nonzero((q_edges >= bounds[k]) & (q_edges < bounds[k + 1])))
         if n != 1:
-            raise MeasureError(f"the counter flop toggled {n} times after the spike at "
-                               f"{every[k] * 1e6:.3f} us (expected once per spike)")
-    return every[judged]
+            misses += 1
+    return misses, int(np.count_nonzero(judged))
 
 
 def mean_power(t, currents, volts, start, stop):

@@ -1,10 +1,14 @@
-"""The trim search: which threshold code brings the gain to its target.
+"""The production trim: which threshold code brings the gain to its target, predicted and verified.
 
-Gain ~ 1/dV with dV = VREF - VTHR(code). From the gain at the default code the search predicts
-the dV the target needs, dV_needed = dV(default)*gain/target, takes the code whose dV is nearest,
-then steps to neighbouring codes until both neighbours of the best code are worse. Each code is
-measured at most once. The search is pure: gain_at_code runs the simulation, vthr comes from a
-DC run of the divider at the same corner (benches/threshold.sp prints it).
+Gain ~ 1/dV with dV = VREF - VTHR(code). From the gain g at the default code the search predicts
+the swing the target needs, dV_needed = dV(default)*g/target, and measures the code whose dV is
+nearest. A neighbour is measured only if that gain misses the target by more than half a step:
+half the local gain step between the code and its neighbour on the target's side, predicted from
+the VTHR table by the same law through the measured gain, g*|dV(code)/dV(neighbour) - 1|. The
+search goes on from a neighbour that still misses on the same side, and ends with the best code
+measured. Each code is measured at most once; two measurements when the prediction holds. The
+search is pure: gain_at_code runs the simulation, vthr comes from a DC run of the divider at the
+same corner (benches/threshold.sp prints it).
 """
 import math
 
@@ -22,28 +26,41 @@ def vthr_table(figures, codes=range(32)):
     return table
 
 
+def half_step(gain, dv_code, dv_other):
+    """Half the predicted gain step from a code (measured gain, dV) to another code's dV (1/dV law)."""
+    return abs(gain * (dv_code / dv_other - 1.0)) / 2.0
+
+
 def trim_search(gain_at_code, vthr, vref, default_code, target=5.0, codes=range(32)):
-    """Search the code whose gain (kHz/nA) is nearest target; returns (code, gain, trace).
+    """Predict and verify the code whose gain (kHz/nA) is nearest target; returns (code, gain, trace).
 
     gain_at_code(code) -> gain in kHz/nA (runs the simulation); vthr {code: VTHR in V};
     vref in V. trace is the list of (code, gain) in the order measured.
-    Raises MeasureError when gain_at_code fails or returns no positive finite gain, or when the
-    best code is an end of the range and the target lies beyond it by more than half the step to
-    its neighbour (the range cannot bracket the target); the error's .best then holds
-    (code, gain, trace) of the best code found (None if nothing was measured).
+    Raises MeasureError on a missing or garbled VTHR, when gain_at_code fails or returns no
+    positive finite gain, or when the best code is an end of the range and misses the target,
+    beyond it, by more than half a step (the range cannot bracket the target); the error's .best
+    then holds (code, gain, trace) of the best code found (None if nothing was measured).
     """
     codes = list(codes)
     if not codes:
         raise MeasureError("no codes to search")
     if default_code not in codes:
         raise MeasureError(f"default code {default_code} is not among the codes")
-    if not target > 0:
+    try:
+        target = float(target)
+        vref = float(vref)
+    except (TypeError, ValueError):
+        raise MeasureError(f"target {target!r} and VREF {vref!r} must be numbers") from None
+    if not (math.isfinite(target) and target > 0):
         raise MeasureError(f"target must be positive, not {target!r}")
     dv = {}
     for c in codes:
         if c not in vthr:
             raise MeasureError(f"VTHR of code {c} is missing")
-        d = float(vref) - float(vthr[c])
+        try:
+            d = vref - float(vthr[c])
+        except (TypeError, ValueError):
+            raise MeasureError(f"VTHR of code {c} is not a number: {vthr[c]!r}") from None
         if not (math.isfinite(d) and d > 0):
             raise MeasureError(f"code {c}: VREF - VTHR = {d!r} V, must be positive")
         dv[c] = d
@@ -59,8 +76,7 @@ def trim_search(gain_at_code, vthr, vref, default_code, target=5.0, codes=range(
 
     def measure(c):
         try:
-            g = gain_at_code(c)
-            g = float(g)
+            g = float(gain_at_code(c))
         except MeasureError as e:
             raise MeasureError(f"gain at code {c} failed: {e}", best=best() if gains else None) from e
         except Exception as e:  # the simulation's own failure, reported as a measurement failure
@@ -73,34 +89,30 @@ def trim_search(gain_at_code, vthr, vref, default_code, target=5.0, codes=range(
         trace.append((c, g))
         return g
 
+    # predict from the default code, then verify
     g0 = measure(default_code)
     need = dv[default_code] * g0 / target
-    first = min(codes, key=lambda c: (abs(dv[c] - need), pos[c]))
-    if first not in gains:
-        measure(first)
+    predicted = min(codes, key=lambda c: (abs(dv[c] - need), pos[c]))
+    if predicted not in gains:
+        measure(predicted)
 
     while True:
-        b = min(gains, key=lambda k: (abs(gains[k] - target), pos[k]))
-        p = pos[b]
-        lower = order[p - 1] if p > 0 else None            # smaller dV: higher gain
-        upper = order[p + 1] if p + 1 < len(order) else None  # larger dV: lower gain
-        # the side the 1/dV law points to first, then the other one
-        sides = [upper, lower] if gains[b] > target else [lower, upper]
-        todo = [c for c in sides if c is not None and c not in gains]
-        if not todo:
-            break
-        measure(todo[0])
-
-    code, gain, tr = best()
-    p = pos[code]
-    # at an end of the range with the target beyond it: still the right code if the target lies
-    # within half a step (the step to its measured neighbour) of it, else the range is too short
-    beyond = (gain > target and p == len(order) - 1) or (gain < target and p == 0)
-    if beyond:
-        nb = order[p - 1] if p > 0 else order[p + 1] if len(order) > 1 else None
-        step = abs(gains[code] - gains[nb]) if nb in gains else 0.0
-        if abs(gain - target) > step / 2:
+        code, gain, tr = best()
+        p = pos[code]
+        # the neighbour on the target's side: a gain above target needs a larger dV
+        toward = (order[p + 1] if p + 1 < len(order) else None) if gain > target else \
+                 (order[p - 1] if p > 0 else None)
+        other = (order[p - 1] if p > 0 else None) if gain > target else \
+                (order[p + 1] if p + 1 < len(order) else None)
+        ref = toward if toward is not None else other
+        half = half_step(gain, dv[code], dv[ref]) if ref is not None else 0.0
+        if abs(gain - target) <= half:
+            return code, gain, tr
+        if toward is None:
             raise MeasureError(f"trim range cannot bracket {target} kHz/nA: best code {code} "
                                f"(end of range) gives {gain:.4g} kHz/nA, more than half a step "
-                               f"({step:.3g}) away", best=(code, gain, tr))
-    return code, gain, tr
+                               f"({2 * half:.3g}) away", best=(code, gain, tr))
+        if toward in gains:
+            # the target lies between two measured codes: the better of them is the trim
+            return code, gain, tr
+        measure(toward)

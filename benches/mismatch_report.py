@@ -1,0 +1,136 @@
+"""Report of `make mismatch`: the trimmed gain of each fixed-seed mismatch sample at tt.
+
+Reads the folder of `signoff sim signoff/soma.toml trim --corner tt --samples N` (each sample's
+run.log, where benches/trim.py printed code and gain) and signoff's own output, and writes a
+Markdown report: each sample's code, untrimmed and trimmed gain, the spread of the trimmed gain,
+and every failure (a sample whose log lacks a figure, a sample with no folder, signoff's exit
+status). signoff's own verdict lines on the rows are quoted, not judged again here.
+
+    python3 benches/mismatch_report.py --out build/mismatch --log build/mismatch.log \
+        --status 0 --samples 30 --command "..." > runs/mismatch.md
+Exits 1 when any sample failed or signoff's status is not 0, after writing the whole report.
+"""
+import argparse
+import datetime
+import glob
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from measure.errors import MeasureError  # noqa: E402
+from measure.spice import parse_figures  # noqa: E402
+
+FIGURES = ("code", "gain_untrimmed_khz_per_na", "gain_khz_per_na")
+
+
+def sample_folders(out, bench="trim"):
+    """{sample number: folder} of the sample runs under a signoff sim folder."""
+    found = {}
+    for folder in glob.glob(os.path.join(out, "spec", bench, "*sample_*")):
+        m = re.search(r"sample_(\d+)$", folder)
+        if m and os.path.isdir(folder):
+            found[int(m.group(1))] = folder
+    return found
+
+
+def read_sample(folder):
+    """(figures, None) from a sample's run.log, or (None, why) when the log cannot give them."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        return None, f"no run.log in {folder}"
+    with open(log, encoding="utf-8", errors="replace") as f:
+        text = f.read()
+    try:
+        return parse_figures(text, required=FIGURES), None
+    except MeasureError as err:
+        last = [ln.strip() for ln in text.splitlines() if ln.strip()][-1:] or ["(empty log)"]
+        return None, f"{err}; last line: {last[0][:200]}"
+
+
+def spread(values):
+    """n, least, greatest, mean, sigma (n - 1) and mean - 3 sigma, mean + 3 sigma."""
+    n = len(values)
+    mean = sum(values) / n
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1)) if n > 1 else float("nan")
+    return n, min(values), max(values), mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+        return head + (" with uncommitted changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+
+
+def report(out, log, status, samples, command):
+    """The report's lines and whether anything failed."""
+    lines = ["# Trimmed gain under mismatch at tt (make mismatch)", "",
+             f"Run {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')} on commit {commit()}: "
+             f"`{command}` (exit status {status}). Schematic figures at tt (27 C, 0.6 V), "
+             f"{samples} fixed-seed mismatch samples, each trimmed by benches/trim.py.", ""]
+    failed = status != 0
+    folders = sample_folders(out)
+    rows, gains, problems = [], [], []
+    for k in range(1, samples + 1):
+        if k not in folders:
+            problems.append(f"sample {k}: no run folder (signoff did not run it)")
+            continue
+        figs, why = read_sample(folders[k])
+        if why:
+            problems.append(f"sample {k}: {why}")
+            continue
+        gains.append(figs["gain_khz_per_na"])
+        rows.append(f"| {k} | {figs['code']:.0f} | {figs['gain_untrimmed_khz_per_na']:.5g} | "
+                    f"{figs['gain_khz_per_na']:.5g} | {figs.get('codes_measured', float('nan')):.0f} |")
+    extra = sorted(set(folders) - set(range(1, samples + 1)))
+    if extra:
+        problems.append(f"samples {extra} found beyond the {samples} asked for (a stale folder?)")
+    lines += ["| sample | code | untrimmed kHz/nA | trimmed kHz/nA | codes measured |",
+              "|---|---|---|---|---|"] + rows + [""]
+    if gains:
+        n, lo, hi, mean, sigma, m3, p3 = spread(gains)
+        lines += [f"Trimmed gain over {n} of {samples} samples: {lo:.5g} .. {hi:.5g} kHz/nA, mean "
+                  f"{mean:.5g}, sigma {sigma:.3g} (n - 1), mean - 3 sigma {m3:.5g}, mean + 3 sigma "
+                  f"{p3:.5g} kHz/nA.", ""]
+    else:
+        lines += ["No sample gave a trimmed gain.", ""]
+    if problems:
+        failed = True
+        lines += ["## Failures", ""] + [f"- {p}" for p in problems] + [""]
+    if status != 0:
+        lines += [f"signoff sim exited with status {status}.", ""]
+    quoted = []
+    if log and os.path.isfile(log):
+        with open(log, encoding="utf-8", errors="replace") as f:
+            quoted = [ln.rstrip() for ln in f if ln.startswith(("row ", "trim ", "Not a sign-off"))]
+    else:
+        failed = True
+        lines += [f"signoff's output {log!r} is missing.", ""]
+    if quoted:
+        lines += ["signoff's own lines (quoted from its output):", "", "```"] + quoted + ["```", ""]
+    return lines, failed or not gains
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", required=True, help="the folder given to signoff sim --out")
+    ap.add_argument("--log", required=True, help="signoff sim's output")
+    ap.add_argument("--status", type=int, required=True, help="signoff sim's exit status")
+    ap.add_argument("--samples", type=int, required=True)
+    ap.add_argument("--command", default="signoff sim signoff/soma.toml trim --corner tt")
+    args = ap.parse_args(argv)
+    lines, failed = report(args.out, args.log, args.status, args.samples, args.command)
+    print("\n".join(lines))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
