@@ -1,7 +1,7 @@
 """Report of `make mismatch`: the trimmed gain of each fixed-seed mismatch sample at tt.
 
 Reads the folder of `signoff sim signoff/soma.toml trim --corner tt --samples N` (each sample's
-run.log, where benches/trim.py printed code and gain) and signoff's own output, and writes a
+command.log, where benches/trim.py printed code and gain) and signoff's own output, and writes a
 Markdown report: each sample's code, untrimmed and trimmed gain, the spread of the trimmed gain,
 and every failure (a sample whose log lacks a figure, a sample with no folder, signoff's exit
 status). signoff's own verdict lines on the rows are quoted, not judged again here.
@@ -38,10 +38,10 @@ def sample_folders(out, bench="trim"):
 
 
 def read_sample(folder):
-    """(figures, None) from a sample's run.log, or (None, why) when the log cannot give them."""
-    log = os.path.join(folder, "run.log")
+    """(figures, None) from a sample's command.log, or (None, why) when the log cannot give them."""
+    log = os.path.join(folder, "command.log")
     if not os.path.isfile(log):
-        return None, f"no run.log in {folder}"
+        return None, f"no command.log in {folder}"
     with open(log, encoding="utf-8", errors="replace") as f:
         text = f.read()
     try:

@@ -55,51 +55,65 @@ def ngspice_failure(log, returncode):
     return None
 
 
+def _collect(folder, files):
+    """Close a run's stdout and stderr files and write and return its log, stdout then stderr."""
+    text = []
+    for f in files:
+        f.close()
+        with open(f.name, encoding="utf-8", errors="replace") as g:
+            text.append(g.read())
+    log = "".join(text)
+    with open(os.path.join(folder, "run.log"), "w") as f:
+        f.write(log)
+    return log
+
+
 def run_side_by_side(jobs, parallel=PARALLEL, poll=0.2):
     """Run commands, at most `parallel` at once, in the order given; returns their logs in that order.
 
-    jobs: list of (argv, folder). Each command's stdout and stderr go to folder/run.log. When one
-    fails (non-zero exit, or an error line in its log), the runs still going are stopped and
-    SystemExit names the failed folder. The wait is a poll of the runs' own exit, not a time limit.
+    jobs: list of (argv, folder). Each command's stdout goes to folder/run.out and its stderr to
+    folder/run.err, apart (ngspice's notes on stderr would otherwise land inside printed lines);
+    its log, stdout then stderr, is written to folder/run.log and returned. When one fails
+    (non-zero exit, or an error line in its log), the runs still going are stopped and SystemExit
+    names the failed folder. The wait is a poll of the runs' own exit, not a time limit.
     """
     if parallel < 1:
         raise ValueError("parallel must be at least 1")
     logs = [None] * len(jobs)
     todo = list(enumerate(jobs))
-    running = []          # (index, folder, Popen, log file)
+    running = []          # (index, folder, Popen, (stdout file, stderr file))
     failed = None
     try:
         while (todo and failed is None) or running:
             while todo and failed is None and len(running) < parallel:
                 k, (argv, folder) = todo.pop(0)
-                out = open(os.path.join(folder, "run.log"), "w")
-                running.append((k, folder, subprocess.Popen(argv, cwd=folder, stdout=out,
-                                                            stderr=subprocess.STDOUT), out))
+                out = (open(os.path.join(folder, "run.out"), "w"),
+                       open(os.path.join(folder, "run.err"), "w"))
+                running.append((k, folder, subprocess.Popen(argv, cwd=folder, stdout=out[0],
+                                                            stderr=out[1]), out))
             still = []
             for k, folder, proc, out in running:
                 if proc.poll() is None:
                     still.append((k, folder, proc, out))
                     continue
-                out.close()
-                with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as f:
-                    logs[k] = f.read()
+                logs[k] = _collect(folder, out)
                 why = ngspice_failure(logs[k], proc.returncode)
                 if why and failed is None:
                     failed = f"ngspice failed in {folder}: {why}"
             running = still
             if failed:
-                for _, _, proc, out in running:
+                for _, folder, proc, out in running:
                     proc.kill()
                     proc.wait()
-                    out.close()
+                    _collect(folder, out)
                 running = []
             elif running:
                 time.sleep(poll)
     finally:
-        for _, _, proc, out in running:
+        for _, folder, proc, out in running:
             proc.kill()
             proc.wait()
-            out.close()
+            _collect(folder, out)
     if failed:
         raise SystemExit(failed)
     return logs

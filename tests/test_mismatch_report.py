@@ -15,10 +15,10 @@ GOOD = "trace: code 19 -> 4.8300 kHz/nA, code 17 -> 4.9990 kHz/nA\ncode = {c}\nc
 def sim_folder(tmp_path, logs):
     out = tmp_path / "mc"
     for k, text in logs.items():
-        folder = out / "spec" / "trim" / f"tt_sample_{k}"
+        folder = out / "spec" / "trim" / f"tt_mim_1.0_temp_27_vdd_0.6_sample_{k}"
         folder.mkdir(parents=True)
         if text is not None:
-            (folder / "run.log").write_text(text)
+            (folder / "command.log").write_text(text)
     log = tmp_path / "sim.log"
     log.write_text("trim tt mismatch: gain_khz_per_na=4.97..5.03\n"
                    "row gain_mismatch, met on the schematic: 4.97 kHz/nA at tt\n")
@@ -52,7 +52,7 @@ def test_report_names_every_failure(tmp_path):
     assert failed
     assert "sample 2: log lacks figure(s) code" in text and "trim search failed" in text
     assert "sample 3: figure 'gain_khz_per_na'" in text
-    assert "sample 4: no run.log" in text
+    assert "sample 4: no command.log" in text
     assert "sample 5: no run folder" in text
     assert "exited with status 1" in text
     assert "1 of 5 samples" in text

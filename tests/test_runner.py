@@ -51,3 +51,16 @@ def test_failure_reasons():
     assert ngspice_failure("Circuit: soma\nrate = 5000\n", 0) is None
     assert ngspice_failure("ok\n", 1) == "exit 1"
     assert "too small" in ngspice_failure("Warning: timestep too small; time = 1e-6\n", 0)
+
+
+def test_stderr_never_lands_inside_printed_lines(tmp_path):
+    # ngspice writes notes on stderr while echo lines go to stdout: the log keeps both whole
+    folder = tmp_path / "j"
+    folder.mkdir()
+    code = ("import sys\nfor k in range(200):\n    sys.stdout.write(f'vthr_{k} = 0.1\\n'); "
+            "sys.stderr.write('Note: Starting dynamic gmin stepping\\n')")
+    log, = run_side_by_side([([sys.executable, "-c", code], str(folder))])
+    lines = log.splitlines()
+    assert sum(ln.startswith("vthr_") for ln in lines) == 200
+    assert all(ln == f"vthr_{ln[5:].split()[0]} = 0.1" for ln in lines if ln.startswith("vthr_"))
+    assert (folder / "run.log").read_text() == log
