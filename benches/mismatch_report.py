@@ -28,13 +28,17 @@ FIGURES = ("code", "gain_untrimmed_khz_per_na", "gain_khz_per_na")
 
 
 def sample_folders(out, bench="trim"):
-    """{sample number: folder} of the sample runs under a signoff sim folder."""
-    found = {}
-    for folder in glob.glob(os.path.join(out, "spec", bench, "*sample_*")):
+    """({sample number: folder}, nominal folder or None) of the runs under a signoff sim folder."""
+    found, nominal = {}, []
+    for folder in glob.glob(os.path.join(out, "spec", bench, "tt*")):
         m = re.search(r"sample_(\d+)$", folder)
-        if m and os.path.isdir(folder):
+        if not os.path.isdir(folder):
+            continue
+        if m:
             found[int(m.group(1))] = folder
-    return found
+        else:
+            nominal.append(folder)
+    return found, (nominal[0] if len(nominal) == 1 else None)
 
 
 def read_sample(folder):
@@ -77,8 +81,13 @@ def report(out, log, status, samples, command):
              f"`{command}` (exit status {status}). Schematic figures at tt (27 C, 0.6 V), "
              f"{samples} fixed-seed mismatch samples, each trimmed by benches/trim.py.", ""]
     failed = status != 0
-    folders = sample_folders(out)
+    folders, nominal = sample_folders(out)
     rows, gains, problems = [], [], []
+    if nominal:
+        figs, why = read_sample(nominal)
+        rows.append(f"| nominal (no mismatch) | {figs['code']:.0f} | {figs['gain_untrimmed_khz_per_na']:.5g} | "
+                    f"{figs['gain_khz_per_na']:.5g} | {figs.get('codes_measured', float('nan')):.0f} |"
+                    if figs else f"| nominal (no mismatch) | failed: {why} | | | |")
     for k in range(1, samples + 1):
         if k not in folders:
             problems.append(f"sample {k}: no run folder (signoff did not run it)")
@@ -110,7 +119,9 @@ def report(out, log, status, samples, command):
     quoted = []
     if log and os.path.isfile(log):
         with open(log, encoding="utf-8", errors="replace") as f:
-            quoted = [ln.rstrip() for ln in f if ln.startswith(("row ", "trim ", "Not a sign-off"))]
+            # the trim_mim row's line is left out: with --at mim=1 it judges the nominal run
+            quoted = [ln.rstrip() for ln in f
+                      if ln.startswith(("row gain,", "row gain_mismatch,", "trim ", "Not a sign-off"))]
     else:
         failed = True
         lines += [f"signoff's output {log!r} is missing.", ""]

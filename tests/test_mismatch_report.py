@@ -19,9 +19,13 @@ def sim_folder(tmp_path, logs):
         folder.mkdir(parents=True)
         if text is not None:
             (folder / "command.log").write_text(text)
+    folder = out / "spec" / "trim" / "tt_mim_1.0_temp_27_vdd_0.6"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(GOOD.format(c=17, g=4.9956))
     log = tmp_path / "sim.log"
     log.write_text("trim tt mismatch: gain_khz_per_na=4.97..5.03\n"
-                   "row gain_mismatch, met on the schematic: 4.97 kHz/nA at tt\n")
+                   "row gain_mismatch, met on the schematic: 4.97 kHz/nA at tt\n"
+                   "row trim_mim, met on the schematic: 4.9956 kHz/nA at tt mim=1.0\n")
     return str(out), str(log)
 
 
@@ -40,6 +44,8 @@ def test_report_lists_samples_and_spread(tmp_path):
     assert "| 1 | 17 | 4.83 | 4.97 | 2 |" in text and "| 2 | 18 | 4.83 | 5.03 | 2 |" in text
     assert "2 of 2 samples: 4.97 .. 5.03 kHz/nA, mean 5" in text
     assert "row gain_mismatch, met" in text                                  # signoff's line, quoted
+    assert "row trim_mim" not in text                     # at mim=1 it would judge the nominal run
+    assert "| nominal (no mismatch) | 17 | 4.83 | 4.9956 | 2 |" in text
 
 
 def test_report_names_every_failure(tmp_path):
