@@ -1,16 +1,20 @@
 * threshold: the firing threshold VTHR, a trimmed fraction of VREF.
-* VTHR = VREF*R_lo/(R_up + R_lo). The string is built from one strip, res_xhigh_po 0.35 um wide and
-* 36 um long (u, about 265 kOhm at tt, one LSB), plus one three-quarter strip (27.01 um, 0.75 u) in each
-* leg, so every ratio is a ratio of equal strips and holds at every resistor corner:
+* VTHR = VREF*R_lo/(R_up + R_lo). LSB u = one res_xhigh_po strip 0.35 um wide and 36 um long (about
+* 265 kOhm at tt). One instance per leg or segment (each res_xhigh_po is a behavioural subcircuit; an
+* instance per strip doubled every soma transient's run time, design review L7):
 *   R_up = 38.75 u (VREF to VTHR); R_lo = 7.75 u fixed + binary segments 16, 8, 4, 2, 1 u.
 *   A high bit shorts its segment (T4 the MSB, T0 the LSB): R_lo = 38.75 u - code*u.
 *   code 0: R_lo = R_up, VTHR = VREF/2 = 0.150 V; code 31: R_lo = R_up/5, VTHR = VREF/6 = 0.050 V;
-*   code 19 (the default): VTHR = 0.101 V, nearest VREF/3; the ends fix the steps at 1.9 mV (code 0)
-*   .. 5.2 mV (code 31).
+*   code 19 (the default): VTHR = 0.101 V, nearest VREF/3; steps 1.9 mV (code 0) .. 5.2 mV (code 31).
+* Lengths: the kit's model is R = rs*(l - 0.0592)/w_e + 2*R_head, with w_e = 0.2712 um for w = 0.35
+* and R_head = 112 Ohm at each end (0.04 % of a strip). For k units, l = 0.0592 + 35.9408*k +
+* 0.0304*(k - 1): the last term (2*R_head over rs/w_e, in um) puts the k - 1 heads that one instance
+* lacks against k strips into its body, so R(k) = k*R(36 um) at tt. At the resistor corners rs moves
+* +-15 % and R_head +-12.5 %: every R(k)/k moves by the same 2e-5 (computed from the model), so the
+* ratios, and VTHR, hold to 1e-5 at every resistor corner.
 * Current from VREF: VREF/(R_up + R_lo) = 15 nA (code 0) .. 24 nA (code 31) at tt, 29 nA at code 31
-* with the low resistor corner (-15 %): within the 30 nA budget. The string's ohms move with the
-* resistor corner; its ratio does not. The kit's res_xhigh_po carries no temperature coefficient in
-* ngspice; only the ratio matters here.
+* with the low resistor corner (-15 %): within the 30 nA budget. The kit's res_xhigh_po carries no
+* temperature coefficient in ngspice; only the ratio matters here.
 * Order of the lower leg, VTHR down: fixed part, MSB segment ... LSB segment, VSS. This keeps each
 * switch's source low: the highest, T4's, sits at most 15 u of string above VSS (73 mV), so every gate
 * sees at least VDD - 73 mV of drive.
@@ -24,91 +28,20 @@
 * Ports: VREF (bench feeds 0.3 V through 10 kOhm), VTHR (to the comparator), T0..T4 (trim code, logic
 * VSS..VDD, high shorts the segment), VSS.
 .subckt threshold VREF VTHR T0 T1 T2 T3 T4 VSS
-* --- upper leg R_up = 38.75 u: one three-quarter strip and 38 unit strips
-XRup_1 VREF up_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=27.01
-XRup_2 up_1 up_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_3 up_2 up_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_4 up_3 up_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_5 up_4 up_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_6 up_5 up_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_7 up_6 up_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_8 up_7 up_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_9 up_8 up_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_10 up_9 up_10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_11 up_10 up_11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_12 up_11 up_12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_13 up_12 up_13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_14 up_13 up_14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_15 up_14 up_15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_16 up_15 up_16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_17 up_16 up_17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_18 up_17 up_18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_19 up_18 up_19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_20 up_19 up_20 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_21 up_20 up_21 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_22 up_21 up_22 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_23 up_22 up_23 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_24 up_23 up_24 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_25 up_24 up_25 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_26 up_25 up_26 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_27 up_26 up_27 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_28 up_27 up_28 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_29 up_28 up_29 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_30 up_29 up_30 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_31 up_30 up_31 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_32 up_31 up_32 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_33 up_32 up_33 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_34 up_33 up_34 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_35 up_34 up_35 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_36 up_35 up_36 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_37 up_36 up_37 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_38 up_37 up_38 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRup_39 up_38 VTHR VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-* --- lower leg, fixed part 7.75 u: one three-quarter strip and 7 unit strips (sets code 31 at VREF/6)
-XRlo_1 VTHR lo_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=27.01
-XRlo_2 lo_1 lo_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRlo_3 lo_2 lo_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRlo_4 lo_3 lo_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRlo_5 lo_4 lo_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRlo_6 lo_5 lo_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRlo_7 lo_6 lo_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRlo_8 lo_7 N4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
+* --- upper leg R_up = 38.75 u (laid out as a serpentine of 36 um runs)
+XRup VREF VTHR VSS sky130_fd_pr__res_xhigh_po_0p35 l=1393.911
+* --- lower leg, fixed part 7.75 u (sets code 31 at VREF/6)
+XRlo VTHR N4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=278.805
 * --- MSB segment, 16 u, shorted by T4
-XRs4_1 N4 s4_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_2 s4_1 s4_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_3 s4_2 s4_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_4 s4_3 s4_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_5 s4_4 s4_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_6 s4_5 s4_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_7 s4_6 s4_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_8 s4_7 s4_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_9 s4_8 s4_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_10 s4_9 s4_10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_11 s4_10 s4_11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_12 s4_11 s4_12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_13 s4_12 s4_13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_14 s4_13 s4_14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_15 s4_14 s4_15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs4_16 s4_15 N3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
+XRs4 N4 N3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=575.567
 * --- segment 8 u, shorted by T3
-XRs3_1 N3 s3_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs3_2 s3_1 s3_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs3_3 s3_2 s3_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs3_4 s3_3 s3_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs3_5 s3_4 s3_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs3_6 s3_5 s3_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs3_7 s3_6 s3_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs3_8 s3_7 N2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
+XRs3 N3 N2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=287.798
 * --- segment 4 u, shorted by T2
-XRs2_1 N2 s2_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs2_2 s2_1 s2_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs2_3 s2_2 s2_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs2_4 s2_3 N1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
+XRs2 N2 N1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=143.913
 * --- segment 2 u, shorted by T1
-XRs1_1 N1 s1_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
-XRs1_2 s1_1 N0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
+XRs1 N1 N0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=71.971
 * --- LSB segment 1 u, shorted by T0
-XRs0_1 N0 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
+XRs0 N0 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=36
 * --- switches (drain at the segment's top, source at its bottom, body at VSS)
 * T4: W = 28: R_on 13 kOhm at its worst source (65 mV, codes 16..19, ss 0 C); its leakage across 16 u
 * (codes 0..15): with every other divider term, gain at code 15 moves 0.13 % over 0..70 C at ff
