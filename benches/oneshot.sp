@@ -8,6 +8,9 @@
 * (the one-shot ran free at fast once: docs/design-notes.md).
 * Phases at VDD/2 of the oneshot's outputs: phi1 = SH high; phi2 = SH falling to REF falling (the gap
 * included); REF rises with SH (S_ref closes in phi1). os_ref_sh_ns = SH rising - REF rising.
+* os_fire_int_us: FIRE rising to INT rising (both at VDD/2), the whole reset as the integrator sees it.
+* os_gref_int_ns: INT rising - GREF falling below 0.35 V (S_ref open at its VREF side): INT must rise
+* after REF's booster has opened S_ref, so a negative figure is a fault of the sequence.
 * The run is repeated at 0.55 V and 0.65 V (alterparam) for the supply move.
 .param vsup = {vdd}
 vdd vdd 0 {vsup}
@@ -32,7 +35,7 @@ xsb spk spike pb vdd 0 spikebuf
 cspike spike 0 20f
 .control
 set num_threads=1
-save v(sh) v(fb) v(ref) v(int) v(vdd) i(vdd)
+save v(fire) v(sh) v(fb) v(ref) v(int) v(gref) v(vdd) i(vdd)
 tran 2n 202u
 let vh = v(vdd)[0]/2
 meas tran tsh_r when v(sh)=vh rise=1 td=1.9u
@@ -42,6 +45,8 @@ meas tran tref_f when v(ref)=vh fall=1 td=1.9u
 meas tran tfb_f when v(fb)=vh fall=1 td=1.9u
 meas tran tint_f when v(int)=vh fall=1 td=1.9u
 meas tran tint_r when v(int)=vh rise=1 td=1.9u
+meas tran tfire_r when v(fire)=vh rise=1 td=1.9u
+meas tran tgref_f when v(gref)=0.35 fall=1 td=1.9u
 meas tran iavg avg i(vdd) from=1u to=201u
 * one FIRE must give one sequence: the time SH is high over the run, in units of phi1
 let shhi = v(sh) gt vh
@@ -54,6 +59,8 @@ let os_fb_ref_ns = (tref_f - tfb_f)*1e9
 let os_ref_int_ns = (tint_r - tref_f)*1e9
 let os_int_sh_ns = (tint_f - tsh_f)*1e9
 let os_idd_na = -iavg*1e9
+let os_fire_int_us = (tint_r - tfire_r)*1e6
+let os_gref_int_ns = (tint_r - tgref_f)*1e9
 echo "os_phi1_us = $&os_phi1_us"
 echo "os_ref_sh_ns = $&os_ref_sh_ns"
 echo "os_phi2_us = $&os_phi2_us"
@@ -62,6 +69,8 @@ echo "os_fb_ref_ns = $&os_fb_ref_ns"
 echo "os_ref_int_ns = $&os_ref_int_ns"
 echo "os_int_sh_ns = $&os_int_sh_ns"
 echo "os_idd_na = $&os_idd_na"
+echo "os_fire_int_us = $&os_fire_int_us"
+echo "os_gref_int_ns = $&os_gref_int_ns"
 let os_pulses = tshhi/(tsh_f - tsh_r)
 echo "os_pulses = $&os_pulses"
 set p12 = $&os_phi12_us

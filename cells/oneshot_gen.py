@@ -4,134 +4,194 @@ the reason for each size is written beside the device in the output.
 """
 import os
 
-SWW = 2
-INBW = 4
+# Device facts used for the sizes (single LVT devices, |Vgs| = |Vds| = VDD; runs of our own, not in the bench):
+# at the slow corner (ss, 0 C, 0.55 V) nfet L=0.35 270 nA/um, pfet L=0.5 420 nA/um, L=0.35 1.3 uA/um;
+# off current at tt (0.6 V): pfet L=0.5 0.17 nA/um, L=0.35 1.4 nA/um, nfet 0.5 pA/um.
 P = dict(
-  t1=dict(k=16, mim=None, m=2),    # phi1 timer: about 0.08 us at tt (k=8 gave 0.156 us); S_sh and S_ref settle IN, CO, OUT in about 20 ns at slow
-  tg=8,          # gap: loads of the second detector on T1_C
-  t2=dict(k=8, mim=(2.6,2.6), m=2),     # phi2 timer: about 0.2 us at tt (k=4 gave 0.41 us; phi1 now writes VREF, so phi2 only settles the trip)
-  te1=2,         # FB -> REF: loads of the second detector on T2_C
-  te2=6,         # REF -> INT (inverters)
+    # phi1 timer: kch PB units into a MIM of mim um; trip n*Ut*ln(ratio) above the start
+    t1=dict(kch=22, mim=(5, 5), nb=1, wr=8, wd=2, ck=None, sw=16),
+    # phi1 + phi2 timer (starts with T1): stacked sources; a second detector (W=wd2) trips a little later for REF
+    t2=dict(kch=16, mim=(4.2, 4.2), nb=1, wr=8, wd=2, ck=None, wd2=1.5, sw=6, stack=2),
+    refint=5,  # inverters (with CLRN's; an odd count) from REF's fall to the clear of A (INT rises after REF's booster is off)
 )
 L = []
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'oneshot.spice')
-def c(s): L.append('* ' + s)
+
+
+def c(s):
+    L.append('* ' + s)
+
+
 def geo(w):
-    a = round(0.29*w, 4); p = round(2*(w+0.29), 4)
+    a = round(0.29 * w, 4)
+    p = round(2 * (w + 0.29), 4)
     return f"ad={a} as={a} pd={p} ps={p}"
+
+
 def pf(n, d, g, s, b, w, l, why=None):
-    if why: c(why)
+    if why:
+        c(why)
     L.append(f"X{n} {d} {g} {s} {b} sky130_fd_pr__pfet_01v8_lvt w={w} l={l} {geo(w)}")
+
+
 def nf(n, d, g, s, b, w, l, why=None):
-    if why: c(why)
+    if why:
+        c(why)
     L.append(f"X{n} {d} {g} {s} {b} sky130_fd_pr__nfet_01v8_lvt w={w} l={l} {geo(w)}")
-def inv(n, a, y, wp=0.5, lp=0.5, wn=0.42, ln=0.35, why=None):
-    if why: c(why)
+
+
+def inv(n, a, y, wp=1, lp=0.5, wn=1, ln=0.35, why=None):
+    if why:
+        c(why)
     pf(f"MP{n}", y, a, 'VDD', 'VDD', wp, lp)
     nf(f"MN{n}", y, a, 'VSS', 'VSS', wn, ln)
-def nand(n, a, b, y, why=None):
-    if why: c(why)
-    pf(f"MP{n}A", y, a, 'VDD', 'VDD', 0.5, 0.5)
-    pf(f"MP{n}B", y, b, 'VDD', 'VDD', 0.5, 0.5)
-    nf(f"MN{n}A", y, a, f"{n}_m", 'VSS', 0.84, 0.35)
-    nf(f"MN{n}B", f"{n}_m", b, 'VSS', 'VSS', 0.84, 0.35)
-def timer(n, inp, out, k, mim, why, stack=1, m=1):
-    c(f"--- timer {n}: {why}")
-    c(f"{n}_INB = NOT {inp} (W={INBW} nfet: it turns on {k} switches within a few ns at either VDD);")
-    c(f"{k} current sources charge {n}_C while {inp} is high; {n}_C held at VSS while low")
-    inv(f"{n}I", inp, f"{n}_INB", wp=1, lp=0.5, wn=INBW, ln=0.35)
-    pf(f"MP{n}W", f"{n}_U", f"{n}_INB", 'VDD', 'VDD', SWW*k, 0.5, f"source switch shared by the {k} sources: W={SWW*k} L=0.5. On the source side, so no node charged to VDD dumps into the timing node at the start (that made the duration depend on VDD); wide, since each mV it drops costs about 3 % of the current at slow; L=0.5 for its idle leakage")
-    for i in range(k):
-        if stack == 1:
-            pf(f"MP{n}S{i}", f"{n}_C", 'PB', f"{n}_U", 'VDD', 4, 2, "charge source: one PB unit (W=4 L=2, 10 nA), repeated" if i == 0 else None)
-        else:
-            pf(f"MP{n}S{i}", f"{n}_V{i}", 'PB', f"{n}_U{i}", 'VDD', 4, 2, "charge source: two PB units in series (5 nA): the lower one holds the upper one's drain, so the current moves about 4x less with VDD than one unit's (2.3 %/0.1 V)" if i == 0 else None)
-            pf(f"MP{n}T{i}", f"{n}_C", 'PB', f"{n}_V{i}", 'VDD', 4, 2)
-    nf(f"MN{n}R", f"{n}_C", f"{n}_INB", 'VSS', 'VSS', 0.84, 0.35, "reset of the timing node: W=0.84 L=0.35 empties it in a few ns")
-    if mim:
-        c(f"timing capacitor {mim[0]} x {mim[1]} um: with the detector gate it sets the duration C*Vtrip/I")
-        L.append(f"XC{n} {n}_C VSS sky130_fd_pr__cap_mim_m3_1 w={mim[0]} l={mim[1]}")
-    c(f"detector: nfet W={m} L=0.5 (the NB unit's W/L) against {m} PB unit(s): trips as {n}_C reaches the nfet's")
-    c(f"Vgs at 10 nA/um, a bias-derived level independent of VDD. The load draws through MP{n}X, gated by {out}:")
-    c(f"as {out} starts to rise the load is cut, so {n}_DN snaps low (short latency)")
-    nf(f"MN{n}D", f"{n}_DN", f"{n}_C", 'VSS', 'VSS', m, 0.5)
-    pf(f"MP{n}X", f"{n}_DL", out, 'VDD', 'VDD', 1, 0.5)
-    for i in range(m):
-        pf(f"MP{n}L{i}", f"{n}_DN", 'PB', f"{n}_DL", 'VDD', 4, 2)
-    pf(f"MP{n}U", f"{n}_DN", inp, 'VDD', 'VDD', 0.5, 0.5, f"fast restore of {n}_DN while {inp} is low (W=0.5 L=0.5)")
-    inv(f"{n}O", f"{n}_DN", out, wp=3, lp=0.5, wn=1, ln=0.35, why=f"output: {out} rises as {n}_DN falls; pfet W=3 L=0.5 gives a rise of a few ns even at slow, so the next timer starts at once (a slow edge here made the start depend on VDD)")
-    L.append(f"Cw_{n.lower()}_c {n}_C VSS 0.5f")
 
-def detector2(n, cnode, inp, out, m, why, wd=1):
-    c(f"--- second detector on {cnode}: {why}")
-    c(f"nfet W={wd} L=0.5 against {m} PB units: trips n*Ut*ln({m}/{wd}) above the first detector (W=1 against one unit), so")
-    c(f"{out} follows the first detector by that step over the ramp rate: bias-derived, independent of VDD")
-    nf(f"MN{n}D", f"{n}_DN", cnode, 'VSS', 'VSS', wd, 0.5)
-    pf(f"MP{n}X", f"{n}_DL", out, 'VDD', 'VDD', 1, 0.5)
-    for i in range(m):
-        pf(f"MP{n}L{i}", f"{n}_DN", 'PB', f"{n}_DL", 'VDD', 4, 2)
-    pf(f"MP{n}U", f"{n}_DN", inp, 'VDD', 'VDD', 0.5, 0.5, f"fast restore of {n}_DN while {inp} is low")
-    inv(f"{n}O", f"{n}_DN", out, wp=3, lp=0.5, wn=1, ln=0.35, why=f"output: {out} (pfet W=3 L=0.5 for a fast rise)")
+
+def nor(n, a, b, y, wp, wn, wnb=None, wpb=None, why=None):
+    """y = NOT (a OR b); pfet a at VDD, pfet b at y."""
+    if why:
+        c(why)
+    pf(f"MP{n}A", f"{n}_m", a, 'VDD', 'VDD', wp, 0.5)
+    pf(f"MP{n}B", y, b, f"{n}_m", 'VDD', wpb or wp, 0.5)
+    nf(f"MN{n}A", y, a, 'VSS', 'VSS', wn, 0.35)
+    nf(f"MN{n}B", y, b, 'VSS', 'VSS', wnb or wn, 0.35)
+
+
+def nand(n, a, b, y, wp, wn, why=None):
+    if why:
+        c(why)
+    pf(f"MP{n}A", y, a, 'VDD', 'VDD', wp, 0.5)
+    pf(f"MP{n}B", y, b, 'VDD', 'VDD', wp, 0.5)
+    nf(f"MN{n}A", y, a, f"{n}_m", 'VSS', wn, 0.35)
+    nf(f"MN{n}B", f"{n}_m", b, 'VSS', 'VSS', wn, 0.35)
+
+
+def detector(n, tag, wd, nb, inp, inpb, cnode, ratio):
+    """MD on the timing node, its load, and the second stage; output node {n}_E{tag}."""
+    dn, dl, ds, e = f"{n}_DN{tag}", f"{n}_DL{tag}", f"{n}_DS{tag}", f"{n}_E{tag}"
+    nf(f"MN{n}D{tag}", dn, cnode, ds, 'VSS', wd, 2)
+    nf(f"MN{n}DS{tag}", ds, inp, 'VSS', 'VSS', 2, 0.35,
+       f"detector's source switch: W=2 L=0.35 (a few mV at {nb*10} nA); open while idle, so MD draws nothing then")
+    pf(f"MP{n}DU{tag}", dn, inp, 'VDD', 'VDD', 0.5, 0.5, f"holds {dn} at VDD while idle")
+    for i in range(nb):
+        pf(f"MP{n}L{tag}{i}", dl, 'PB', 'VDD', 'VDD', 4, 2, "detector load: PB unit(s)" if i == 0 else None)
+    pf(f"MP{n}X{tag}", dn, e, dl, 'VDD', 0.5, 0.5,
+       f"load cut by {e}: once the detector trips the load falls away and {dn} snaps low")
+    c(f"second stage: a pfet (W=2 L=0.5) against a NB-derived sink trips as {dn} falls one pfet Vsg")
+    c(f"below VDD, a swing that does not scale with VDD, so the latency after the trip does not either")
+    pf(f"MP{n}E{tag}", e, dn, 'VDD', 'VDD', 2, 0.5)
+    nf(f"MN{n}E{tag}", e, 'NB', 'VSS', 'VSS', 8, 0.5,
+       f"sink: W=8 L=0.5 on NB (about 80 nA): twice the pfet's leakage at ff 70 C; the pfet (W=2, 0.8 uA at the slow corner) lifts {e} in a few ns")
+    nf(f"MN{n}ER{tag}", e, inpb, 'VSS', 'VSS', 0.42, 0.35, f"empties {e} at the reset")
+    L.append(f"Cw_{n.lower()}_e{tag.lower()} {e} VSS 1f")
+
+
+def timer(n, inp, inpb, inpd, kch, mim, nb, wr, wd, ck, why, wd2=None, sw=6, stack=1):
+    c(f"--- timer {n}: {why}. Runs while {inp} is high ({inpb} low); {inpd} (= {inp}, one gate later) drives the dummy")
+    c(f"start level: MR, a diode of W={wr} L=2 fed by four PB units in series (about 2.4 nA), sits at {n}_R;")
+    c(f"the zeroing switch holds {n}_C there while idle")
+    nf(f"MN{n}R", f"{n}_R", f"{n}_R", 'VSS', 'VSS', wr, 2)
+    for i in range(4):
+        a = 'VDD' if i == 0 else f"{n}_Q{i}"
+        b = f"{n}_R" if i == 3 else f"{n}_Q{i+1}"
+        pf(f"MP{n}Q{i}", b, 'PB', a, 'VDD', 4, 2,
+           "idle source: four PB units in series act as one of L=8 (about 2.4 nA): the timer's idle current" if i == 0 else None)
+    nf(f"MN{n}Z", f"{n}_C", inpb, f"{n}_R", 'VSS', 4, 0.35,
+       "zeroing switch: W=4 L=0.35, about 0.1 uS at the slow corner (gate 0.25 V above its source), against MR's 70 nS")
+    nf(f"MN{n}ZD", f"{n}_C", inpd, f"{n}_C", 'VSS', 2, 0.35,
+       "dummy, half the switch: cancels its gate's step on the timing node (that step moves with VDD)")
+    if ck:
+        c(f"supply trim: {ck[0]} x {ck[1]} um MIM from {inpb} to {n}_C: {inpb}'s fall (VDD) takes about VDD*{ck[0]*ck[1]*2:.1f} fF")
+        c(f"off {n}_C at the start, so the ramp lasts longer at a higher VDD by about what the charge sources'")
+        c(f"drain conductance (about 3 %/0.1 V) takes off it")
+        L.append(f"XC{n}K {n}_C {inpb} sky130_fd_pr__cap_mim_m3_1 w={ck[0]} l={ck[1]}")
+    c(f"charge: {kch} sources from a source-side switch; {n}_U is held at VSS while idle,")
+    c(f"so the sources are off and no leakage reaches {n}_C")
+    pf(f"MP{n}W", f"{n}_U", inpb, 'VDD', 'VDD', sw, 0.5,
+       f"source switch: W={sw} L=0.5: drops about a mV at {10*kch//stack} nA (each mV lowers the sources' current by about 3 %, more at a lower VDD); {0.17*sw:.1f} nA of leakage at tt while idle")
+    nf(f"MN{n}WR", f"{n}_U", inpb, 'VSS', 'VSS', 0.42, 0.35, f"holds {n}_U at VSS while idle")
+    for i in range(kch):
+        if stack == 1:
+            pf(f"MP{n}S{i}", f"{n}_C", 'PB', f"{n}_U", 'VDD', 4, 2, "charge source: one PB unit, repeated" if i == 0 else None)
+        else:
+            pf(f"MP{n}S{i}", f"{n}_V{i}", 'PB', f"{n}_U", 'VDD', 4, 2,
+               "charge source: two PB units in series (about 5 nA), repeated: the upper one holds the lower one's drain, so the current moves 1.7 %/0.1 V of VDD against 3.1 % for one unit (tt, drain at 0.3 V)" if i == 0 else None)
+            pf(f"MP{n}T{i}", f"{n}_C", 'PB', f"{n}_V{i}", 'VDD', 4, 2)
+    c(f"timing capacitor {mim[0]} x {mim[1]} um (about {round(2*mim[0]*mim[1])} fF)")
+    L.append(f"XC{n} {n}_C VSS sky130_fd_pr__cap_mim_m3_1 w={mim[0]} l={mim[1]}")
+    ratio = (nb * 10 / wd) / (2.4 / wr)
+    c(f"detector MD, W={wd} L=2 (MR's length): at the start it carries MR's current density; it trips when it")
+    c(f"carries the {nb} PB unit(s) of its load, {ratio:.0f}x that density, i.e. when {n}_C has risen n*Ut*ln({ratio:.0f})")
+    c(f"above the start. The step is PTAT: over the corners it moves against the MIM's capacitance (high at the")
+    c(f"cold slow corner, low at the hot fast one), so C*dV/I changes little; VDD enters neither the start nor")
+    c(f"the trip. L=2 for a small drain-induced shift (its drain sits at VDD)")
+    detector(n, '', wd, nb, inp, inpb, f"{n}_C", ratio)
+    if wd2:
+        ratio2 = (nb * 10 / wd2) / (2.4 / wr)
+        c(f"second detector, W={wd2}: {ratio2:.1f}x the start density, so it trips n*Ut*ln({wd}/{wd2}) later on the same ramp")
+        detector(n, 'B', wd2, nb, inp, inpb, f"{n}_C", ratio2)
+    L.append(f"Cw_{n.lower()}_c {n}_C VSS 1f")
+    L.append(f"Cw_{n.lower()}_r {n}_R VSS 1f")
+
 
 def chain(n, inp, out, stages, why):
     c(f"--- delay {n}: {why}")
-    c(f"{stages} LVT inverters, pfet W=0.5 L=1 / nfet W=0.42 L=1: a gate delay that scales over corners as the")
-    c("boosters' own turn-off does (about 3 ns a stage at tt, 10 at slow, 1 at fast)")
+    c(f"{stages} LVT inverters (and CLRN's), pfet W=0.5 L=1 / nfet W=0.42 L=1: gate delays that scale over corners and")
+    c("VDD about as the boosters' own turn-off does (INT must rise after GREF has fallen: about 16 ns after REF at")
+    c("tt, 7 at fast, 90 at the slow corner)")
     prev = inp
     for k in range(stages):
-        nxt = out if k == stages-1 else f"{n}_{k}"
+        nxt = out if k == stages - 1 else f"{n}_{k}"
         pf(f"MP{n}{k}", nxt, prev, 'VDD', 'VDD', 0.5, 1)
         nf(f"MN{n}{k}", nxt, prev, 'VSS', 'VSS', 0.42, 1)
         prev = nxt
 
+
 c("Generated by cells/oneshot_gen.py: edit the generator, not this file.")
 c("oneshot: the reset sequence of the integrator (cells/README.md, Reset sequence), started by FIRE.")
-c("A (the only memory) is set by FIRE and cleared by the end of the sequence. Two timers (T1, T2) charge")
-c("a node from switched PB units; a detector (nfet, L=0.5, against PB units) trips as the node reaches that")
-c("nfet's Vgs at 10 nA/um, so a duration is C*Vtrip/I: bias current, capacitance and a bias-derived level,")
-c("not VDD. Second detectors on the same nodes (more load, so about 25..70 mV higher) make the short steps.")
-c("VREF is not used by this cut: a VREF-referred trip needs a differential pair at 0.3 V common mode,")
-c("which has no headroom at the slow corner (0.55 V); the bias-referred trip is as independent of VDD.")
-c("Sequence (tt): A up: SH, FB, REF up (phi1). D1 (T1, about 0.15 us): SH, INT down (gap).")
-c("D2 (second detector TG on T1's node, about 35 ns later): phi2 timer starts. D3 (T2, about 0.35 us): FB down.")
-c("D4 (second detector TE1 on T2's node, about 30 ns later): REF down. D5 (TE2, six inverters): clears A;")
-c("D1 falls: INT up last.")
-c("Power-up: with FIRE low and D1 low, A has one DC solution (VSS) through its NB sink and the low keeper, and every timer")
-c("then sits reset: no bistable element in the idle state, so an operating point lands in the integrate state.")
+c("AN (the only memory, active low) is set by FIRE and cleared by the end of the sequence. Two timers (T1")
+c("for phi1, T2 for phi1 + phi2, both started by FIRE) each charge a MIM from switched PB units, starting")
+c("from a bias-derived level, and trip n*Ut*ln(N) above it: a duration is C*dV/I with I the bias current,")
+c("C a MIM and dV a PTAT step, so")
+c("VDD does not enter, and the step's rise with temperature offsets the MIM's corner (see timer T1).")
+c("Every output is one gate from the event that ends its phase, since each gate delay at the slow corner")
+c("(10..30 ns) moves about 2x over 0.55..0.65 V. VREF is not used (the bias-referred step needs no reference).")
+c("Sequence: FIRE: AN falls: SH, FB, REF rise (phi1), T1 and T2 start. T1 trips (E1): INT falls, SH falls")
+c("(a larger load): phi2. T2 trips (E2): FB falls; its second detector (E2B) trips later:")
+c("REF falls; a few inverters later (about the time a booster needs to pull its gate down) AN is cleared:")
+c("INT rises, the timers reset.")
+c("Power-up: with FIRE low, AN's only DC solution is high (a state with AN low runs the timers to the clear),")
+c("so an operating point lands in the integrate state.")
 L.append(".subckt oneshot FIRE SH FB REF INT INTB SPK VREF PB NB VDD VSS")
-c("--- memory node A: set by FIRE (series pfets MPS1, MPS2; MPS2 blocks the set while D5 clears A)")
-inv("F", 'FIRE', 'FN', why="FN = NOT FIRE")
-pf("MPS1", 'A_s', 'FN', 'VDD', 'VDD', 1, 1, "set: W=1 L=1, charges A (about 10 fF) in a few ns; L=1 keeps its leakage (about 2 nA at fast) under the sink's")
-pf("MPS2", 'A', 'D5', 'A_s', 'VDD', 1, 0.5)
-nf("MNR", 'A', 'D5', 'VSS', 'VSS', 1, 0.35, "clear: W=1 L=0.35, empties A in a few ns")
-nf("MNK", 'A', 'NB', 'VSS', 'VSS', 1, 1, "sink, about 5 nA (W/L half the NB unit's): the one DC path that defines A at power-up")
-nf("MNL", 'A', 'AN', 'A_l', 'VSS', 0.42, 0.35, "low keeper: while AN is high, A is held low by four NB units (MNLB). At fast and 70 C the set pfets' leakage beat the 5 nA sink alone and A rose to AN's trip every 4 us: the one-shot ran free (docs/design-notes.md). A gate-driven keeper (L=4, no bias) lost to the set at slow; this one is bias-limited, about 40 nA at every corner: 6x the leakage at fast, and well under the set path's current at slow. It draws nothing in the idle state (A at VSS)")
-nf("MNLB", 'A_l', 'NB', 'VSS', 'VSS', 4, 0.5, "keeper's current limit: four NB units (W=4 L=0.5), about 40 nA")
-pf("MPK1", 'A_k', 'AN', 'VDD', 'VDD', 0.5, 0.5, "keeper: holds A high against the sink once D1 is up (FIRE holds it before); off while D1 is low, so the idle state has no bistable")
-pf("MPK2", 'A', 'D1N', 'A_k', 'VDD', 0.5, 0.5)
-inv("A1", 'A', 'AN', why="AN = NOT A, AB = A buffered")
-inv("A2", 'AN', 'AB', wp=3, lp=0.5, wn=1, ln=0.35)
-timer("T1", 'AB', 'D1', why="phi1 length", **P['t1'])
-detector2("TG", 'T1_C', 'AB', 'D2', P['tg'], why="gap length (about 70 mV on T1's ramp)", wd=0.5)
-timer("T2", 'D2', 'D3', why="phi2 length", **P['t2'])
-detector2("TE1", 'T2_C', 'D2', 'D4', P['te1'], why="REF falls after FB (about 25 mV on T2's ramp, about 35 ns)")
-chain("TE2", 'D4', 'D5', P['te2'], why="REF falls before INT rises")
-c("--- outputs")
-inv("D1N", 'D1', 'D1N', why="D1N = NOT D1")
-inv("D3N", 'D3', 'D3N', why="D3N = NOT D3")
-inv("D4N", 'D4', 'D4N', why="D4N = NOT D4")
-nand("GSH", 'AB', 'D1N', 'SHN', why="SH = A AND NOT D1")
-inv("OSH", 'SHN', 'SH', wp=2, lp=0.5, wn=1, ln=0.35, why="SH driver: pfet W=2 L=0.5 / nfet W=1 L=0.35 for a booster input (about 45 fF) in about 10 ns at slow")
-nand("GFB", 'AB', 'D3N', 'FBN', why="FB = A AND NOT D3")
-inv("OFB", 'FBN', 'FB', wp=2, lp=0.5, wn=1, ln=0.35, why="FB driver, as SH's")
-nand("GRF", 'AB', 'D4N', 'REFN', why="REF = A AND NOT D4: S_ref closes in phi1 with S_sh, so IN, CO and OUT are written to VREF through switches, not slewed there by the OTA (docs/design-notes.md)")
-inv("ORF", 'REFN', 'REF', wp=2, lp=0.5, wn=1, ln=0.35, why="REF driver, as SH's")
-inv("OIT", 'D1', 'INT', wp=1, lp=0.5, wn=0.84, ln=0.35, why="INT = NOT D1, drives S_int (about 10 fF)")
-inv("OIB", 'D1N', 'INTB', wp=1, lp=0.5, wn=0.84, ln=0.35, why="INTB = D1")
-inv("OSP", 'AN', 'SPK', wp=1, lp=0.5, wn=0.84, ln=0.35, why="SPK = A: one pulse a spike, to the spike buffer")
-c("wire loads (0.1 fF/um): A 10 um; outputs 30 um each to the boosters / switch / buffer")
-L.append("Cw_a A VSS 1f")
-for o in ['SH','FB','REF','INT','INTB','SPK']:
+c("--- memory node AN (low while a sequence runs)")
+nf("MNS1", 'AN', 'FIRE', 'AN_s', 'VSS', 8, 0.35, "set: FIRE pulls AN low through two nfets W=8 L=0.35 (about 1 uA at the slow corner) against about 150 fF on AN (the timers' switch gates)")
+nf("MNS2", 'AN_s', 'CLRN', 'VSS', 'VSS', 8, 0.35, "blocks the set while CLRN is low (the clear)")
+pf("MPC", 'AN', 'CLRN', 'VDD', 'VDD', 2, 0.5, "clear: W=2 L=0.5 lifts AN in a few ns")
+pf("MPH", 'AN', 'PB', 'VDD', 'VDD', 4, 2, "one PB unit: the DC path that holds AN high while idle (10 nA only while AN is low); far above the set nfets' leakage at ff 70 C")
+nf("MNK", 'AN', 'A', 'AN_k', 'VSS', 0.42, 0.35, "low keeper: holds AN low once FIRE has fallen, with four NB units (about 40 nA, beats the 10 nA of MPH)")
+nf("MNKB", 'AN_k', 'NB', 'VSS', 'VSS', 4, 0.5, "keeper's current limit: four NB units (W=4 L=0.5)")
+inv("A", 'AN', 'A', wp=1, lp=0.5, wn=1, ln=0.35, why="A = NOT AN")
+timer("T1", 'A', 'AN', 'A', why="phi1 length", **P['t1'])
+timer("T2", 'A', 'AN', 'A', why="end of phi2 (FB, REF): it starts with T1, so phi1 + phi2 is one ramp and no gate delay of T1's trip enters it", **P['t2'])
+chain("TE", 'T2_EB', 'CLR', P['refint'] - 1, why="INT rises after REF's booster has opened S_ref")
+inv("CLRN", 'CLR', 'CLRN', wp=2, lp=0.5, wn=1, ln=0.35, why="CLRN = NOT CLR, the chain's last stage: drives the clear pfet and the set's block")
+c("--- outputs: one gate each from the event that ends the phase")
+nor("OSH", 'AN', 'T1_E', 'SH', wp=4, wn=1, wnb=2, why="SH = NOT (AN OR T1_E): series pfets W=4 L=0.5 (about 0.8 uA at the slow corner) charge a booster input (about 45 fF) in about 15 ns; the nfet on T1_E W=2, weaker than INT's pull-down, so S_int opens before S_sh")
+nor("OFB", 'AN', 'T2_E', 'FB', wp=4, wn=1, wnb=4, why="FB = NOT (AN OR T2_E), as SH")
+nor("ORF", 'AN', 'T2_EB', 'REF', wp=4, wn=1, wnb=4, why="REF = NOT (AN OR T2_EB): S_ref closes in phi1 with S_sh, so IN, CO and OUT are written to VREF through switches (docs/design-notes.md)")
+c("INT = NOT (A AND T1_E AND CLRN): falls as T1 trips, before SH (series nfets W=6 against SH's single W=2);")
+c("rises with CLRN's fall, without waiting for AN's large swing; pfets W=2 L=0.5 for S_int's gates")
+pf("MPOITA", 'INT', 'A', 'VDD', 'VDD', 2, 0.5)
+pf("MPOITB", 'INT', 'T1_E', 'VDD', 'VDD', 2, 0.5)
+pf("MPOITC", 'INT', 'CLRN', 'VDD', 'VDD', 2, 0.5)
+nf("MNOITA", 'INT', 'T1_E', 'OIT_m1', 'VSS', 6, 0.35)
+nf("MNOITB", 'OIT_m1', 'A', 'OIT_m2', 'VSS', 6, 0.35)
+nf("MNOITC", 'OIT_m2', 'CLRN', 'VSS', 'VSS', 6, 0.35)
+inv("OIB", 'INT', 'INTB', wp=2, lp=0.5, wn=2, ln=0.35, why="INTB = NOT INT")
+inv("OSP", 'AN', 'SPK', wp=1, lp=0.5, wn=1, ln=0.35, why="SPK = A: one pulse a spike, to the spike buffer")
+c("wire loads (0.1 fF/um): AN 40 um across the block; outputs 30 um each to the boosters / switch / buffer")
+L.append("Cw_an AN VSS 4f")
+for o in ['SH', 'FB', 'REF', 'INT', 'INTB', 'SPK']:
     L.append(f"Cw_{o.lower()} {o} VSS 3f")
 L.append(".ends oneshot")
 with open(OUT, 'w') as f:
