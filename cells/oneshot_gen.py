@@ -10,8 +10,8 @@ import os
 P = dict(
     # phi1 timer: kch PB units into a MIM of mim um; trip n*Ut*ln(ratio) above the start
     t1=dict(kch=22, mim=(5, 5), nb=1, wr=8, wd=2, ck=None, sw=16),
-    # phi1 + phi2 timer (starts with T1): stacked sources; a second detector (W=wd2) trips a little later for REF
-    t2=dict(kch=16, mim=(4.2, 4.2), nb=1, wr=8, wd=2, ck=None, wd2=1.5, sw=6, stack=2),
+    # phi1 + phi2 timer (starts with T1): long sources (stack=2: W=8 L=4); a second detector (W=wd2) trips a little later for REF
+    t2=dict(kch=7, mim=(4.2, 4.2), nb=1, wr=8, wd=2, ck=None, wd2=1.5, sw=6, stack=2),
     refint=5,  # inverters (with CLRN's; an odd count) from REF's fall to the clear of A (INT rises after REF's booster is off)
 )
 L = []
@@ -68,10 +68,8 @@ def nand(n, a, b, y, wp, wn, why=None):
 
 def detector(n, tag, wd, nb, inp, inpb, cnode, ratio):
     """MD on the timing node, its load, and the second stage; output node {n}_E{tag}."""
-    dn, dl, ds, e = f"{n}_DN{tag}", f"{n}_DL{tag}", f"{n}_DS{tag}", f"{n}_E{tag}"
-    nf(f"MN{n}D{tag}", dn, cnode, ds, 'VSS', wd, 2)
-    nf(f"MN{n}DS{tag}", ds, inp, 'VSS', 'VSS', 2, 0.35,
-       f"detector's source switch: W=2 L=0.35 (a few mV at {nb*10} nA); open while idle, so MD draws nothing then")
+    dn, dl, e = f"{n}_DN{tag}", f"{n}_DL{tag}", f"{n}_E{tag}"
+    nf(f"MN{n}D{tag}", dn, cnode, 'VSS', 'VSS', wd, 2)
     pf(f"MP{n}DU{tag}", dn, inp, 'VDD', 'VDD', 0.5, 0.5, f"holds {dn} at VDD while idle")
     for i in range(nb):
         pf(f"MP{n}L{tag}{i}", dl, 'PB', 'VDD', 'VDD', 4, 2, "detector load: PB unit(s)" if i == 0 else None)
@@ -87,7 +85,7 @@ def detector(n, tag, wd, nb, inp, inpb, cnode, ratio):
 
 
 def timer(n, inp, inpb, inpd, kch, mim, nb, wr, wd, ck, why, wd2=None, sw=6, stack=1):
-    c(f"--- timer {n}: {why}. Runs while {inp} is high ({inpb} low); {inpd} (= {inp}, one gate later) drives the dummy")
+    c(f"--- timer {n}: {why}. Runs while {inp} is high ({inpb} low)")
     c(f"start level: MR, a diode of W={wr} L=2 fed by four PB units in series (about 2.4 nA), sits at {n}_R;")
     c(f"the zeroing switch holds {n}_C there while idle")
     nf(f"MN{n}R", f"{n}_R", f"{n}_R", 'VSS', 'VSS', wr, 2)
@@ -97,9 +95,10 @@ def timer(n, inp, inpb, inpd, kch, mim, nb, wr, wd, ck, why, wd2=None, sw=6, sta
         pf(f"MP{n}Q{i}", b, 'PB', a, 'VDD', 4, 2,
            "idle source: four PB units in series act as one of L=8 (about 2.4 nA): the timer's idle current" if i == 0 else None)
     nf(f"MN{n}Z", f"{n}_C", inpb, f"{n}_R", 'VSS', 4, 0.35,
-       "zeroing switch: W=4 L=0.35, about 0.1 uS at the slow corner (gate 0.25 V above its source), against MR's 70 nS")
-    nf(f"MN{n}ZD", f"{n}_C", inpd, f"{n}_C", 'VSS', 2, 0.35,
-       "dummy, half the switch: cancels its gate's step on the timing node (that step moves with VDD)")
+       "zeroing switch, nfet W=4 L=0.35 and pfet W=4 L=0.35 (a transmission gate): the pfet empties the node from near VDD")
+    c(f"after a sequence (the nfet alone, with its gate 0.2 V above the node at the slow corner, left it 0.1 V high 15 us")
+    c(f"later); the two gates' opposite steps at the start cancel on {n}_C")
+    pf(f"MP{n}Z", f"{n}_C", inp, f"{n}_R", 'VDD', 4, 0.35)
     if ck:
         c(f"supply trim: {ck[0]} x {ck[1]} um MIM from {inpb} to {n}_C: {inpb}'s fall (VDD) takes about VDD*{ck[0]*ck[1]*2:.1f} fF")
         c(f"off {n}_C at the start, so the ramp lasts longer at a higher VDD by about what the charge sources'")
@@ -108,15 +107,14 @@ def timer(n, inp, inpb, inpd, kch, mim, nb, wr, wd, ck, why, wd2=None, sw=6, sta
     c(f"charge: {kch} sources from a source-side switch; {n}_U is held at VSS while idle,")
     c(f"so the sources are off and no leakage reaches {n}_C")
     pf(f"MP{n}W", f"{n}_U", inpb, 'VDD', 'VDD', sw, 0.5,
-       f"source switch: W={sw} L=0.5: drops about a mV at {10*kch//stack} nA (each mV lowers the sources' current by about 3 %, more at a lower VDD); {0.17*sw:.1f} nA of leakage at tt while idle")
+       f"source switch: W={sw} L=0.5: drops about a mV at {10*kch if stack == 1 else round(6.6*kch)} nA (each mV lowers the sources' current by about 3 %, more at a lower VDD); {0.17*sw:.1f} nA of leakage at tt while idle")
     nf(f"MN{n}WR", f"{n}_U", inpb, 'VSS', 'VSS', 0.42, 0.35, f"holds {n}_U at VSS while idle")
     for i in range(kch):
         if stack == 1:
             pf(f"MP{n}S{i}", f"{n}_C", 'PB', f"{n}_U", 'VDD', 4, 2, "charge source: one PB unit, repeated" if i == 0 else None)
         else:
-            pf(f"MP{n}S{i}", f"{n}_V{i}", 'PB', f"{n}_U", 'VDD', 4, 2,
-               "charge source: two PB units in series (about 5 nA), repeated: the upper one holds the lower one's drain, so the current moves 1.7 %/0.1 V of VDD against 3.1 % for one unit (tt, drain at 0.3 V)" if i == 0 else None)
-            pf(f"MP{n}T{i}", f"{n}_C", 'PB', f"{n}_V{i}", 'VDD', 4, 2)
+            pf(f"MP{n}S{i}", f"{n}_C", 'PB', f"{n}_U", 'VDD', 8, 4,
+               "charge source: W=8 L=4 on PB (about 6.6 nA), repeated: at L=4 the current moves 1.7 %/0.1 V of VDD against 3.1 % for a PB unit (tt, drain at 0.3 V); a series pair did as well, but its middle node, floating while idle, made a sequence 8 % shorter when it followed another within 15 us" if i == 0 else None)
     c(f"timing capacitor {mim[0]} x {mim[1]} um (about {round(2*mim[0]*mim[1])} fF)")
     L.append(f"XC{n} {n}_C VSS sky130_fd_pr__cap_mim_m3_1 w={mim[0]} l={mim[1]}")
     ratio = (nb * 10 / wd) / (2.4 / wr)
@@ -124,7 +122,9 @@ def timer(n, inp, inpb, inpd, kch, mim, nb, wr, wd, ck, why, wd2=None, sw=6, sta
     c(f"carries the {nb} PB unit(s) of its load, {ratio:.0f}x that density, i.e. when {n}_C has risen n*Ut*ln({ratio:.0f})")
     c(f"above the start. The step is PTAT: over the corners it moves against the MIM's capacitance (high at the")
     c(f"cold slow corner, low at the hot fast one), so C*dV/I changes little; VDD enters neither the start nor")
-    c(f"the trip. L=2 for a small drain-induced shift (its drain sits at VDD)")
+    c(f"the trip. L=2 for a small drain-induced shift (its drain sits at VDD). MD's source is at VSS: it draws")
+    c(f"W_MD/W_MR of MR's current while idle (0.6 nA), since a source switch left a state on its source that")
+    c(f"shortened a sequence that followed another within 15 us by 8 %")
     detector(n, '', wd, nb, inp, inpb, f"{n}_C", ratio)
     if wd2:
         ratio2 = (nb * 10 / wd2) / (2.4 / wr)
