@@ -9,9 +9,9 @@ import os
 # off current at tt (0.6 V): pfet L=0.5 0.17 nA/um, L=0.35 1.4 nA/um, nfet 0.5 pA/um.
 P = dict(
     # phi1 timer: kch PB units into a MIM of mim um; trip n*Ut*ln(ratio) above the start
-    t1=dict(kch=22, mim=(5, 5), nb=1, wr=8, wd=2, ck=None, sw=16),
-    # phi1 + phi2 timer (starts with T1): long sources (stack=2: W=8 L=4); a second detector (W=wd2) trips a little later for REF
-    t2=dict(kch=7, mim=(4.2, 4.2), nb=1, wr=8, wd=2, ck=None, wd2=1.5, sw=6, stack=2),
+    t1=dict(kch=22, mim=(5, 5), nb=1, wr=8, wd=2, sw=16),
+    # phi1 + phi2 timer (starts with T1): long sources (stack=2: W=8 L=4 each, no floating node); a second detector (W=wd2) trips a little later for REF
+    t2=dict(kch=7, mim=(4.2, 4.2), nb=1, wr=8, wd=2, wd2=1.5, sw=6, stack=2),
     refint=5,  # inverters (with CLRN's; an odd count) from REF's fall to the clear of A (INT rises after REF's booster is off)
 )
 L = []
@@ -84,7 +84,7 @@ def detector(n, tag, wd, nb, inp, inpb, cnode, ratio):
     L.append(f"Cw_{n.lower()}_e{tag.lower()} {e} VSS 1f")
 
 
-def timer(n, inp, inpb, inpd, kch, mim, nb, wr, wd, ck, why, wd2=None, sw=6, stack=1):
+def timer(n, inp, inpb, kch, mim, nb, wr, wd, why, wd2=None, sw=6, stack=1):
     c(f"--- timer {n}: {why}. Runs while {inp} is high ({inpb} low)")
     c(f"start level: MR, a diode of W={wr} L=2 fed by four PB units in series (about 2.4 nA), sits at {n}_R;")
     c(f"the zeroing switch holds {n}_C there while idle")
@@ -99,11 +99,6 @@ def timer(n, inp, inpb, inpd, kch, mim, nb, wr, wd, ck, why, wd2=None, sw=6, sta
     c(f"after a sequence (the nfet alone, with its gate 0.2 V above the node at the slow corner, left it 0.1 V high 15 us")
     c(f"later); the two gates' opposite steps at the start cancel on {n}_C")
     pf(f"MP{n}Z", f"{n}_C", inp, f"{n}_R", 'VDD', 4, 0.35)
-    if ck:
-        c(f"supply trim: {ck[0]} x {ck[1]} um MIM from {inpb} to {n}_C: {inpb}'s fall (VDD) takes about VDD*{ck[0]*ck[1]*2:.1f} fF")
-        c(f"off {n}_C at the start, so the ramp lasts longer at a higher VDD by about what the charge sources'")
-        c(f"drain conductance (about 3 %/0.1 V) takes off it")
-        L.append(f"XC{n}K {n}_C {inpb} sky130_fd_pr__cap_mim_m3_1 w={ck[0]} l={ck[1]}")
     c(f"charge: {kch} sources from a source-side switch; {n}_U is held at VSS while idle,")
     c(f"so the sources are off and no leakage reaches {n}_C")
     pf(f"MP{n}W", f"{n}_U", inpb, 'VDD', 'VDD', sw, 0.5,
@@ -171,8 +166,8 @@ pf("MPH", 'AN', 'PB', 'VDD', 'VDD', 4, 2, "one PB unit: the DC path that holds A
 nf("MNK", 'AN', 'A', 'AN_k', 'VSS', 0.42, 0.35, "low keeper: holds AN low once FIRE has fallen, with four NB units (about 40 nA, beats the 10 nA of MPH)")
 nf("MNKB", 'AN_k', 'NB', 'VSS', 'VSS', 4, 0.5, "keeper's current limit: four NB units (W=4 L=0.5)")
 inv("A", 'AN', 'A', wp=1, lp=0.5, wn=1, ln=0.35, why="A = NOT AN")
-timer("T1", 'A', 'AN', 'A', why="phi1 length", **P['t1'])
-timer("T2", 'A', 'AN', 'A', why="end of phi2 (FB, REF): it starts with T1, so phi1 + phi2 is one ramp and no gate delay of T1's trip enters it", **P['t2'])
+timer("T1", 'A', 'AN', why="phi1 length", **P['t1'])
+timer("T2", 'A', 'AN', why="end of phi2 (FB, REF): it starts with T1, so phi1 + phi2 is one ramp and no gate delay of T1's trip enters it", **P['t2'])
 chain("TE", 'T2_EB', 'CLR', P['refint'] - 1, why="INT rises after REF's booster has opened S_ref")
 inv("CLRN", 'CLR', 'CLRN', wp=2, lp=0.5, wn=1, ln=0.35, why="CLRN = NOT CLR, the chain's last stage: drives the clear pfet and the set's block")
 c("--- outputs: one gate each from the event that ends the phase")
