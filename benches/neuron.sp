@@ -4,7 +4,7 @@
 * spikes after which Q does not toggle exactly once.
 * Run lengths: 2 periods at 100 pA, 4 at 1 nA and 10 nA, from the first spike on (the first ramp,
 * from the operating point, is not a period; every period starts from a reset), with room for a
-* soma about 25 % slow (the function row allows 20 %), so that a slow corner gives a figure, not
+* soma about 35 % slow (Cf is 1 pF of MIM; the raw gain runs 12..18 % low at tt), so that a slow corner gives a figure, not
 * a missing rate. Maximum step 0.2 us (0.05 us at 10 nA): the resets must be resolved
 * (fixture.spice).
 .include benches/fixture.spice
@@ -12,17 +12,17 @@
 alterparam isyn=1e-10
 reset
 save v(spike) v(q)
-tran 1u 8m 0 0.2u
+tran 1u 9m 0 0.2u
 wrdata neuron_100p.txt v(spike) v(q)
 alterparam isyn=1e-9
 reset
 save v(spike) v(q)
-tran 100n 1.35m 0 0.2u
+tran 100n 1.6m 0 0.2u
 wrdata neuron_1n.txt v(spike) v(q)
 alterparam isyn=1e-8
 reset
 save v(spike) v(q)
-tran 10n 140u 0 0.05u
+tran 10n 170u 0 0.05u
 wrdata neuron_10n.txt v(spike) v(q)
 .endc
 .end
