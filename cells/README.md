@@ -48,20 +48,26 @@ written without unit suffixes.
 The oneshot has a VREF port beyond the plan's list, meant for a trip referred to VREF; this cut
 leaves it unconnected inside and refers its timers to the bias (cells/oneshot.spice says why).
 
+The OTA's wells: the drain-side nfet p-wells (BN1) and pfet n-wells (BP1) are fed from the far rail
+by MOS-diode pseudo-resistors; the source-side wells of the input pair sit on NB and PB, so their
+forward bias follows the bias devices' thresholds (cells/ota.spice says why). The pfets of every
+composite are drawn in 1 um fingers (nf = W).
+
 ## Reset sequence (oneshot outputs)
 
 | step | SH | FB | REF | INT |
 |---|---|---|---|---|
 | integrate | 0 | 0 | 0 | 1 |
-| phi1, about 0.15 us | 1 | 1 | 1 | 1 |
-| gap, about 35 ns | 0 | 1 | 1 | 0 |
-| phi2, about 0.4 us | 0 | 1 | 1 | 0 |
-| end | FB falls first, REF second, INT rises last | | | |
+| phi1, about 0.15 us | 1 | 1 | 1 | 1, falls 1..10 ns before SH |
+| phi2, about 0.33 us | 0 | 1 | 1 | 0 |
+| end | FB falls first, REF second, INT rises last (after REF's boosted gate is below 0.35 V) | | | |
 
-REF rises with SH, not after the gap as in the plan: in phi1, S_sh, S_fb, S_int and S_ref are all
-closed, so IN, CO and OUT are written to VREF through switches instead of being slewed there by
-the OTA's few tens of nA (docs/design-notes.md, "the reset left the ramp start 40..50 mV low").
-S_int opens a few ns before S_sh; CO is held by S_ref throughout.
+REF rises with SH: in phi1, S_sh, S_fb, S_int and S_ref are all closed, so IN, CO and OUT are
+written to VREF through switches instead of being slewed there by the OTA's few tens of nA
+(docs/design-notes.md, "the reset left the ramp start 40..50 mV low"). CO is held by S_ref
+throughout. Both timers start at FIRE and charge a MIM from switched PB units to a bias-derived
+(PTAT) step above a diode's level, so phi1 + phi2 lie on one ramp and no gate delay of the first
+timer's trip falls inside them (cells/oneshot_gen.py writes cells/oneshot.spice).
 
 SPK is a pulse of the oneshot for each spike (driven into spikebuf). The spikebuf has a PB port
 beyond the plan's list: SPIKE rises with SPK and is stretched to about 2.5 us (tt) by a

@@ -160,3 +160,67 @@ one spends most of the supply row (1 %) by itself; the new one adds about 0.3 us
 from the spike times since the bench's 10 nA run was too short for three periods with Cf = 1 pF).
 The new one is kept: its offset serves the tempco and supply rows, which the dead time does not
 reach at slow either way. The delay attempts are in runs/cmp_delay.md.
+
+## comparator: a two-finger mirror device in another model bin
+The first landing's mirror had its output device XN1 in two fingers against one on its diode XN2.
+The kit bins the model by finger width, so the pair was not matched: about +11..15 mV of static
+offset at tt (DC sweep of the comparator alone; +11 mV on a 0.5 mV/us ramp). The old bench read
++0.54 mV because it took delay and offset on two instances. Fix: every matched device is one
+finger, the same W and L as its partner; one comparator sees both ramps in the bench.
+
+## comparator: the second stage tripped at a threshold of its own
+With the mirror fixed, the delay was 0.64 us at tt and Y fell 0.3 us after X reached balance:
+the common-source second stage tripped at its own threshold, not at stage 1's balance. Fix: the
+second stage's load is a replica (a copy of XM5 with its gate on G into a pfet diode), so it trips
+exactly where stage 1 balances, at every corner.
+
+## comparator: a p-well tied to G leaked at 70 C
+The mirror nfets' p-well tied to G (0.3 V) forward-biased their source junctions, which drew from
+G alone: the offset moved +1.9 mV (tt) and +2.8 mV (slow) from 0 to 70 C. Fix: nfet bodies at VSS
+(no isolated p-well, so no pw2dn diode either); it cost 0.17 us of delay at tt (0.447 -> 0.615 us).
+
+## one-shot: idle current, a timer running free, floating nodes
+Reworking the timers met four failures (scratch runs of the one-shot alone): output gates with
+pfets at L=0.35 leaked 37 nA at tt (logic pfets now L=0.5, 0.17 against 1.4 nA/um); the timers'
+source switch leaked about 1 uA into the timing node at ff and 70 C and the timer ran free (its
+source node is now held at VSS while idle); phi1 + phi2 moved 43 % over supply at slow with a
+75 fF second-stage node and weak gates, and the second of two FIREs 15 us apart was 8 % shorter
+than the first (floating nodes in the detector's source switch and series sources). Fixes: T2 is
+started by FIRE together with T1, so no gate delay of T1's trip lies inside phi1 + phi2 (tt move
+from 6..8 % to 1.5 %); detector sources at VSS; single long sources; a transmission gate zeroes T2.
+INT rose before REF's booster had opened S_ref with a 3-stage chain at tt and fast: 5 inverters at
+L=1 now delay it (row os_int_last).
+
+## threshold: one instance per leg and segment
+Each res_xhigh_po instance is a behavioural subcircuit, and the 80-strip string doubled every
+soma transient (a 1 nA rate run took 75.1 s, against 34.8 s with one instance per leg and segment,
+5171.7 against 5171.5 Hz, the old one-shot, tt). The kit's model is R = rs*(l - 0.0592)/0.2712 +
+2*112 Ohm; each long instance takes l = 0.0592 + 35.9408*k + 0.0304*(k - 1) um, which puts the
+heads that one long strip lacks into its body, so R(k) = k*R(36 um) and the ratios hold at every
+resistor corner (threshold bench: every code within 4 uV of the 80-strip string at tt, slow, fast).
+
+## bench: no neuron row was measured at slow
+Every neuron-type row at ss, 0 C, 0.55 V stopped at the counter flop's toggle check: the kit's
+flop needs about 40 us of clock high there and the period at 10 nA is 20 us. Fix: rates come
+from SPIKE's rising edges alone; the flop's misses are their own figure (counter_misses), held by
+row counter at tt and fast only. The neuron bench at slow on the first landing's circuit then gave
+12.95 % with 18 of 18 spikes missed by the flop.
+
+## runner: an ngspice note inside a printed figure
+The first run of the parallel trim failed with "garbled line 'vthr_26 Note: Starting dynamic gmin
+stepping'": the runner wrote ngspice's stdout and stderr to one file, and an unbuffered stderr note
+landed inside a buffered echo line. The garbled-line check caught it. Fix: stdout and stderr go to
+separate files and are joined afterwards (unit test in tests/test_runner.py).
+
+## integrator: the ramp starts above VREF, by an amount that grows with I
+Waveforms of the whole soma at tt (10 nA and 1 nA; IN, OUT, CO, FIRE and the phases) show where the
+dead time beyond the comparator and the one-shot comes from. S_sh's opening at the end of phi1
+drops IN by about 6.5 mV (its IN-side device's channel charge, about 12 fC on 1.8 pF); phi2 settles
+it with tau2 = 0.45..0.5 us (an OTA step in unity feedback settles as one pole: 63 % in 0.47 us), so
+0.33 us of phi2 leaves about half of it, plus half of the I/gm that IN must reach. After S_int
+closes, the loop raises IN to its integrating level by pushing CO up through Cf: the ramp starts
+4 mV (1 nA) to 8 mV (10 nA) above VREF. The integrator bench's T0_loop figure, 0.49 us at tt and
+0.91 us at slow, is that difference as time. Opening S_ref after S_int closes (instead of before)
+halved the CO kick but left the ramp where it was (integrator bench, 1 and 10 nA): the charge lands
+on Cf's plates either way. Not fixed: the kick needs a compensating device on IN with an anti-phase
+boosted gate, or a faster OTA (runs/ota.md, runs/dead_time.md).
