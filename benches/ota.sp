@@ -1,5 +1,6 @@
 * ota block bench: transconductance, input and output capacitance, tau2, gain over the output range,
-* trip, the static input move, their moves over temperature and supply, supply current, well levels.
+* trip, the static input move, their moves over temperature and supply, supply current, and the
+* input pair's well levels (drain-side BN1A/BP1A, source-side BN2A/BP2A).
 * DUT1 (xo) is in unity feedback through a 1 GH inductor (a DC short, open at every AC frequency used
 * here) with a level shift vsh between OUT and INM: INM = OUT + vsh. vsh = 0 gives the trip (INM with
 * OUT = INM, as in phi2); vsh = VREF - 0.1 V puts OUT at 0.1 V (the ramp's end at the default code),
@@ -33,8 +34,10 @@ op
 let trip0 = v(inm) - v(inp)
 let vt = v(inm)
 let idd = -i(vdd1)*1e9
-let bn1 = v(xo.bn1)
-let bp1 = v(xo.bp1)
+let bn1 = v(xo.bn1a)
+let bn2 = v(xo.bn2a)
+let bp1 = v(xo.bp1a)
+let bp2 = v(xo.bp2a)
 let vpb = v(pb)
 let vnb = v(nb)
 set vtv = "$&vt"
@@ -45,7 +48,9 @@ set vd0v = "$&vd0"
 let cs = v(ncs)*1e12
 set csv = "$&cs"
 echo "ota_bn1_v = $&bn1"
+echo "ota_bn2_v = $&bn2"
 echo "ota_bp1_v = $&bp1"
+echo "ota_bp2_v = $&bp2"
 echo "ota_nb_v = $&vnb"
 echo "ota_pb_v = $&vpb"
 let shv = v(inp) - 0.1

@@ -13,13 +13,19 @@
 * intnet: the integrator without its OTA (Cf, S_sh, S_fb, S_ref, S_int, their wells, dummies and
 * wires); the stability bench breaks the loop between it and the OTA.
 .subckt intnet IN OUT CO VREF GSH GFB GREF INT INTB VDD VSS
-* ---- Cf: four equal cap_mim_m3_1 units (common centroid in the layout), 1 pF of MIM as the
-* specification states: 11.03 x 11.03 um, 2 fF/um2 x (11.03 + 0.15)^2 = 250 fF each. Top plate (c0,
-* the low-parasitic plate) on IN, the charge node; the bottom plate's substrate load falls on CO.
-XCF1 IN CO sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF2 IN CO sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF3 IN CO sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF4 IN CO sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* ---- Cf: four equal cap_mim_m3_1 units (common centroid in the layout), 0.74 pF of MIM.
+* The integrating capacitance is the MIM plus the OTA's own IN-OUT capacitance (the Miller overlap
+* of the I4 inverters' drain-side devices: four 250 fF units gave 1.10..1.13 pF from the ramp
+* slopes at 1 and 10 nA, tt). The ramp ends at the OTA's trip at low OUT (about 9 mV above VREF),
+* and the dead time (about 1.75 us) pulls the 10 nA rate about 8 % below the 100 pA one; 0.74 pF
+* of MIM puts the untrimmed rates at 100 pA and 10 nA about equally above and below 5.00 kHz/nA
+* at the default code (0.82 pF gave -4.6 % at 100 pA and -11.5 % at 10 nA).
+* 9.62 x 9.62 um: 2 fF/um2 x 9.62^2 = 185 fF each. Top plate (c0, the low-parasitic plate)
+* on IN, the charge node; the bottom plate's substrate load falls on CO, a driven node.
+XCF1 IN CO sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCF2 IN CO sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCF3 IN CO sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
+XCF4 IN CO sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
 * ---- S_sh (IN - CO), empties Cf in phi1: R_sh <= 20 kOhm at slow.
 * W=10 L=0.35: at ss 0 C the channel is near threshold with the booster's 0.99 V, so R moves
 * steeply with the gate level (about 13 %/10 mV): W=14 loaded the booster down to 0.97 V and

@@ -1,60 +1,92 @@
-* ota: single-stage inverter OTA of eight improved composite inverters (cinv), after the reference
-* paper's section 4 (Inverter-Based Operational Transconductance Amplifier with Improved Composite
-* Transistors for Ultra-Low-Voltage Supplies): forward common-mode cancellation, each inverter doubled
-* for a common-centroid layout, pseudo-resistors feeding the wells and standing as edge dummies.
+* ota: single-stage complementary pseudo-differential OTA of eight composite inverters (cinv).
 * INP: non-inverting input (tied to VREF in the integrator), INM: inverting input, OUT: output.
 * Input pair: I1 (INP -> X) and I4 (INM -> OUT) share the rails SPA (PB source above) and SNA
-* (NB sink below), so the tail splits on both rails and gm(INM) = gm_p + gm_n of I4. Load pair:
-* I2 (X -> X, diode) and I3 (X -> OUT) share SPB (PB source above) and return their nfet halves to
-* VSS (with both rails of both pairs starved the OTA could deliver no signal current).
-* Wells: BN1, the drain-side nfet p-wells of the input pair, fed from VDD by a pseudo-resistor;
-* BP1, the drain-side pfet n-wells, fed towards VSS by a pseudo-resistor. Each settles where the
-* pseudo-resistor's current meets the well's own junction current: 0.4..0.5 V forward at tt.
-* The source-side wells of the input pair sit on NB and PB themselves: NB is an LVT nfet's Vgs at
-* 10 nA and PB lies an LVT pfet's |Vgs| below VDD, so their forward bias is about 0.3 V at tt, more
-* at the slow corner and near nil (pfets: reverse) at the fast one, where the pfets would otherwise
-* take the tail's headroom (a source-side well on the far rail put the trip 23 mV off at fast).
-* Tied directly, not through pseudo-resistors: long MOS diodes there dropped 0.17 V and cut gm
-* from 3.7 to 2.8 uS at tt (design notes). Their junctions draw pA from the bias lines. The load pair's nfets sit in the substrate (VSS): weaker, which holds the
-* mirror node X near the output's level at every corner.
+* (NB sink below), so the tail splits on both rails and gm(INM) = gm_p + gm_n of I4 with the
+* current used twice. Load pair: I2 (X -> X, diode) and I3 (X -> OUT) share SPB (PB source
+* above) and return their nfet halves to VSS: with both rails of both pairs starved the net
+* current into X and OUT would be a constant and the OTA could deliver no signal current.
+* Every inverter is two cinv instances (a, b) in parallel.
+* Wells: each stack device's well is fed a bias-derived current of about 1 nA and settles
+* forward-biased against its source rail (see the well bias section), except the load pair's
+* nfet halves, which sit in the substrate (VSS): without forward bias they are weaker, which
+* lifts X (the mirror node, and the level OUT balances at) from 0.25 to about 0.3 V at tt
+* (trip offset -1.2 -> +0.5 mV).
+* Each well and deep n-well carries the kit's parasitic junction diodes with estimated areas.
 .subckt ota INP INM OUT PB NB VDD VSS
 * ---- input pair: I1 (INP -> X), I4 (INM -> OUT), rails SPA / SNA
-XI1a INP X SPA SNA BN1 NB BP1 PB cinv
-XI1b INP X SPA SNA BN1 NB BP1 PB cinv
-XI4a INM OUT SPA SNA BN1 NB BP1 PB cinv
-XI4b INM OUT SPA SNA BN1 NB BP1 PB cinv
-* ---- load pair (mirror): I2 (X -> X, diode), I3 (X -> OUT), rails SPB / VSS
-XI2a X X SPB VSS VSS VSS BP1 PB cinv
-XI2b X X SPB VSS VSS VSS BP1 PB cinv
-XI3a X OUT SPB VSS VSS VSS BP1 PB cinv
-XI3b X OUT SPB VSS VSS VSS BP1 PB cinv
+XI1a INP X SPA SNA BN1A BN2A BP1A BP2A cinv
+XI1b INP X SPA SNA BN1A BN2A BP1A BP2A cinv
+XI4a INM OUT SPA SNA BN1A BN2A BP1A BP2A cinv
+XI4b INM OUT SPA SNA BN1A BN2A BP1A BP2A cinv
+* ---- load pair (mirror): I2 (X -> X, diode), I3 (X -> OUT), rails SPB / VSS; nfet bodies VSS
+XI2a X X SPB VSS VSS VSS VDD VDD cinv
+XI2b X X SPB VSS VSS VSS VDD VDD cinv
+XI3a X OUT SPB VSS VSS VSS VDD VDD cinv
+XI3b X OUT SPB VSS VSS VSS VDD VDD cinv
 * ---- tails (bias units: PB pfet_01v8_lvt W=4 L=2 = 10 nA, NB nfet_01v8_lvt W=4 L=2 = 10 nA)
-* input pair source and sink: W=128 L=2 in four fingers (32 unit widths; a wide finger carries a
-* little less per um than the unit, so the current is the measured one, not a copy); at tt they hold about
-* 0.1 V and set the current (gm 3.5 uS, 223 nA in all against the 230 nA row; 36 units gave 232 nA
-* for 3.7 uS); at the slow corner they leave saturation and the composites set it
-XMSA SPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=4 ad=18.56 as=27.84 pd=1.16 ps=67.16
-XMKA SNA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=4 ad=18.56 as=27.84 pd=1.16 ps=67.16
-* load pair source: 8 units (80 nA); holds X up, no gm of its own (common mode on a shared source)
-XMSB SPB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* ---- pseudo-resistors (edge dummies in the layout): MOS diodes, nA while far from their level,
-* sub-pA near it
-* BN1 from VDD: LVT pfet diode, W=1 L=0.35 (W=0.42 L=0.5 left BN1 at 0.33 V at slow, less forward
-* bias than the source-side wells on NB; W=4 put it at 0.58 V at fast, forward-biasing OUT's junctions)
-XPN1 BN1 BN1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* BP1 to VSS: LVT nfet diode, W=1 L=0.15
-XPP1 BP1 BP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At tt the composites are too weak to leave these devices 0.1 V of headroom: they sit near
+* the edge of saturation and share the setting of the current with the composites; at ff they
+* take over and cap it. Their size is set by that: 36 units (W=144, 360 nA when saturated) leave
+* the input pair about 150 nA at tt with SPA about 0.53 V, for gm(INM) about 3.4 uS; supply
+* about 225 nA at tt against the 230 nA budget (W=160 gave 230 nA).
+* input pair source: 36 units
+XMSA SPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMSA2 SPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMSA3 SPA PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* input pair sink: 36 units, equal to the source so the pair's net current is nil when both hold
+XMKA SNA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMKA2 SNA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMKA3 SNA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* load pair source: 6 units (60 nA); its pfet halves add no gm (common mode on a shared
+* source), so it only has to hold X up; its nfet halves return to VSS and take what X asks
+XMSB SPB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* ---- well bias: each well is fed a small bias-derived current and settles where its
+* forward junction current (into the stack's source-side diffusions) equals that feed, about
+* 0.25..0.35 V of forward bias (more when cold, less when hot, which is the direction needed).
+* A well tied to a 0.3 V line through a hard resistor drew about 0.2 uA from it at 70 C (ff),
+* which starved the sink and moved the trip by 50 mV; a current feed cannot.
+* p-wells: pfet_01v8_lvt on PB, W=0.84 L=4 = 0.105 of a PB unit, about 1 nA: settles a
+* 0.5 pF well in about 0.2 ms; the six fed wells cost 6 nA in all.
+XFN1A BN1A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFN2A BN2A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* n-wells: nfet_01v8_lvt on NB, W=0.84 L=4, about 1 nA pulled from each n-well
+XFP1A BP1A NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFP2A BP2A NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFP1B BP1B NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFP2B BP2B NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ---- edge dummies: one at each end of each stack array, in its well, same L, W=1,
+* gate, drain and source on the array's source rail (off, no current); the load pair's nfet
+* array (in the substrate) has its own pair
+XDMN1Aa SNA SNA SNA BN1A sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMN1Ab SNA SNA SNA BN1A sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMN2Aa SNA SNA SNA BN2A sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMN2Ab SNA SNA SNA BN2A sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMNBa VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMNBb VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMP1Aa SPA SPA SPA BP1A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMP1Ab SPA SPA SPA BP1A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMP2Aa SPA SPA SPA BP2A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMP2Ab SPA SPA SPA BP2A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMP1Ba SPB SPB SPB BP1B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMP1Bb SPB SPB SPB BP1B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMP2Ba SPB SPB SPB BP2B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDMP2Bb SPB SPB SPB BP2B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- parasitic well junctions (areas in um2, perimeters in um, estimated from the arrays)
-* drain-side p-wells (4 x W=30 nfets of the input pair) to their deep n-well, about 160 um2; the
-* source-side ones (4 x W=60) about 280 um2. Returned to VSS: the kit's diode gives ngspice 45 no operating point
-* with neither terminal at ground (its series resistance scales to picohms); same AC ground
-XDPW1 VSS BN1 sky130_fd_pr__model__parasitic__diode_pw2dn area=160 perim=60
-XDPW2 VSS NB sky130_fd_pr__model__parasitic__diode_pw2dn area=280 perim=80
-* deep n-well (at VDD by its ring) to the substrate
-XDDN VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=110
-* pfet n-wells to the substrate: drain side 8 x 48 fingers (about 200 um2), source side 8 x 96 (about 380 um2)
-XDNW1 VSS BP1 sky130_fd_pr__model__parasitic__diode_pd2nw area=200 perim=70
-XDNW2 VSS PB sky130_fd_pr__model__parasitic__diode_pd2nw area=380 perim=100
+* isolated p-wells to their deep n-well: MN1 wells hold 4 x W=80 devices (about 600 um2),
+* MN2 wells 8 x W=80 devices (about 1100 um2), each with its two edge dummies.
+* The junction lies between the p-well and the deep n-well (at VDD). The kit's level-3 diode
+* models give ngspice 45 no operating point when neither terminal is ground (a p-well held
+* 0.3 V below VDD drifts above VDD or never converges), so each junction is returned to VSS
+* instead: VDD and VSS are the same AC ground, and at tt the reverse bias is the same 0.3 V.
+XDPW1A VSS BN1A sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=110
+XDPW2A VSS BN2A sky130_fd_pr__model__parasitic__diode_pw2dn area=1100 perim=150
+* deep n-well of the input pair's nfet wells (tied to VDD by its n-well ring) to the substrate
+XDDNA VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=2000 perim=180
+* pfet n-wells to the substrate: MP1 wells 8 x W=64 (about 500 um2), MP2 wells 4 x W=64 (about 260 um2)
+XDNW1A VSS BP1A sky130_fd_pr__model__parasitic__diode_pd2nw area=500 perim=100
+XDNW2A VSS BP2A sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=75
+XDNW1B VSS BP1B sky130_fd_pr__model__parasitic__diode_pd2nw area=500 perim=100
+XDNW2B VSS BP2B sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=75
 * ---- estimated wire loads (0.1 fF/um of route)
 Cw_x X VSS 3f
 Cw_out OUT VSS 5f
