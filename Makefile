@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: neuron test unit signoff pending mismatch clean
+.PHONY: neuron test unit signoff pending mismatch crossings crossings-sim clean
 
 # the soma at tt with 1 nA in: prints the spike rate
 neuron:
@@ -36,6 +36,24 @@ mismatch:
 	python3 benches/mismatch_report.py --out $(MISMATCH_OUT) --log build/mismatch.log \
 	  --status $$status --samples $(SAMPLES) --command "$(MISMATCH_CMD)" > $(MISMATCH_MD); rep=$$?; \
 	echo "wrote $(MISMATCH_MD)"; [ $$status -eq 0 ] && [ $$rep -eq 0 ]
+
+# the blocks' own benches at the corners' crossings (runs/crossings.toml: C1 slow and cold, C2 fast
+# and hot at 0.55 V, C3 and C4 passives against transistors), outside `make signoff`. One bench at a
+# time, its four crossings on XJOBS cores (one ngspice each); the record, failures too, goes to
+# CROSSINGS_MD, read against the rows of signoff/soma.toml.
+XBENCHES ?= ota integrator comparator oneshot threshold booster spikebuf stability
+XJOBS ?= 2
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_MD ?= runs/crossings.md
+crossings-sim:
+	@mkdir -p $(CROSSINGS_OUT); set -o pipefail; for b in $(XBENCHES); do \
+	  echo "== signoff sim runs/crossings.toml $$b --corner C1,C2,C3,C4"; \
+	  signoff sim runs/crossings.toml $$b --corner C1,C2,C3,C4 -j $(XJOBS) --out $(CROSSINGS_OUT)/$$b \
+	    2>&1 | tee $(CROSSINGS_OUT)/$$b.log; echo "exit $$?" >> $(CROSSINGS_OUT)/$$b.log; done
+crossings: crossings-sim
+	@python3 benches/crossings_report.py --out $(CROSSINGS_OUT) --config signoff/soma.toml \
+	  --benches "$(XBENCHES)" > $(CROSSINGS_MD); rep=$$?; echo "wrote $(CROSSINGS_MD)"; \
+	  [ $$rep -eq 0 ] || echo "crossings: some cases break (see $(CROSSINGS_MD))"; exit $$rep
 
 clean:
 	rm -rf build
