@@ -1,0 +1,447 @@
+# integrator.py: the drawn integrator core (ota + intnet, cells/integrator.spice) in klayout.db.
+# Run: $PYTHON_EXE layout/integrator.py [out.gds [out.png]]  (or `make layout`).
+# Devices are drawn as plain shapes on the kit's layers (the kit's KLayout PCells do not load here).
+# Floor plan, top to bottom: the tails (PB sources) in a VDD n-well; the OTA's pfet halves in two
+# n-wells (PB: source-side MP2, BP1: drain-side MP1); a channel of horizontal met2 tracks; the input
+# pair's nfets in two p-wells (BN1, NB) over a deep n-well with its VDD ring, the load pair's nfets
+# in the substrate beside them; the NB sink; S_int's transmission gate. The eight cinv halves stand
+# in columns I1a I4a I4b I1b | I2a I3a I3b I2b (ABBA for each pair), the pseudo-resistors at the two
+# array ends. Cf (2x2 MIM) sits above the channel on the right, the switch row below it.
+# Wires: met1 inside devices, met2 horizontal (buses, channel), met3 vertical (column lines).
+import sys
+import klayout.db as db
+
+LY = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
+          li=(67, 20), mcon=(67, 44), m1=(68, 20), via=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
+          via3=(70, 44), m4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20),
+          lvtn=(125, 44))
+LABEL = dict(m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
+lay = db.Layout()
+lay.dbu = 0.001
+top = lay.create_cell("integrator")
+T = [False, 0.0, 0.0]  # current frame: swap x and y (a device turned on its side), offset
+
+
+def g(v):
+    return int(round(v * 200)) * 5  # um to dbu on the 5 nm grid
+
+
+def box(layer, x1, y1, x2, y2):
+    if T[0]:
+        x1, y1, x2, y2 = y1, x1, y2, x2
+    x1, x2 = sorted((x1 + T[1], x2 + T[1]))
+    y1, y2 = sorted((y1 + T[2], y2 + T[2]))
+    top.shapes(lay.layer(*LY[layer])).insert(db.Box(g(x1), g(y1), g(x2), g(y2)))
+    return x1, y1, x2, y2
+
+
+def label(layer, text, x, y):
+    top.shapes(lay.layer(*LABEL[layer])).insert(db.Text(text, g(x), g(y)))
+
+
+def v1(x, y):  # via1 with its met1 and met2 pads
+    box("via", x - .075, y - .075, x + .075, y + .075)
+    box("m1", x - .13, y - .17, x + .13, y + .17)
+    box("m2", x - .13, y - .17, x + .13, y + .17)
+
+
+def v2(x, y):  # via2 with its met2 and met3 pads
+    box("via2", x - .1, y - .1, x + .1, y + .1)
+    box("m2", x - .185, y - .185, x + .185, y + .185)
+    box("m3", x - .2, y - .2, x + .2, y + .2)
+
+
+def v3(x, y):  # via3 with its met3 and met4 pads
+    box("via3", x - .1, y - .1, x + .1, y + .1)
+    box("m3", x - .19, y - .19, x + .19, y + .19)
+    box("m4", x - .2, y - .2, x + .2, y + .2)
+
+
+def v12(x, y):  # met1 up to met3
+    v1(x, y)
+    v2(x, y)
+
+
+def row(n, pitch, length, first):  # lower edges of up to n cuts of 0.17 um centred in length
+    n = max(1, min(n, int((length - 0.17) // pitch) + 1))
+    span = (n - 1) * pitch + 0.17
+    return [first + (length - span) / 2 + k * pitch for k in range(n)]
+
+
+def mos(x0, y0, w, l, nf, p, lvt=False, inner="D", side=False, to=None):
+    """A transistor of nf fingers of width w, length l: poly vertical, source/drain strips alternate
+    (S first). Gates joined by a poly bar below, contacted to a met1 bar; strips of the inner net
+    end on a met2 bus at w+0.55, the others on one at w+1.25 (met1 up, via1). side=True turns it
+    on its side (x and y swapped): buses on the right, gate bar on the left. to = {"S": y, "D": y}
+    takes each net's strips up to a met2 track at that height instead of the buses. Returns the
+    global boxes of the two buses, the gate bar and the diffusion."""
+    sd, old = 0.29, T[:]
+    pitch, T[:] = l + sd, [side, x0, y0]
+    X = nf * pitch + sd
+    box("diff", 0, 0, X, w)
+    box("psdm" if p else "nsdm", -.13, -.13, X + .13, w + .13)
+    if lvt:
+        box("lvtn", -.2, -.2, X + .2, w + .2)
+    for i in range(nf):
+        box("poly", sd + i * pitch, -.66, sd + i * pitch + l, w + .13)
+    gx1, gx2 = sd, sd + (nf - 1) * pitch + l
+    if gx2 - gx1 < .45:
+        c = (gx1 + gx2) / 2
+        gx1, gx2 = c - .225, c + .225
+    box("poly", gx1, -.66, gx2, -.30)
+    cuts = row(999, .36, gx2 - gx1 - .1, gx1 + .05)
+    for c in cuts:
+        box("licon", c, -.565, c + .17, -.395)
+        box("mcon", c, -.565, c + .17, -.395)
+    box("npc", cuts[0] - .1, -.67, cuts[-1] + .27, -.29)
+    box("li", cuts[0] - .09, -.565, cuts[-1] + .26, -.395)
+    gate = box("m1", cuts[0] - .06, -.625, cuts[-1] + .23, -.335)
+    ends = {}
+    for j in range(nf + 1):
+        xc, net = j * pitch + sd / 2, "SD"[j % 2]
+        ys = row(int((w - .12 + .17) // .34) + 1, .34, w - .12, .06)
+        for y in ys:
+            box("licon", xc - .085, y, xc + .085, y + .17)
+        lo, hi = ys[0] - .09, ys[-1] + .17 + .09
+        box("li", xc - .085, lo, xc + .085, hi)
+        for y in row(99, .36, hi - lo, lo):
+            box("mcon", xc - .085, y, xc + .085, y + .17)
+        yb = to[net] - y0 if to else w + (.55 if net == inner else 1.25)
+        box("m1", xc - .13, lo - .06, xc + .13, yb + .2)
+        box("via", xc - .075, yb - .075, xc + .075, yb + .075)
+        ends.setdefault(net, []).append(xc)
+    buses = {}
+    for net, xs in ends.items() if not to else ():
+        yb = w + (.55 if net == inner else 1.25)
+        buses[net] = box("m2", xs[0] - .2, yb - .2, xs[-1] + .2, yb + .2)
+    diff = box("diff", 0, 0, X, w)
+    T[:] = old
+    return dict(S=buses.get("S"), D=buses.get("D"), G=gate, diff=diff, X=X, xs=ends)
+
+
+def tap(x1, y1, x2, y2, n, side=False):
+    """A tap strip (n: n+ tap in an n-well, else p+ tap) with licons, li, mcons and a met1 strip.
+    side=True draws a vertical strip from (x1, y1) to (x2, y2). Returns the met1 strip."""
+    old = T[:]
+    T[:] = [side, 0, 0]
+    if side:
+        x1, y1, x2, y2 = y1, x1, y2, x2
+    box("tap", x1, y1, x2, y2)
+    box("nsdm" if n else "psdm", x1 - .13, y1 - .13, x2 + .13, y2 + .13)
+    yc = (y1 + y2) / 2
+    cuts = row(9999, .36, x2 - x1 - .24, x1 + .12)
+    for c in cuts:
+        box("licon", c, yc - .085, c + .17, yc + .085)
+        box("mcon", c, yc - .085, c + .17, yc + .085)
+    box("li", cuts[0] - .09, yc - .085, cuts[-1] + .26, yc + .085)
+    strip = box("m1", cuts[0] - .06, yc - .145, cuts[-1] + .23, yc + .145)
+    T[:] = old
+    return strip
+
+
+def hbar(layer, x1, x2, y, h=.4):  # a horizontal wire centred on y
+    return box(layer, min(x1, x2), y - h / 2, max(x1, x2), y + h / 2)
+
+
+def vbar(layer, x, y1, y2, h=.4):  # a vertical wire centred on x
+    return box(layer, x - h / 2, min(y1, y2), x + h / 2, max(y1, y2))
+
+
+def cx(b):
+    return (b[0] + b[2]) / 2
+
+
+def cy(b):
+    return (b[1] + b[3]) / 2
+
+
+# ---------------------------------------------------------------- OTA: eight cinv halves in columns
+C, GAP = 18.0, 6.0                      # column pitch; room for the deep n-well's ring between pairs
+ORDER = ["I1a", "I4a", "I4b", "I1b", "I2a", "I3a", "I3b", "I2b"]
+A_NET = dict(I1="VREF", I4="IN", I2="X", I3="X")    # each inverter's input
+Y_NET = dict(I1="X", I4="OUT", I2="X", I3="OUT")    # and output
+XC = [c * C + (GAP if c >= 4 else 0) for c in range(8)]
+XE = XC[7] + C                          # right end of the array
+W1 = 1.0                                # pfet finger width
+SUB = W1 + 2.7                          # pitch of the pfet sub-rows
+
+# y from the top down: VDD rail, tails, PB n-well (tap, MP2 x3), BP1 n-well (MP1 x2, tap), channel
+Y_VDD = 0.0
+Y_TAIL = Y_VDD - 1.0 - 0.7 - 9.45       # tails' diffusion bottom (4 fingers of L=2 on their side)
+NW_VDD = (Y_TAIL - .5, Y_VDD - .3)
+NW_PB_TOP = NW_VDD[0] - 1.6
+Y_PBTAP = NW_PB_TOP - .6                # PB tap centre
+Y_MP2 = [Y_PBTAP - .6 - 2.45 - k * SUB for k in range(3)]
+Y_MP1 = [Y_MP2[2] - SUB - k * SUB for k in range(2)]
+NW_PB = (Y_MP2[2] - .3, NW_PB_TOP)
+Y_BP1TAP = Y_MP1[1] - 1.3
+NW_BP1 = (Y_BP1TAP - .45, Y_MP1[0] + W1 + .3)
+TRACKS = ["VREF", "IN", "X", "OUT", "CO", "MSH", "MFB", "MRF"]
+Y_TR = {n: NW_BP1[0] - .8 - .8 * i for i, n in enumerate(TRACKS)}
+# deep n-well of the input pair: ring (VDD), BN1 p-well (MN1), n-well strip, NB p-well (MN2)
+DNW_TOP = NW_BP1[0] - 7.0
+Y_BN1TAP = DNW_TOP - 1.5 - .7
+Y_MN1 = Y_BN1TAP - .6 - 1.57            # MN1: 2 fingers of L=0.35 on their side (1.57 um)
+NWS = (Y_MN1 - 2.0, Y_MN1 - .8)         # the n-well strip between the two p-wells
+Y_MN2 = NWS[0] - .6 - 2.85              # MN2: 4 fingers (2.85 um)
+Y_NBTAP = Y_MN2 - .7
+DNW_BOT = Y_NBTAP - .6 - 1.5
+DNW_X = (XC[0] - 7.0, XC[3] + C + 1.8)
+Y_SNA = DNW_BOT - 1.5                   # SNA track under the deep n-well
+Y_SINK = Y_SNA - 1.5 - 9.45             # the NB sink (XMKA) on its side
+Y_VSSTAP = Y_SINK - 1.2
+Y_VSS = Y_VSSTAP - 1.0                  # VSS rail
+
+XL = DNW_X[0] - 3.0                     # left edge: VDD line
+X_VDDL = XL + 1.0
+
+# ---- VDD n-well with the tails (XMSA: input pair source, 32 units; XMSB: load pair source)
+box("nwell", XL + 2.0, NW_VDD[0], XE + .5, NW_VDD[1])
+tap(XL + 2.5, Y_VDD - 1.0, XE, Y_VDD - .55, True)
+for x in row(400, 1.0, XE - XL - 3.0, XL + 2.6):
+    v1(x + .085, Y_VDD - .775)
+hbar("m2", X_VDDL - .4, XE + 30, Y_VDD - .775, .6)
+tails = {}
+for name, x0, nf, dnet in (("XMSA", XC[0] + 2.5, 4, "SPA"), ("XMSB", XC[4] + 2.5, 1, "SPB")):
+    t = mos(x0, Y_TAIL, 32, 2, nf, True, lvt=True, inner="D", side=True)
+    tails[name] = t
+    vbar("m2", cx(t["S"]), t["S"][1], Y_VDD - .775)            # source up to the VDD rail
+    v12(cx(t["G"]), cy(t["G"]))                                # gate (PB) down to the PB tap in met3
+    vbar("m3", cx(t["G"]), cy(t["G"]), Y_PBTAP)
+    v12(cx(t["G"]), Y_PBTAP)
+
+# ---- PB and BP1 n-wells: MP2 (source side, 96 fingers in 3 rows) and MP1 (drain side, 48 in 2)
+box("nwell", XL + 2.0, NW_PB[0], XE + .5, NW_PB[1])
+box("nwell", XL + 2.0, NW_BP1[0], XE + 3.0, NW_BP1[1])
+pbtap = tap(XL + 2.5, Y_PBTAP - .225, XE, Y_PBTAP + .225, True)
+bp1tap = tap(XL + 2.5, Y_BP1TAP - .225, XE + 2.5, Y_BP1TAP + .225, True)
+label("m1", "PB", XL + 3.0, Y_PBTAP)
+for name, t in tails.items():  # the tails' drains reach the top MP2 row's source bus (SPA, SPB)
+    vbar("m2", cx(t["D"]), t["D"][3], Y_MP2[0] + W1 + 1.25, .4)
+
+col = {}
+for c, inst in enumerate(ORDER):
+    x, inv = XC[c], inst[:2]
+    lines = dict(A=x + .8, SP=x + 9.0, PM=x + 16.3, Y=x + 17.53)
+    rows2 = [mos(x + 1.2, y, W1, .15, 32, True, inner="D") for y in Y_MP2]     # S=SP, D=PM
+    rows1 = [mos(x + 1.2, y, W1, .15, 24, True, inner="S") for y in Y_MP1]     # S=PM, D=Y
+    for r in rows2 + rows1:   # gate bars to the A line
+        box("m1", lines["A"] - .13, r["G"][1], r["G"][0], r["G"][3])
+        v12(lines["A"], cy(r["G"]))
+    for r in rows2:
+        hbar("m2", r["D"][0], lines["PM"] + .2, cy(r["D"]))
+        v2(lines["PM"], cy(r["D"]))
+        v2(lines["SP"], cy(r["S"]))
+    for r in rows1:
+        hbar("m2", r["S"][0], lines["PM"] + .2, cy(r["S"]))
+        v2(lines["PM"], cy(r["S"]))
+        hbar("m2", r["D"][0], lines["Y"] + .2, cy(r["D"]))
+        v2(lines["Y"], cy(r["D"]))
+    vbar("m3", lines["SP"], cy(rows2[0]["S"]), cy(rows2[2]["S"]))
+    vbar("m3", lines["PM"], cy(rows2[0]["D"]), cy(rows1[1]["S"]))
+    col[c] = dict(lines=lines, rows2=rows2, rows1=rows1)
+# the source buses of MP2 run across each pair: SPA (columns 0-3), SPB (columns 4-7)
+for k in range(3):
+    for a, b in ((0, 3), (4, 7)):
+        hbar("m2", col[a]["rows2"][k]["S"][0], col[b]["rows2"][k]["S"][2], cy(col[a]["rows2"][k]["S"]))
+
+# ---- channel: horizontal met2 tracks (VREF IN X OUT through the OTA; CO MSH MFB MRF on the right)
+X_SW = XE + 24.0                        # start of the switch region
+TR_X = {n: (XL + 2.5, X_SW + 26.0) for n in TRACKS}
+TR_X["X"] = (XC[0], XE)
+for n in ("CO", "MSH", "MFB", "MRF"):
+    TR_X[n] = (X_SW - 1.0, X_SW + 26.0)
+TR_X["CO"] = (XC[5] + 4.0, X_SW + 26.0)
+TR_X["OUT"] = (XC[0], X_SW + 26.0)
+for n in TRACKS:
+    hbar("m2", TR_X[n][0], TR_X[n][1], Y_TR[n])
+    label("m2", n, TR_X[n][1] - .5, Y_TR[n]) if n in ("VREF", "IN", "OUT", "CO") else None
+
+# ---- deep n-well of the input pair, its VDD ring and the two p-wells
+box("dnwell", DNW_X[0], DNW_BOT, DNW_X[1], DNW_TOP)
+ring_in = (DNW_X[0] + 1.5, DNW_BOT + 1.5, DNW_X[1] - 1.5, DNW_TOP - 1.5)
+box("nwell", DNW_X[0] - .5, DNW_TOP - 1.5, DNW_X[1] + .5, DNW_TOP + .5)
+box("nwell", DNW_X[0] - .5, DNW_BOT - .5, DNW_X[1] + .5, DNW_BOT + 1.5)
+box("nwell", DNW_X[0] - .5, DNW_BOT, XC[0] - .5, DNW_TOP)       # left side (holds XPN1)
+box("nwell", DNW_X[1] - 1.5, DNW_BOT, DNW_X[1] + .5, DNW_TOP)    # right side
+box("nwell", DNW_X[0], NWS[0], DNW_X[1], NWS[1])                 # strip between BN1 and NB
+rt = tap(DNW_X[0] + .6, DNW_TOP - .725, DNW_X[1] - .6, DNW_TOP - .275, True)
+rb = tap(DNW_X[0] + .6, DNW_BOT + .275, DNW_X[1] - .6, DNW_BOT + .725, True)
+for y in (cy(rt), cy(rb)):
+    hbar("m1", X_VDDL, DNW_X[0] + 1.0, y, .26)
+    v1(X_VDDL, y)
+vbar("m2", X_VDDL, Y_VDD - .775, DNW_BOT, .6)                      # VDD line on the left
+label("m2", "VDD", X_VDDL, Y_VDD - .775)
+bn1 = tap(XC[0] + .3, Y_BN1TAP - .225, XC[3] + C, Y_BN1TAP + .225, False)
+nbt = tap(XC[0] + .3, Y_NBTAP - .225, XC[3] + C, Y_NBTAP + .225, False)
+label("m1", "NB", XC[0] + 1.0, Y_NBTAP)
+# the load pair's substrate ties (VSS), in the same rows
+lt1 = tap(XC[4] + .3, Y_BN1TAP - .225, XE + 1.5, Y_BN1TAP + .225, False)
+lt2 = tap(XC[4] + .3, Y_NBTAP - .225, XE + 4.0, Y_NBTAP + .225, False)
+box("m1", XE + .6, Y_NBTAP, XE + .9, Y_BN1TAP)                    # join the two
+
+for c, inst in enumerate(ORDER):
+    x, inv, L = XC[c], inst[:2], col[c]["lines"]
+    mn1 = mos(x + 1.28, Y_MN1, 15, .35, 2, False, inner="S", side=True)   # S=NM, D=Y
+    mn2 = mos(x + 1.28, Y_MN2, 15, .35, 4, False, inner="D", side=True)   # S=SN, D=NM
+    vbar("m2", cx(mn1["S"]), cy(mn1["S"]), cy(mn2["D"]))                 # NM
+    v12(L["A"], cy(mn1["G"]))
+    v12(L["A"], cy(mn2["G"]))
+    v2(L["Y"], cy(mn1["D"]))
+    ytop = cy(col[c]["rows2"][0]["G"])
+    vbar("m3", L["A"], ytop, cy(mn2["G"]))
+    vbar("m3", L["Y"], cy(col[c]["rows1"][0]["D"]), cy(mn1["D"]))
+    v2(L["A"], Y_TR[A_NET[inv]])
+    v2(L["Y"], Y_TR[Y_NET[inv]])
+    if c < 4:   # input pair: sink side to the SNA track under the deep n-well
+        vbar("m2", cx(mn2["S"]), mn2["S"][3], Y_SNA)
+    else:       # load pair: source to the substrate tie and the VSS rail
+        vbar("m2", cx(mn2["S"]), mn2["S"][3], Y_VSS)
+        v1(cx(mn2["S"]), Y_NBTAP)
+    col[c].update(mn1=mn1, mn2=mn2)
+# wells of the input pair: BN1 and NB taps are the nets; NB is the port
+hbar("m2", XC[0], XC[3] + C, Y_SNA)
+
+# ---- pseudo-resistors at the array ends
+# XPN1 (BN1 from VDD, pfet LVT diode) in the ring's left side, under the BN1 tap's level
+pn = mos(DNW_X[0] + 3.0, Y_BN1TAP - 3.2, 1, .35, 1, True, lvt=True, inner="D")
+xv = pn["diff"][0] - .8
+box("m1", xv - .13, pn["G"][1], xv + .13, Y_BN1TAP + .13)         # gate and drain up to BN1
+box("m1", xv - .13, pn["G"][1], pn["G"][0] + .1, pn["G"][3])
+box("m1", xv - .13, Y_BN1TAP - .13, bn1[0] + .5, Y_BN1TAP + .13)
+hbar("m2", xv - .13, pn["D"][2], cy(pn["D"]))
+v1(xv, cy(pn["D"]))
+hbar("m2", X_VDDL, pn["S"][2], cy(pn["S"]))                          # source to VDD
+# XPP1 (BP1 to VSS, nfet LVT diode) past the load pair's end, in the substrate
+pp = mos(XE + 2.5, Y_MN2 + .4, 1, .15, 1, False, lvt=True, inner="D")
+hbar("m2", pp["S"][0] - .6, pp["S"][2], cy(pp["S"]))
+vbar("m2", pp["S"][0] - .5, cy(pp["S"]), Y_NBTAP, .26)
+v1(pp["S"][0] - .5, Y_NBTAP)                                        # source to VSS
+hbar("m2", pp["D"][0], pp["D"][2] + 1.0, cy(pp["D"]))
+X_BP1 = pp["D"][2] + .8
+box("m1", pp["G"][0], pp["G"][1], X_BP1 + .13, pp["G"][3])
+v12(X_BP1, cy(pp["G"]))
+v2(X_BP1, cy(pp["D"]))
+vbar("m3", X_BP1, cy(pp["G"]), Y_BP1TAP)
+hbar("m1", XE + 2.0, X_BP1 + .2, Y_BP1TAP, .26)
+v12(X_BP1, Y_BP1TAP)                                               # gate and drain to BP1
+
+# ---- NB sink (XMKA) under the deep n-well, on its side
+mk = mos(XC[0] + 2.8, Y_SINK, 32, 2, 4, False, lvt=True, inner="D", side=True)
+vbar("m2", cx(mk["D"]), mk["D"][3], Y_SNA)                          # drain to SNA
+vbar("m2", cx(mk["S"]), mk["S"][1], Y_VSS)                          # source to VSS
+v12(cx(mk["G"]), cy(mk["G"]))
+vbar("m3", cx(mk["G"]), cy(mk["G"]), Y_NBTAP)
+v12(cx(mk["G"]), Y_NBTAP)                                          # gate to NB
+vt = tap(XL + 2.5, Y_VSSTAP - .225, X_SW + 26.0, Y_VSSTAP + .225, False)
+hbar("m2", XL + 2.5, X_SW + 26.0, Y_VSS, .6)
+for x in row(400, 1.0, X_SW + 26.0 - XL - 3.0, XL + 2.6):
+    box("m1", x - .13, Y_VSS, x + .13, Y_VSSTAP)
+    v1(x, Y_VSS)
+label("m2", "VSS", XL + 3.0, Y_VSS)
+
+# ================================================================ intnet: Cf, switches, S_int
+X_VDDR = XE + 17.5                      # VDD line (met3) down the right side of the OTA
+v2(X_VDDR, Y_VDD - .775)
+
+# ---- Cf: four cap_mim_m3_1 units of 11.03 um in 2x2, bottom plates (met3) on CO, tops (met4) on IN
+U, UP = 11.03, 12.23
+X_CAP, Y_CAP = X_SW, Y_TR["VREF"] + 2.0
+box("m3", X_CAP - .3, Y_CAP - .3, X_CAP + UP + U + .3, Y_CAP + UP + U + .3)
+vbar("m3", X_CAP + 5.0, Y_CAP, Y_TR["CO"])                       # bottom plate down to CO
+v2(X_CAP + 5.0, Y_TR["CO"])
+for i in range(2):
+    for j in range(2):
+        x, y = X_CAP + i * UP, Y_CAP + j * UP
+        box("capm", x, y, x + U, y + U)
+        box("m4", x + .3, y + .3, x + U - .3, y + U - .3)
+        for a in row(99, .8, U - .6, x + .3):
+            for b in row(99, .8, U - .6, y + .3):
+                box("via3", a - .015, b - .015, a + .185, b + .185)
+    hbar("m4", X_CAP - 2.2, X_CAP + UP + U - .5, Y_CAP + i * UP + U / 2, 1.0)
+    vbar("m4", X_CAP + i * UP + U / 2, Y_CAP + .5, Y_CAP + UP + U - .5, 1.0)
+v3(X_CAP - 2.0, Y_CAP + U / 2)                                     # top plates down to IN
+vbar("m3", X_CAP - 2.0, Y_CAP + U / 2, Y_TR["IN"])
+v2(X_CAP - 2.0, Y_TR["IN"])
+
+# ---- switch row under the channel: nfets in the substrate, the T-switches' pfet shunts in a VDD
+# n-well at its left; each strip goes up to its net's track, each gate down to its gate track
+Y_ST = Y_TR["MRF"] - 1.0                # top of the switch row's diffusion
+Y_G = dict(GSH=Y_ST - 11.4, GFB=Y_ST - 12.2, GREF=Y_ST - 13.0)
+Y_SWTAP = Y_ST - 14.2
+SW = [("XDM1", 1, "VREF", "VREF", "VSS"), ("XSS1", 10, "IN", "MSH", "GSH"), ("XSS2", 10, "MSH", "CO", "GSH"),
+      ("XSF1", .42, "IN", "MFB", "GFB"), ("XSF2", 4, "MFB", "OUT", "GFB"), ("XSR1", 8, "CO", "MRF", "GREF"),
+      ("XSR2", 8, "MRF", "VREF", "GREF"), ("XDM2", 1, "VREF", "VREF", "VSS")]
+PSW = [("XSST", XE + 20.1, "MSH", "VREF", "GSH"), ("XSFT", XE + 21.4, "MFB", "VREF", "GFB")]
+for n, yy in Y_G.items():
+    hbar("m2", XE + 19.5, X_SW + 16.5, yy)
+    label("m2", n, X_SW + 16.0, yy)
+sw_tap = tap(X_SW + .5, Y_SWTAP - .225, X_SW + 16.5, Y_SWTAP + .225, False)
+vbar("m2", X_SW + 8.0, Y_SWTAP, Y_VSS, .6)                         # substrate tie to the VSS rail
+v1(X_SW + 8.0, Y_SWTAP)
+
+
+def switch(x0, w, d, s_, gnet, p=False):
+    m = mos(x0, Y_ST - w, w, .35, 1, p, lvt=p, to={"D": Y_TR[d], "S": Y_TR[s_]})
+    gx, yg = cx(m["G"]), (Y_SWTAP if gnet == "VSS" else Y_G[gnet])
+    vbar("m1", gx, m["G"][1], yg, .26)
+    v1(gx, yg)
+    return m
+
+
+for k, (name, w, d, s_, gnet) in enumerate(SW):
+    switch(X_SW + 1.0 + 2.0 * k, w, d, s_, gnet)
+box("nwell", XE + 18.5, Y_ST - 1.5, XE + 23.2, Y_ST + .4)
+for name, x0, d, s_, gnet in PSW:
+    switch(x0, 1, d, s_, gnet, p=True)
+box("psdm", XE + 19.97, Y_ST - 1.13, XE + 22.46, Y_ST + .13)      # one implant over both
+box("lvtn", XE + 19.9, Y_ST - 1.2, XE + 22.53, Y_ST + .2)
+st = tap(XE + 19.1, Y_ST - 1.0, XE + 19.55, Y_ST, True, side=True)
+hbar("m1", X_VDDR, cx(st), cy(st), .3)
+v12(X_VDDR, cy(st))
+for n in ("MSH", "MFB"):
+    hbar("m2", XE + 19.5, X_SW, Y_TR[n])
+hbar("m2", XE + 19.5, X_SW, Y_TR["VREF"])
+
+# ---- S_int: pfet LVT (W=48) in an n-well on CO, nfet LVT (W=24) in a p-well on CO over a deep
+# n-well with its VDD ring; both on their sides under the load pair; INT, INTB on their gate bars
+Y_I2 = Y_NBTAP - 2.9
+i2 = mos(XC[4] + 2.0, Y_I2, 48, .35, 1, True, lvt=True, inner="D", side=True)   # D=CO, S=OUT
+box("nwell", XC[4] + 1.0, Y_I2 - .5, XC[4] + 2.0 + 50.5, Y_I2 + 2.23)
+i2t = tap(XC[4] + 2.0, Y_I2 + 1.45, XC[4] + 2.0 + 48.9, Y_I2 + 1.9, True)
+label("m1", "INTB", cx(i2["G"]), cy(i2["G"]))
+D2 = (XC[4] + 57.5, Y_NBTAP - 9.5, XC[4] + 88.5, Y_NBTAP - 1.5)
+box("dnwell", *D2)
+box("nwell", D2[0] - .5, D2[3] - 1.5, D2[2] + .5, D2[3] + .5)
+box("nwell", D2[0] - .5, D2[1] - .5, D2[2] + .5, D2[1] + 1.5)
+box("nwell", D2[0] - .5, D2[1], D2[0] + 1.5, D2[3])
+box("nwell", D2[2] - 1.5, D2[1], D2[2] + .5, D2[3])
+d2t = tap(D2[0] + .6, D2[3] - .725, D2[2] - .6, D2[3] - .275, True)
+hbar("m1", d2t[0], X_VDDR, cy(d2t), .29)
+v12(X_VDDR, cy(d2t))
+i1 = mos(D2[0] + 2.7, D2[1] + 2.2, 24, .35, 1, False, lvt=True, inner="D", side=True)  # D=CO, S=OUT
+i1t = tap(D2[0] + 2.7, D2[1] + 3.63, D2[0] + 2.7 + 24.9, D2[1] + 4.08, False)
+label("m1", "INT", cx(i1["G"]), cy(i1["G"]))
+for m, t in ((i2, i2t), (i1, i1t)):
+    v2(cx(m["D"]), cy(m["D"]))
+    v2(cx(m["S"]), cy(m["S"]))
+    vbar("m3", cx(m["D"]), cy(m["D"]), Y_TR["CO"])
+    vbar("m3", cx(m["S"]), cy(m["S"]), Y_TR["OUT"])
+    v2(cx(m["D"]), Y_TR["CO"])
+    v2(cx(m["S"]), Y_TR["OUT"])
+    v12(cx(m["D"]), cy(t))                                          # well tie to CO
+vbar("m3", X_VDDR, Y_VDD - .775, cy(d2t))
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator.gds"
+    lay.write(out)
+    if len(sys.argv) > 2:  # a picture of the layout, in the kit's colours
+        import os
+        import klayout.lay as klay
+        view = klay.LayoutView()
+        view.load_layout(out)
+        view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+        view.max_hier()
+        view.zoom_fit()
+        bbox = top.dbbox()
+        view.save_image(sys.argv[2], 1200, int(1200 * bbox.height() / bbox.width()) + 40)
