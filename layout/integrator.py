@@ -177,9 +177,9 @@ NW_PB = (Y_MP2[2] - .3, NW_PB_TOP)
 Y_BP1TAP = Y_MP1[1] - 1.3
 NW_BP1 = (Y_BP1TAP - .45, Y_MP1[0] + W1 + .3)
 TRACKS = ["VREF", "IN", "X", "OUT", "CO", "MSH", "MFB", "MRF"]
-Y_TR = {n: NW_BP1[0] - .8 - .8 * i for i, n in enumerate(TRACKS)}
+Y_TR = {n: NW_BP1[0] - .8 - 1.0 * i for i, n in enumerate(TRACKS)}  # 0.34 um wide, 0.66 apart
 # deep n-well of the input pair: ring (VDD), BN1 p-well (MN1), n-well strip, NB p-well (MN2)
-DNW_TOP = NW_BP1[0] - 7.0
+DNW_TOP = NW_BP1[0] - 8.6
 Y_BN1TAP = DNW_TOP - 1.5 - .7
 Y_MN1 = Y_BN1TAP - .6 - 1.57            # MN1: 2 fingers of L=0.35 on their side (1.57 um)
 NWS = (Y_MN1 - 2.0, Y_MN1 - .8)         # the n-well strip between the two p-wells
@@ -247,14 +247,11 @@ for k in range(3):
 
 # ---- channel: horizontal met2 tracks (VREF IN X OUT through the OTA; CO MSH MFB MRF on the right)
 X_SW = XE + 24.0                        # start of the switch region
-TR_X = {n: (XL + 2.5, X_SW + 26.0) for n in TRACKS}
-TR_X["X"] = (XC[0], XE)
-for n in ("CO", "MSH", "MFB", "MRF"):
-    TR_X[n] = (X_SW - 1.0, X_SW + 26.0)
-TR_X["CO"] = (XC[5] + 4.0, X_SW + 26.0)
-TR_X["OUT"] = (XC[0], X_SW + 26.0)
+TR_X = dict(VREF=(XC[0] + .5, X_SW + 16.0), IN=(XC[1] + .5, X_SW + 8.0), X=(XC[0] + 17.0, XE),
+            OUT=(XC[1] + 17.0, X_SW + 10.0), CO=(XC[6] + 14.0, X_SW + 12.0), MSH=(XE + 19.5, X_SW + 6.0),
+            MFB=(XE + 19.5, X_SW + 10.0), MRF=(X_SW + 10.0, X_SW + 14.0))   # each as far as its users
 for n in TRACKS:
-    hbar("m2", TR_X[n][0], TR_X[n][1], Y_TR[n])
+    hbar("m2", TR_X[n][0], TR_X[n][1], Y_TR[n], .34)
     label("m2", n, TR_X[n][1] - .5, Y_TR[n]) if n in ("VREF", "IN", "OUT", "CO") else None
 
 # ---- deep n-well of the input pair, its VDD ring and the two p-wells
@@ -399,9 +396,7 @@ box("lvtn", XE + 19.9, Y_ST - 1.2, XE + 22.53, Y_ST + .2)
 st = tap(XE + 19.1, Y_ST - 1.0, XE + 19.55, Y_ST, True, side=True)
 hbar("m1", X_VDDR, cx(st), cy(st), .3)
 v12(X_VDDR, cy(st))
-for n in ("MSH", "MFB"):
-    hbar("m2", XE + 19.5, X_SW, Y_TR[n])
-hbar("m2", XE + 19.5, X_SW, Y_TR["VREF"])
+hbar("m2", XE + 19.5, X_SW, Y_TR["VREF"], .34)                    # VREF for the pfet shunts
 
 # ---- S_int: pfet LVT (W=48) in an n-well on CO, nfet LVT (W=24) in a p-well on CO over a deep
 # n-well with its VDD ring; both on their sides under the load pair; INT, INTB on their gate bars
