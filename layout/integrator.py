@@ -351,12 +351,14 @@ for i in range(2):
     for j in range(2):
         x, y = X_CAP + i * UP, Y_CAP + j * UP
         box("capm", x, y, x + U, y + U)
-        box("m4", x + .3, y + .3, x + U - .3, y + U - .3)
-        for a in row(99, .8, U - .6, x + .3):
-            for b in row(99, .8, U - .6, y + .3):
+        # met4 only over a 3.4 um square of via3 in the middle: the capm plate spreads the charge,
+        # and met4 over the whole unit adds a met4-met3 overlap to Cf in the extraction
+        box("m4", x + U / 2 - 1.7, y + U / 2 - 1.7, x + U / 2 + 1.7, y + U / 2 + 1.7)
+        for a in row(99, .8, 3.2, x + U / 2 - 1.6):
+            for b in row(99, .8, 3.2, y + U / 2 - 1.6):
                 box("via3", a - .015, b - .015, a + .185, b + .185)
-    hbar("m4", X_CAP - 2.2, X_CAP + UP + U - .5, Y_CAP + i * UP + U / 2, 1.0)
-    vbar("m4", X_CAP + i * UP + U / 2, Y_CAP + .5, Y_CAP + UP + U - .5, 1.0)
+    hbar("m4", X_CAP - 2.2, X_CAP + UP + U / 2, Y_CAP + i * UP + U / 2, .6)
+vbar("m4", X_CAP + U / 2, Y_CAP + U / 2, Y_CAP + UP + U / 2, .6)
 v3(X_CAP - 2.0, Y_CAP + U / 2)                                     # top plates down to IN
 vbar("m3", X_CAP - 2.0, Y_CAP + U / 2, Y_TR["IN"])
 v2(X_CAP - 2.0, Y_TR["IN"])
