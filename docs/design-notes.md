@@ -224,3 +224,22 @@ closes, the loop raises IN to its integrating level by pushing CO up through Cf:
 halved the CO kick but left the ramp where it was (integrator bench, 1 and 10 nA): the charge lands
 on Cf's plates either way. Not fixed: the kick needs a compensating device on IN with an anti-phase
 boosted gate, or a faster OTA (runs/ota.md, runs/dead_time.md).
+
+## OTA: the composite OTA lost its gain at the fast corner, and was taken out again
+The OTA of improved composite transistors (1 um pfet fingers, drain-side wells fed by MOS-diode
+pseudo-resistors from the far rail, source-side wells on NB and PB; runs/ota.md) with 1 pF of MIM
+met its speed budget at tt (tau2 0.51 us, T0_loop 0.49 us) but not elsewhere. A whole sign-off run
+of it (2026-12-24, schematic, `signoff run signoff/soma.toml`, 25 min) gave: untrimmed error 17.8 %
+at tt (row function_tt, 10 %); the trim out of range at slow (best code 0 gives 4.54 kHz/nA) and at
+tt with the MIM at 1.15 (4.71 kHz/nA); the fast corner's rates 36 % low at every current; no
+unity-gain crossing of the integrating loop at fast with OUT near 0.05 V. Cause, from the whole
+soma's waveforms at fast and 1 nA: below OUT = 0.2 V the input pair's nfet halves have no headroom
+over the saturated NB sink (SNA 0.04..0.06 V at ff and 70 C), the gain falls under 0 dB, and IN
+rises 70 mV over each ramp; that 70 mV times Cf plus IN's own capacitance is about 110 fC a spike
+on top of Cf*dV. Four further attempts (tails of 16..24 units, weaker drain-side well feeds, pfet
+fingers of 2 um, one wide finger) moved the static input move at fast only between 22 and 75 mV.
+With 1 pF of MIM the first landing's OTA gives about -20 % untrimmed at tt, no better. The first
+landing's OTA and its 0.74 pF of MIM were therefore restored: with them the rates at fast are 6.1 %
+off (neuron bench, fast, this round's one-shot and comparator), and every row that the first
+landing met can be met again. Rows ota_*, int_t0loop and the MIM of 1 pF (review finding L3) stay
+open in signoff/pending. The drawn core follows the restored schematic.
