@@ -162,29 +162,32 @@ A_NET = dict(I1="VREF", I4="IN", I2="X", I3="X")    # each inverter's input
 Y_NET = dict(I1="X", I4="OUT", I2="X", I3="OUT")    # and output
 XC = [c * C + (GAP if c >= 4 else 0) for c in range(8)]
 XE = XC[7] + C                          # right end of the array
-W1 = 1.0                                # pfet finger width
-SUB = W1 + 2.7                          # pitch of the pfet sub-rows
+XAR, XBL = XC[3] + C, XC[4] - 1.2       # the pfet wells: A (input pair) to XAR, B (load pair) from XBL
+W1, W2 = 1.0, 2.0                       # finger widths: MP2 (2 rows x 32 = 64), MP1 (2 rows x 32 x 2 = 128)
+SUB, SUB1 = W1 + 2.7, W2 + 2.7          # pitches of the pfet sub-rows
+WN, NFN = 10.0, 8                       # nfet fingers: MN1, MN2a, MN2b each 8 x 10 = 80
+HN = NFN * .64 + .29                    # height of an nfet on its side
 
-# y from the top down: VDD rail, tails, PB n-well (tap, MP2 x3), BP1 n-well (MP1 x2, tap), channel
+# y from the top down: VDD rail, tails, BP2 n-wells (tap, MP2 x2), BP1 n-wells (MP1 x2, tap), channel
 Y_VDD = 0.0
 Y_TAIL = Y_VDD - 1.0 - 0.7 - 9.45       # tails' diffusion bottom (4 fingers of L=2 on their side)
 NW_VDD = (Y_TAIL - .5, Y_VDD - .3)
 NW_PB_TOP = NW_VDD[0] - 1.6
-Y_PBTAP = NW_PB_TOP - .6                # PB tap centre
-Y_MP2 = [Y_PBTAP - .6 - 2.45 - k * SUB for k in range(3)]
-Y_MP1 = [Y_MP2[2] - SUB - k * SUB for k in range(2)]
-NW_PB = (Y_MP2[2] - .3, NW_PB_TOP)
+Y_PBTAP = NW_PB_TOP - .6                # BP2 taps' centre
+Y_MP2 = [Y_PBTAP - .6 - 2.45 - k * SUB for k in range(2)]
+Y_MP1 = [Y_MP2[-1] - SUB1 - k * SUB1 for k in range(2)]
+NW_PB = (Y_MP2[-1] - .3, NW_PB_TOP)
 Y_BP1TAP = Y_MP1[1] - 1.3
-NW_BP1 = (Y_BP1TAP - .45, Y_MP1[0] + W1 + .3)
+NW_BP1 = (Y_BP1TAP - .45, Y_MP1[0] + W2 + .3)
 TRACKS = ["VREF", "IN", "X", "OUT", "CO", "MSH", "MFB", "MRF"]
 Y_TR = {n: NW_BP1[0] - .8 - 1.0 * i for i, n in enumerate(TRACKS)}  # 0.34 um wide, 0.66 apart
-# deep n-well of the input pair: ring (VDD), BN1 p-well (MN1), n-well strip, NB p-well (MN2)
+# deep n-well of the input pair: ring (VDD), BN1A p-well (MN1), n-well strip, BN2A p-well (MN2a, MN2b)
 DNW_TOP = NW_BP1[0] - 8.6
 Y_BN1TAP = DNW_TOP - 1.5 - .7
-Y_MN1 = Y_BN1TAP - .6 - 1.57            # MN1: 2 fingers of L=0.35 on their side (1.57 um)
+Y_MN1 = Y_BN1TAP - .6 - HN
 NWS = (Y_MN1 - 2.0, Y_MN1 - .8)         # the n-well strip between the two p-wells
-Y_MN2 = NWS[0] - .6 - 2.85              # MN2: 4 fingers (2.85 um)
-Y_NBTAP = Y_MN2 - .7
+Y_MN2 = [NWS[0] - .6 - HN, NWS[0] - .6 - HN - .8 - HN]
+Y_NBTAP = Y_MN2[1] - .7                 # BN2A tap
 DNW_BOT = Y_NBTAP - .6 - 1.5
 DNW_X = (XC[0] - 7.0, XC[3] + C + 1.8)
 Y_SNA = DNW_BOT - 1.5                   # SNA track under the deep n-well
@@ -194,28 +197,73 @@ Y_VSS = Y_VSSTAP - 1.0                  # VSS rail
 
 XL = DNW_X[0] - 3.0                     # left edge: VDD line
 X_VDDL = XL + 1.0
+X_NB, X_PB = XL - 1.0, XL - 2.0        # bias spines: NB (met3), PB (met4), stubs in met3/met4
+X_VSSL, X_VSSR = XL - .2, XE + 9.8      # VSS lines of the well feeds: met2 on the left, met3 on the right
 
-# ---- VDD n-well with the tails (XMSA: input pair source, 32 units; XMSB: load pair source)
+
+def v123(x, y):  # met1 up to met4
+    v12(x, y)
+    v3(x, y)
+    box("m3", x - .25, y - .25, x + .25, y + .25)
+
+
+def feeder(x0, ytie, top_tie, p, bias, tie_x, rail_x):
+    """A well feed (XFN*/XFP*: W=0.84 L=4 LVT on its side): the strip at ytie goes to the well tap
+    starting at tie_x (met1 if to the right, met2 if to the left), the other to a tap of the rail
+    beside it (p: n-tap, VDD well; else p-tap, substrate); gate up to the bias spine."""
+    y0 = ytie - (4.435 if top_tie else .145)
+    m = mos(x0, y0, .84, 4, 1, p, lvt=True, inner="S", side=True)
+    ry = y0 + (.145 if top_tie else 4.435)
+    ty = (y0, y0 + 2.0) if top_tie else (y0 + 2.58, y0 + 4.58)
+    tap(x0 + 2.6, ty[0], x0 + 3.05, ty[1], p, side=True)
+    hbar("m1", x0 + 1.3, x0 + 2.9, ry, .26)
+    v12(x0 + 2.83, ry)                                  # the rail in met3 to its line (met2 or met3)
+    hbar("m3", rail_x, x0 + 2.83, ry)
+    if rail_x < 0:
+        v2(rail_x, ry)
+    if tie_x > x0:
+        hbar("m1", x0 + 1.3, tie_x, ytie, .26)
+    else:
+        bx = x0 + (2.09 if top_tie else 1.39)
+        hbar("m2", tie_x - .2, bx, ytie)
+        v1(tie_x, ytie)
+    gx, gy = cx(m["G"]), cy(m["G"])
+    if bias == "PB":
+        v123(gx, gy)
+        hbar("m4", X_PB - .2, gx, gy)
+        vbar("m4", X_PB, gy, Y_PBS)
+    elif gx < 0:
+        v12(gx, gy)
+        hbar("m3", X_NB - .2, gx, gy)
+    else:
+        v123(gx, gy)
+        v3(X_NB, gy)
+        hbar("m4", X_NB, gx, gy)
+    return gy
+
+
+# ---- VDD n-well with the tails (XMSA: input pair source, 4 x 36 = 144; XMSB: load pair source, 24)
 box("nwell", XL + 2.0, NW_VDD[0], XE + .5, NW_VDD[1])
 tap(XL + 2.5, Y_VDD - 1.0, XE, Y_VDD - .55, True)
 for x in row(400, 1.0, XE - XL - 3.0, XL + 2.6):
     v1(x + .085, Y_VDD - .775)
 hbar("m2", X_VDDL - .4, XE + 30, Y_VDD - .775, .6)
 tails = {}
-for name, x0, nf, dnet in (("XMSA", XC[0] + 2.5, 4, "SPA"), ("XMSB", XC[4] + 2.5, 1, "SPB")):
-    t = mos(x0, Y_TAIL, 32, 2, nf, True, lvt=True, inner="D", side=True)
+for name, x0, w, nf in (("XMSA", XC[0] + 2.5, 36, 4), ("XMSB", XC[4] + 2.5, 24, 1)):
+    t = mos(x0, Y_TAIL, w, 2, nf, True, lvt=True, inner="D", side=True)
     tails[name] = t
     vbar("m2", cx(t["S"]), t["S"][1], Y_VDD - .775)            # source up to the VDD rail
-    v12(cx(t["G"]), cy(t["G"]))                                # gate (PB) down to the PB tap in met3
-    vbar("m3", cx(t["G"]), cy(t["G"]), Y_PBTAP)
-    v12(cx(t["G"]), Y_PBTAP)
+    v123(cx(t["G"]), cy(t["G"]))                               # gate to the PB spine in met4
+    hbar("m4", X_PB - .2, cx(t["G"]), cy(t["G"]))
+Y_PBS = cy(tails["XMSA"]["G"])
+label("m4", "PB", X_PB, Y_PBS)
 
-# ---- PB and BP1 n-wells: MP2 (source side, 96 fingers in 3 rows) and MP1 (drain side, 48 in 2)
-box("nwell", XL + 2.0, NW_PB[0], XE + .5, NW_PB[1])
-box("nwell", XL + 2.0, NW_BP1[0], XE + 3.0, NW_BP1[1])
-pbtap = tap(XL + 2.5, Y_PBTAP - .225, XE, Y_PBTAP + .225, True)
-bp1tap = tap(XL + 2.5, Y_BP1TAP - .225, XE + 2.5, Y_BP1TAP + .225, True)
-label("m1", "PB", XL + 3.0, Y_PBTAP)
+# ---- BP2 and BP1 n-wells, A (columns 0-3) and B (4-7): MP2 (source side), MP1 (drain side)
+for x1, x2 in ((XC[0] - .5, XAR), (XBL, XE + .5)):
+    box("nwell", x1, NW_PB[0], x2, NW_PB[1])
+    box("nwell", x1, NW_BP1[0], x2, NW_BP1[1])
+    tap(x1 + .3, Y_PBTAP - .225, x2 - .5, Y_PBTAP + .225, True)
+    tap(x1 + .3, Y_BP1TAP - .225, x2 - .5, Y_BP1TAP + .225, True)
 for name, t in tails.items():  # the tails' drains reach the top MP2 row's source bus (SPA, SPB)
     vbar("m2", cx(t["D"]), t["D"][3], Y_MP2[0] + W1 + 1.25, .4)
 
@@ -224,7 +272,7 @@ for c, inst in enumerate(ORDER):
     x, inv = XC[c], inst[:2]
     lines = dict(A=x + .8, SP=x + 9.0, PM=x + 16.3, Y=x + 17.53)
     rows2 = [mos(x + 1.2, y, W1, .15, 32, True, inner="D") for y in Y_MP2]     # S=SP, D=PM
-    rows1 = [mos(x + 1.2, y, W1, .15, 24, True, inner="S") for y in Y_MP1]     # S=PM, D=Y
+    rows1 = [mos(x + 1.2, y, W2, .15, 32, True, inner="S") for y in Y_MP1]     # S=PM, D=Y
     for r in rows2 + rows1:   # gate bars to the A line
         box("m1", lines["A"] - .13, r["G"][1], r["G"][0], r["G"][3])
         v12(lines["A"], cy(r["G"]))
@@ -237,13 +285,26 @@ for c, inst in enumerate(ORDER):
         v2(lines["PM"], cy(r["S"]))
         hbar("m2", r["D"][0], lines["Y"] + .2, cy(r["D"]))
         v2(lines["Y"], cy(r["D"]))
-    vbar("m3", lines["SP"], cy(rows2[0]["S"]), cy(rows2[2]["S"]))
-    vbar("m3", lines["PM"], cy(rows2[0]["D"]), cy(rows1[1]["S"]))
+    vbar("m3", lines["SP"], cy(rows2[0]["S"]), cy(rows2[-1]["S"]))
+    vbar("m3", lines["PM"], cy(rows2[0]["D"]), cy(rows1[-1]["S"]))
     col[c] = dict(lines=lines, rows2=rows2, rows1=rows1)
 # the source buses of MP2 run across each pair: SPA (columns 0-3), SPB (columns 4-7)
-for k in range(3):
+for k in range(len(Y_MP2)):
     for a, b in ((0, 3), (4, 7)):
         hbar("m2", col[a]["rows2"][k]["S"][0], col[b]["rows2"][k]["S"][2], cy(col[a]["rows2"][k]["S"]))
+# well feeds of the pfet wells (XFP*: nfet LVT on NB, in the substrate beside each well's tap)
+# A: into the BP2A, BP1A taps; B: the load pair's pfets sit in VDD (the B wells' taps go up to the
+# VDD rail), and BP2B, BP1B hold only the schematic's edge dummies: drawn as two small n-wells
+Y_NBS = feeder(XL + 6.0, Y_PBTAP, True, False, "NB", XC[0] + .4, X_VSSL)      # top of the NB spine
+feeder(XL + 6.0, Y_BP1TAP, False, False, "NB", XC[0] + .4, X_VSSL)
+for y, top_tie in ((Y_PBTAP, True), (Y_BP1TAP, False)):
+    box("nwell", XE + 2.0, y - 1.0, XE + 4.0, y + 1.0)
+    tap(XE + 2.4, y - .225, XE + 3.6, y + .225, True)
+    feeder(XE + 6.0, y, top_tie, False, "NB", XE + 3.0, X_VSSR)
+    hbar("m1", XE - .5, XE + 1.0, y, .29)
+    v12(XE + 1.0, y)
+vbar("m3", XE + 1.0, Y_BP1TAP, Y_VDD - .775)
+v2(XE + 1.0, Y_VDD - .775)
 
 # ---- channel: horizontal met2 tracks (VREF IN X OUT through the OTA; CO MSH MFB MRF on the right)
 X_SW = XE + 24.0                        # start of the switch region
@@ -256,12 +317,11 @@ for n in TRACKS:
 
 # ---- deep n-well of the input pair, its VDD ring and the two p-wells
 box("dnwell", DNW_X[0], DNW_BOT, DNW_X[1], DNW_TOP)
-ring_in = (DNW_X[0] + 1.5, DNW_BOT + 1.5, DNW_X[1] - 1.5, DNW_TOP - 1.5)
 box("nwell", DNW_X[0] - .5, DNW_TOP - 1.5, DNW_X[1] + .5, DNW_TOP + .5)
 box("nwell", DNW_X[0] - .5, DNW_BOT - .5, DNW_X[1] + .5, DNW_BOT + 1.5)
-box("nwell", DNW_X[0] - .5, DNW_BOT, XC[0] - .5, DNW_TOP)       # left side (holds XPN1)
+box("nwell", DNW_X[0] - .5, DNW_BOT, XC[0] - .5, DNW_TOP)       # left side (holds XFN1A, XFN2A)
 box("nwell", DNW_X[1] - 1.5, DNW_BOT, DNW_X[1] + .5, DNW_TOP)    # right side
-box("nwell", DNW_X[0], NWS[0], DNW_X[1], NWS[1])                 # strip between BN1 and NB
+box("nwell", DNW_X[0], NWS[0], DNW_X[1], NWS[1])                 # strip between BN1A and BN2A
 rt = tap(DNW_X[0] + .6, DNW_TOP - .725, DNW_X[1] - .6, DNW_TOP - .275, True)
 rb = tap(DNW_X[0] + .6, DNW_BOT + .275, DNW_X[1] - .6, DNW_BOT + .725, True)
 for y in (cy(rt), cy(rb)):
@@ -271,7 +331,9 @@ vbar("m2", X_VDDL, Y_VDD - .775, DNW_BOT, .6)                      # VDD line on
 label("m2", "VDD", X_VDDL, Y_VDD - .775)
 bn1 = tap(XC[0] + .3, Y_BN1TAP - .225, XC[3] + C, Y_BN1TAP + .225, False)
 nbt = tap(XC[0] + .3, Y_NBTAP - .225, XC[3] + C, Y_NBTAP + .225, False)
-label("m1", "NB", XC[0] + 1.0, Y_NBTAP)
+# the p-wells' feeds (XFN1A, XFN2A: pfet LVT on PB from VDD) in the ring's left side
+feeder(DNW_X[0] + 3.0, Y_BN1TAP, True, True, "PB", XC[0] + .6, X_VDDL)
+feeder(DNW_X[0] + 3.0, Y_NBTAP, False, True, "PB", XC[0] + .6, X_VDDL)
 # the load pair's substrate ties (VSS), in the same rows
 lt1 = tap(XC[4] + .3, Y_BN1TAP - .225, XE + 1.5, Y_BN1TAP + .225, False)
 lt2 = tap(XC[4] + .3, Y_NBTAP - .225, XE + 4.0, Y_NBTAP + .225, False)
@@ -279,70 +341,49 @@ box("m1", XE + .6, Y_NBTAP, XE + .9, Y_BN1TAP)                    # join the two
 
 for c, inst in enumerate(ORDER):
     x, inv, L = XC[c], inst[:2], col[c]["lines"]
-    mn1 = mos(x + 1.28, Y_MN1, 15, .35, 2, False, inner="S", side=True)   # S=NM, D=Y
-    mn2 = mos(x + 1.28, Y_MN2, 15, .35, 4, False, inner="D", side=True)   # S=SN, D=NM
-    vbar("m2", cx(mn1["S"]), cy(mn1["S"]), cy(mn2["D"]))                 # NM
-    v12(L["A"], cy(mn1["G"]))
-    v12(L["A"], cy(mn2["G"]))
+    mn1 = mos(x + 1.28, Y_MN1, WN, .35, NFN, False, inner="S", side=True)      # S=NM, D=Y
+    mn2a = mos(x + 1.28, Y_MN2[0], WN, .35, NFN, False, inner="D", side=True)  # S=NM2, D=NM
+    mn2b = mos(x + 1.28, Y_MN2[1], WN, .35, NFN, False, inner="S", side=True)  # S=SN, D=NM2
+    vbar("m2", cx(mn1["S"]), cy(mn1["S"]), cy(mn2a["D"]))               # NM
+    vbar("m2", cx(mn2a["S"]), cy(mn2a["S"]), cy(mn2b["D"]))             # NM2
+    for m in (mn1, mn2a, mn2b):
+        v12(L["A"], cy(m["G"]))
+    hbar("m2", cx(mn1["D"]), L["Y"], cy(mn1["D"]))
     v2(L["Y"], cy(mn1["D"]))
     ytop = cy(col[c]["rows2"][0]["G"])
-    vbar("m3", L["A"], ytop, cy(mn2["G"]))
+    vbar("m3", L["A"], ytop, cy(mn2b["G"]))
     vbar("m3", L["Y"], cy(col[c]["rows1"][0]["D"]), cy(mn1["D"]))
     v2(L["A"], Y_TR[A_NET[inv]])
     v2(L["Y"], Y_TR[Y_NET[inv]])
     if c < 4:   # input pair: sink side to the SNA track under the deep n-well
-        vbar("m2", cx(mn2["S"]), mn2["S"][3], Y_SNA)
+        vbar("m2", cx(mn2b["S"]), mn2b["S"][3], Y_SNA)
     else:       # load pair: source to the substrate tie and the VSS rail
-        vbar("m2", cx(mn2["S"]), mn2["S"][3], Y_VSS)
-        v1(cx(mn2["S"]), Y_NBTAP)
-    col[c].update(mn1=mn1, mn2=mn2)
-# wells of the input pair: BN1 and NB taps are the nets; NB is the port
+        vbar("m2", cx(mn2b["S"]), mn2b["S"][3], Y_VSS)
 hbar("m2", XC[0], XC[3] + C, Y_SNA)
 
-# ---- pseudo-resistors at the array ends
-# XPN1 (BN1 from VDD, pfet LVT diode) in the ring's left side, under the BN1 tap's level
-pn = mos(DNW_X[0] + 3.0, Y_BN1TAP - 3.2, 1, .35, 1, True, lvt=True, inner="D")
-xv = pn["diff"][0] - .8
-box("m1", xv - .13, pn["G"][1], xv + .13, Y_BN1TAP + .13)         # gate and drain up to BN1
-box("m1", xv - .13, pn["G"][1], pn["G"][0] + .1, pn["G"][3])
-box("m1", xv - .13, Y_BN1TAP - .13, bn1[0] + .5, Y_BN1TAP + .13)
-hbar("m2", xv - .13, pn["D"][2], cy(pn["D"]))
-v1(xv, cy(pn["D"]))
-hbar("m2", X_VDDL, pn["S"][2], cy(pn["S"]))                          # source to VDD
-# XPP1 (BP1 to VSS, nfet LVT diode) past the load pair's end, in the substrate
-pp = mos(XE + 2.5, Y_MN2 + .4, 1, .15, 1, False, lvt=True, inner="D")
-hbar("m2", pp["S"][0] - .6, pp["S"][2], cy(pp["S"]))
-vbar("m2", pp["S"][0] - .5, cy(pp["S"]), Y_NBTAP, .26)
-v1(pp["S"][0] - .5, Y_NBTAP)                                        # source to VSS
-hbar("m2", pp["D"][0], pp["D"][2] + 1.0, cy(pp["D"]))
-X_BP1 = pp["D"][2] + .8
-box("m1", pp["G"][0], pp["G"][1], X_BP1 + .13, pp["G"][3])
-v12(X_BP1, cy(pp["G"]))
-v2(X_BP1, cy(pp["D"]))
-vbar("m3", X_BP1, cy(pp["G"]), Y_BP1TAP)
-hbar("m1", XE + 2.0, X_BP1 + .2, Y_BP1TAP, .26)
-v12(X_BP1, Y_BP1TAP)                                               # gate and drain to BP1
-
-# ---- NB sink (XMKA) under the deep n-well, on its side
-mk = mos(XC[0] + 2.8, Y_SINK, 32, 2, 4, False, lvt=True, inner="D", side=True)
+# ---- NB sink (XMKA, 4 x 36 = 144) under the deep n-well, on its side
+mk = mos(XC[0] + 2.8, Y_SINK, 36, 2, 4, False, lvt=True, inner="D", side=True)
 vbar("m2", cx(mk["D"]), mk["D"][3], Y_SNA)                          # drain to SNA
 vbar("m2", cx(mk["S"]), mk["S"][1], Y_VSS)                          # source to VSS
 v12(cx(mk["G"]), cy(mk["G"]))
-vbar("m3", cx(mk["G"]), cy(mk["G"]), Y_NBTAP)
-v12(cx(mk["G"]), Y_NBTAP)                                          # gate to NB
+hbar("m3", X_NB - .2, cx(mk["G"]), cy(mk["G"]))                     # gate to the NB spine
+vbar("m3", X_NB, Y_NBS, cy(mk["G"]))
+label("m3", "NB", X_NB, cy(mk["G"]))
 vt = tap(XL + 2.5, Y_VSSTAP - .225, X_SW + 26.0, Y_VSSTAP + .225, False)
-hbar("m2", XL + 2.5, X_SW + 26.0, Y_VSS, .6)
+hbar("m2", X_VSSL - .3, X_SW + 26.0, Y_VSS, .6)
+vbar("m2", X_VSSL, Y_VSS, Y_PBTAP - 4.09)                            # VSS lines of the pfet wells' feeds
+vbar("m3", X_VSSR, Y_VSS, Y_PBTAP - 4.09)
+v2(X_VSSR, Y_VSS)
 for x in row(400, 1.0, X_SW + 26.0 - XL - 3.0, XL + 2.6):
     box("m1", x - .13, Y_VSS, x + .13, Y_VSSTAP)
     v1(x, Y_VSS)
 label("m2", "VSS", XL + 3.0, Y_VSS)
-
 # ================================================================ intnet: Cf, switches, S_int
 X_VDDR = XE + 17.5                      # VDD line (met3) down the right side of the OTA
 v2(X_VDDR, Y_VDD - .775)
 
-# ---- Cf: four cap_mim_m3_1 units of 11.03 um in 2x2, bottom plates (met3) on CO, tops (met4) on IN
-U, UP = 11.03, 12.23
+# ---- Cf: four cap_mim_m3_1 units of 9.62 um in 2x2, bottom plates (met3) on CO, tops (met4) on IN
+U, UP = 9.62, 10.82
 X_CAP, Y_CAP = X_SW, Y_TR["VREF"] + 2.0
 box("m3", X_CAP - .3, Y_CAP - .3, X_CAP + UP + U + .3, Y_CAP + UP + U + .3)
 vbar("m3", X_CAP + 5.0, Y_CAP, Y_TR["CO"])                       # bottom plate down to CO
