@@ -2,12 +2,15 @@
 # Run: $PYTHON_EXE layout/integrator.py [out.gds [out.png]]  (or `make layout`).
 # Devices are drawn as plain shapes on the kit's layers (the kit's KLayout PCells do not load here).
 # Floor plan, top to bottom: the tails (PB sources) in a VDD n-well; the OTA's pfet halves in two
-# n-wells (PB: source-side MP2, BP1: drain-side MP1); a channel of horizontal met2 tracks; the input
-# pair's nfets in two p-wells (BN1, NB) over a deep n-well with its VDD ring, the load pair's nfets
-# in the substrate beside them; the NB sink; S_int's transmission gate. The eight cinv halves stand
-# in columns I1a I4a I4b I1b | I2a I3a I3b I2b (ABBA for each pair), the pseudo-resistors at the two
-# array ends. Cf (2x2 MIM) sits above the channel on the right, the switch row below it.
-# Wires: met1 inside devices, met2 horizontal (buses, channel), met3 vertical (column lines).
+# rows of n-wells (BP2: source-side MP2, BP1: drain-side MP1), each split in A (input pair, fed wells)
+# and B (load pair, VDD); a channel of horizontal met2 tracks; the input pair's nfets in two p-wells
+# (BN1A: MN1, BN2A: MN2a over MN2b) over a deep n-well with its VDD ring, the load pair's nfets in
+# the substrate beside them; the NB sink; S_int's transmission gate. The eight cinv halves stand in
+# columns I1a I4a I4b I1b | I2a I3a I3b I2b (ABBA for each pair). The wells' current feeds (XFN*,
+# XFP*) sit beside their taps at the array ends. Cf (2x2 MIM) sits above the channel on the right,
+# the switch row below it. The schematic's shorted edge dummies (XDM* of the OTA) are not drawn.
+# Wires: met1 inside devices, met2 horizontal (buses, channel), met3 vertical (column lines);
+# PB (met4) and NB (met3) come down spines at the left edge and reach the far end in met4.
 import sys
 import klayout.db as db
 
