@@ -19,3 +19,24 @@ line says so and gives what was run there.
 | R5 dead-time and linearity budget | comparator bench `cmp_delay_us`; oneshot `os_phi12_us`; deadtime and linearity benches; unit test `test_r5_inl_of_the_soma_law_after_trim` | comparator delay 0.319 us; phi1 + phi2 0.431 us; T0 1.646 us; INL 1.261 % (at the trimmed code 17) | no: the comparator misses 0.2 us and T0 misses 1.4 us (three attempts, runs/dead_time.md); INL misses 1 % at tt and meets it at fast (0.84 %); the slow corner's 0 C runs are not measured (pending) |
 | R6 trim law and range | threshold bench (VTHR at every code, steps); unit tests of the trim search on a nonlinear law (tests/test_trim.py); trim bench | VTHR 0.14993 V at code 0, 0.11095 V at 16, 0.10131 V at 19 (default), 0.05014 V at 31; trim at tt: code 17, 4.832 -> 4.9995 kHz/nA; MIM 0.85 and 1.15: codes 23 and 10, 5.0485 and 4.9890; six mismatch samples: 4.962..5.019 | yes at every corner (CI run of f4b2fdd): slow 4.395 -> 5.0122 at code 10, MIM 4.9840 and 4.9693; fast 5.294 -> 4.9634 at code 22, MIM 5.0605 and 4.9887 |
 | R7 dead time measured from CO = VTHR | deadtime bench: T0 = (10/f(10 nA) - 1/f(1 nA))/9 from the rates; unit tests `test_r7_*` | T0 = 1.646 us from f(1 nA) 5171.7 Hz and f(10 nA) 48037 Hz; unit tests test_r7_* pass | yes, the measurement holds (no CO = VTHR timing; a missing rate fails); the figure misses the 1.4 us row at tt (pending) |
+
+## Review of the first landing (L1..L7) and of plan version 3 (V1..V5)
+
+One line per finding of the design review's sections "Review of the first landing" and "Review of
+plan version 3". Figures are schematic, from `signoff run signoff/soma.toml` of 2026-12-24 20:30 on
+the circuits of commit 678aa25 (its report), unless the line names another run.
+
+| finding | check | figure | holds? |
+|---|---|---|---|
+| L1 IN does not settle in phi2 | integrator bench `int_t0loop_us`; rows dead_time, inl, tempco, supply | T0_loop 0.70 us tt, 0.82 slow, 0.56 fast; T0 2.03 us tt; INL 1.50 % tt | no: the faster composite OTA (tau2 0.51 us, T0_loop 0.49 us at tt, runs/ota.md) was taken out for the fast corner; the first landing's OTA is back |
+| L2 no body-bias difference, no pseudo-resistors | ota bench: each well's voltage, `ota_a0_db_min_hi`; row startup | drain-side and source-side wells 0.34 and 0.27 V at tt (BN1A, BN2A); A0 34.8 dB over OUT 0.2..0.32 V | no: the composite OTA with pseudo-resistor wells and 0.2 V between its wells was built, measured (runs/ota.md) and taken out (design notes) |
+| L3 Cf 0.74 pF, not 1 pF | the netlist; untrimmed gain inside the trim window | 0.74 pF of MIM; with 1 pF: -17.8 % untrimmed at tt (composite OTA), the trim out of range at slow | no (pending cf_1pf) |
+| L4 comparator delay and offset mixed | comparator bench: two ramp slopes, offset at 0/70 C and 0.55/0.65 V | delay 0.615 us tt; offset -0.01 mV tt, moves 0.01 / 0.44 mV at tt; 3-sigma 8.58 mV (30 seeds) | partly: the measurement holds and the offset rows hold at tt and slow; the delay misses 0.15 us (runs/cmp_delay.md) and the moves miss at fast |
+| L5 trim over four periods | trim bench; tests/test_trim.py | eight periods at 1 nA and 8 nA, predict and verify: two or three codes a trim; gain 4.99..5.02 at every corner, trim_mim met | yes |
+| L6 no neuron row at slow | rates from SPIKE; counter_misses its own row at tt and fast | counter 0 at tt and fast; the slow corner's runs now go past the flop, but its operating point fails (pending slow_op) | partly: the flop no longer stops them; the slow operating point does |
+| L7 CI time | `.ci/run` on a clean clone, wall and CPU time | one whole run of soma.toml: 31 min wall, 239 core-minutes; the CI run's own figures are in the README | partly: under 45 minutes of wall time; over the 200 core-minutes |
+| V1 OTA speed budget at slow | ota bench at slow; rows inl, dead_time at slow | gm 1.12 uS, tau2 2.41 us at slow (composite OTA: 1.55 uS, 1.19 us) | no |
+| V2 trim_mim scales the nominal MIM | trim bench (its comment says why) | trim_mim met at every corner: 4.968..5.023 kHz/nA | yes |
+| V3 phi1 against the switch budgets | integrator bench: R_sh, R_ref at slow; IN at the end of phi1 at 0.55/0.65 V | R_sh 23.2, R_ref 25.5 kOhm at slow (budget 8); phi1 0.214 us at slow | no: a 3x wider S_sh needs a 3x larger booster capacitor, not done |
+| V4 phase margin with a faster loop | stability at slow; R_int | 86.9 deg at slow, 83.1 tt, 94.7 fast; R_int 786 kOhm at slow (budget 250) | the margin holds on the restored (slower) loop; R_int misses |
+| V5 no spike width lets the flop count at slow | counter row at tt and fast, soma.toml and README say why | 0 missed toggles at tt and fast | yes |
