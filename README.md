@@ -121,7 +121,9 @@ and prints signoff/pending.
 Run times on this machine (8 cores): the whole `signoff run signoff/soma.toml` of 2026-12-24 20:30
 took 31 min 19 s of wall time and 239 core-minutes of CPU (user time, as `time` prints it), with
 other work sharing the machine; a trim search at tt measures two or three codes (eight periods at
-1 nA and 8 nA, the two currents side by side). CI_TIME_LINE
+1 nA and 8 nA, the two currents side by side). The whole CI run (`.ci/run` on a clean clone of
+678aa25 with an empty HOME, 2026-12-24) took 1836 s (30.6 min) of wall time and 238 core-minutes
+(user plus sys), over the 200 core-minutes that a 2-core machine would allow within CI's limit.
 
 ## Layout of the repository
 

@@ -34,7 +34,7 @@ the circuits of commit 678aa25 (its report), unless the line names another run.
 | L4 comparator delay and offset mixed | comparator bench: two ramp slopes, offset at 0/70 C and 0.55/0.65 V | delay 0.615 us tt; offset -0.01 mV tt, moves 0.01 / 0.44 mV at tt; 3-sigma 8.58 mV (30 seeds) | partly: the measurement holds and the offset rows hold at tt and slow; the delay misses 0.15 us (runs/cmp_delay.md) and the moves miss at fast |
 | L5 trim over four periods | trim bench; tests/test_trim.py | eight periods at 1 nA and 8 nA, predict and verify: two or three codes a trim; gain 4.99..5.02 at every corner, trim_mim met | yes |
 | L6 no neuron row at slow | rates from SPIKE; counter_misses its own row at tt and fast | counter 0 at tt and fast; the slow corner's runs now go past the flop, but its operating point fails (pending slow_op) | partly: the flop no longer stops them; the slow operating point does |
-| L7 CI time | `.ci/run` on a clean clone, wall and CPU time | one whole run of soma.toml: 31 min wall, 239 core-minutes; the CI run's own figures are in the README | partly: under 45 minutes of wall time; over the 200 core-minutes |
+| L7 CI time | `.ci/run` on a clean clone, wall and CPU time | CI on a clean clone of 678aa25: 1836 s wall, 238 core-minutes (user plus sys) | partly: under 45 minutes of wall time; over the 200 core-minutes |
 | V1 OTA speed budget at slow | ota bench at slow; rows inl, dead_time at slow | gm 1.12 uS, tau2 2.41 us at slow (composite OTA: 1.55 uS, 1.19 us) | no |
 | V2 trim_mim scales the nominal MIM | trim bench (its comment says why) | trim_mim met at every corner: 4.968..5.023 kHz/nA | yes |
 | V3 phi1 against the switch budgets | integrator bench: R_sh, R_ref at slow; IN at the end of phi1 at 0.55/0.65 V | R_sh 23.2, R_ref 25.5 kOhm at slow (budget 8); phi1 0.214 us at slow | no: a 3x wider S_sh needs a 3x larger booster capacitor, not done |
