@@ -4,8 +4,8 @@
 * spikes after which Q does not toggle exactly once.
 * Run lengths: 2 periods at 100 pA, 4 at 1 nA and 10 nA, from the first spike on (the first ramp,
 * from the operating point, is not a period; every period starts from a reset), with room for a
-* soma about 35 % slow (Cf is 1 pF of MIM; the raw gain runs 12..18 % low at tt), so that a slow corner gives a figure, not
-* a missing rate. Maximum step 0.2 us (0.05 us at 10 nA): the resets must be resolved
+* soma about 35 % slow (a 1 pF Cf tried this round ran 12..18 % low at tt), so that a slow
+* corner gives a figure, not a missing rate. Maximum step 0.2 us (0.05 us at 10 nA): the resets must be resolved
 * (fixture.spice).
 .include benches/fixture.spice
 .control

@@ -184,7 +184,7 @@ class Corner:
     def rate_deck(self, code, current, periods, temp=None, vdd=None):
         """One transient at one code and synapse current; SPIKE goes to spike.txt."""
         period = 1.0 / (5e12 * current)
-        stop = period * (periods + 1.1) * 1.45  # room for a soma 30 % slow (raw gain -28 % with MIM at 1.15)
+        stop = period * (periods + 1.1) * 1.45  # room for a soma 30 % slow
         control = [f"alterparam code={code}", f"alterparam isyn={current:g}", "reset",
                    "save v(spike)",
                    f"tran {period / 200:.4g} {stop:.4g} 0 {min(period / 400, TMAX):.4g}",
