@@ -27,10 +27,13 @@ Isyn 0 in {isyn}
 Csyn in 0 {csyn}
 * The soma is a relaxation oscillator: with a constant current into IN and the one-shot idle,
 * IN has no DC path and there is no operating point (Newton put IN at 44 V, every homotopy
-* failed and the transient op left garbage). The operating point is therefore taken with IN
-* held at the reference, the state each ramp starts from after reset; it is released at t = 0.
-* With ramp0 = 0 (uic) IN starts at 0 V like every other node.
-.ic v(in)={vref*ramp0}
+* failed and the transient op left garbage). The operating point is therefore taken in the state
+* each ramp starts from after reset: IN, the OTA's OUT and CO held at the reference, released at
+* t = 0. IN held alone leaves the open-loop OTA at its trip, where OUT can sit anywhere: at the
+* slow corner (trip -13 mV) OUT fell to 0.04 V, the comparator fired against the held IN, and
+* every homotopy failed there (docs/design-notes.md, "the slow corner's operating point").
+* With ramp0 = 0 (uic) every node starts at 0 V.
+.ic v(in)={vref*ramp0} v(xsoma.out)={vref*ramp0} v(xsoma.co)={vref*ramp0}
 * trim pins through 10 kOhm, 10 ns edges from 0 to the bit's level at the start of a run
 Vt0 t0_s 0 pwl(0 0 10n {vdd*(floor(code/1)-2*floor(code/2))})
 Vt1 t1_s 0 pwl(0 0 10n {vdd*(floor(code/2)-2*floor(code/4))})

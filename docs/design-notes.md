@@ -243,3 +243,18 @@ landing's OTA and its 0.74 pF of MIM were therefore restored: with them the rate
 off (neuron bench, fast, this round's one-shot and comparator), and every row that the first
 landing met can be met again. Rows ota_*, int_t0loop and the MIM of 1 pF (review finding L3) stay
 open in signoff/pending. The drawn core follows the restored schematic.
+
+## bench: the slow corner's operating point
+Every soma deck at ss, 0 C, 0.55 V failed its operating point (dynamic and true gmin stepping, then
+source stepping), and the divider's res_xhigh_po body overflowed on the way ("out of range for ^"),
+which voided function, inl, dead_time, supply and startup there; the transient op that followed
+started the bias in its zero state. The fast corner at 70 C and 0.6 V failed the same way (tempco).
+Cause: the fixture held IN alone at VREF, which leaves the open-loop OTA at its trip, where OUT can
+sit anywhere between the rails. At slow (trip -13 mV) OUT fell to 0.04 V, under VTHR, so the
+comparator fired and the one-shot closed S_fb against the held IN: an ill-conditioned state that
+no homotopy reached. ngspice's HSPICE compatibility mode (the one signoff sets) took a different
+path from the plain mode, where the same deck converged. Fix: the fixture holds OUT and CO at VREF
+too, the state each ramp starts from after reset. Scratch runs of the operating point alone
+(ngspice, hs a mode) at tt, slow and fast, each at 0, 27 and 70 C and 0.55, 0.6 and 0.65 V: 27 of
+27 converged by dynamic gmin stepping with no error, against 21 of 27 before; the slow rate deck
+(`signoff sim signoff/soma.toml rate --corner slow`) ran in 23 s instead of 47 s, 4.866 kHz at 1 nA.
