@@ -258,3 +258,16 @@ too, the state each ramp starts from after reset. Scratch runs of the operating 
 (ngspice, hs a mode) at tt, slow and fast, each at 0, 27 and 70 C and 0.55, 0.6 and 0.65 V: 27 of
 27 converged by dynamic gmin stepping with no error, against 21 of 27 before; the slow rate deck
 (`signoff sim signoff/soma.toml rate --corner slow`) ran in 23 s instead of 47 s, 4.866 kHz at 1 nA.
+
+## layout: the drawn OTA was not the schematic's OTA, and simulated 6.5x slower
+With the integrator listed with its layout in soma.toml, a 1 nA soma transient at tt (`signoff sim
+signoff/soma.toml rate --corner tt`) took 168 s against 29 s on the schematic and gave 4834 Hz
+against 4964 Hz. Scratch runs of 300 us with the extracted core (capacitances kept, then all
+removed) took 41 s and 40 s of CPU against 6.3 s: the time follows the transistor count, not the
+wiring. Cause: the core was drawn with the cinv pfets in fingers of 1 um (MP2) and 2 um (MP1) and
+the nfets in fingers of 10 um, so the extraction holds 1,247 transistors where the schematic has
+about 90; LVS merges parallel fingers and passed. The fingers also sit in other bins of the kit's
+pfet_01v8 model (bins by finger width: 7 um and up, 5, 3, ...) than the schematic's 64 um single
+fingers, so the drawn OTA carries another current per um at the same bias. Fix: few wide fingers
+(pfet fingers of 7 um or more, in the schematic's bin) and the schematic stating the drawn
+fingers (nf); see the next note for what was drawn.
