@@ -12,10 +12,26 @@ Rates come from SPIKE's rising edges alone; the counter flop on SPIKE is the ben
 whether it toggles is the neuron bench's figure (counter_misses), never a reason to stop here.
 Every process of a sample draws the same mismatch: signoff's header sets the seed, and the soma
 decks differ only in .control lines.
+
+The production trim (Corner.trim) is shared by the benches of one run: its result goes to
+.trim/KEY.json in the run's spec folder (two levels above $SIGNOFF_DIR), KEY being a sha256 of
+everything the trim's result follows (trim_inputs: the header less its title, .temp and
+.param vdd lines, which the trim's 27 C and 0.6 V override; the netlist less its title; the
+fixture and the cells it includes; MIM factor, VREF, default code, the trim's settings and the
+code that builds and searches). The first bench with a key simulates the trim in its own folder
+under an exclusive lock on .trim/KEY.lock; the others wait on the lock, read the result and print
+trim_from = the folder of the runs that measured it. A result file that is garbled, incomplete or
+for another key stops the bench.
 """
+import fcntl
+import hashlib
+import json
+import math
 import os
+import re
 import subprocess
 import sys
+import tempfile
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -44,6 +60,13 @@ GAIN_CURRENTS = (1e-9, 8e-9)
 GAIN_PERIODS = 8
 # longest step: the resets (tens of ns) must be resolved (benches/fixture.spice)
 TMAX = 0.2e-6
+# the production trim's conditions: always 27 C and 0.6 V, whatever the corner's own
+TRIM_TEMP = 27
+TRIM_VDD = 0.6
+# the files whose text the trim's result follows besides the deck's own (the key of a shared trim)
+TRIM_CODE = ("benches/somarun.py", "measure/trim.py", "measure/rates.py", "measure/bench.py")
+# format of a shared trim's result file
+TRIM_FORMAT = 1
 
 
 def ngspice_failure(log, returncode):
@@ -117,6 +140,168 @@ def run_side_by_side(jobs, parallel=PARALLEL, poll=0.2):
     if failed:
         raise SystemExit(failed)
     return logs
+
+
+def header_for_trim(text):
+    """The header's text less the lines that the trim overrides or that do not change its result.
+
+    Left out: the first line when it is a comment (signoff names the bench's corner and conditions
+    there), every `.temp` line and every `.param vdd=...` line holding vdd alone: the trim's decks
+    set `.temp 27` and `.param vdd=0.6` after the header, and a later line overrides the header's
+    (ngspice 45 with ngbehavior=hsa). Everything else (models, seed, MC switches, vref, mim ...)
+    stays, so that two headers differing in any of it give two keys.
+    """
+    lines = text.splitlines()
+    if lines and lines[0].lstrip().startswith("*"):
+        lines = lines[1:]
+    keep = [ln for ln in lines if not re.fullmatch(r"\s*\.temp\s+\S+\s*", ln, re.I)
+            and not re.fullmatch(r"\s*\.param\s+vdd\s*=\s*\S+\s*", ln, re.I)]
+    return "\n".join(keep) + "\n"
+
+
+def netlist_for_trim(text):
+    """The netlist's text less its first line when that is a comment (signoff names the bench there)."""
+    lines = text.splitlines()
+    if lines and lines[0].lstrip().startswith("*"):
+        lines = lines[1:]
+    return "\n".join(lines) + "\n"
+
+
+def included_files(path, root=ROOT, seen=None):
+    """[(path relative to root, text)] of a file and every file it .include's, depth first.
+
+    Relative includes are taken from root (the decks' sourcepath). A file that cannot be read
+    stops the bench: a key without it would not be the trim's.
+    """
+    seen = [] if seen is None else seen
+    full = path if os.path.isabs(path) else os.path.join(root, path)
+    name = os.path.relpath(full, root)
+    if name in [n for n, _ in seen]:
+        return seen
+    try:
+        with open(full, encoding="utf-8") as f:
+            text = f.read()
+    except OSError as err:
+        raise SystemExit(f"the trim's key needs {full}: {err}") from None
+    seen.append((name, text))
+    for line in text.splitlines():
+        got = re.match(r"\s*\.inc(?:lude)?\s+(\S+)", line, re.I)
+        if got:
+            included_files(got[1].strip("'\""), root, seen)
+    return seen
+
+
+def trim_inputs(header_text, netlist_text, mim, vref, default_code, root=ROOT):
+    """[(name, text)]: everything the production trim's result follows, as text.
+
+    The header less the lines the trim overrides (header_for_trim), the netlist less its title
+    line, benches/fixture.spice and every file it includes (cells/soma.spice and its includes),
+    the MIM factor, VREF, the default code, the trim's settings, and the text of the code that
+    builds the decks and searches (TRIM_CODE).
+    """
+    settings = (f"temp={TRIM_TEMP:g} vdd={TRIM_VDD:g} currents={','.join(f'{c:g}' for c in GAIN_CURRENTS)} "
+                f"periods={GAIN_PERIODS} tmax={TMAX:g} mim={float(mim)!r} vref={float(vref)!r} "
+                f"default_code={int(default_code)}\n" + SPICEINIT)
+    out = [("header", header_for_trim(header_text)), ("netlist", netlist_for_trim(netlist_text)),
+           ("settings", settings)]
+    out += included_files(os.path.join("benches", "fixture.spice"), root)
+    for name in TRIM_CODE:
+        try:
+            with open(os.path.join(root, name), encoding="utf-8") as f:
+                out.append((name, f.read()))
+        except OSError as err:
+            raise SystemExit(f"the trim's key needs {name}: {err}") from None
+    return out
+
+
+def trim_key(inputs):
+    """A sha256 of the inputs [(name, text)], each name and text with its length (no two lists alike)."""
+    h = hashlib.sha256()
+    for name, text in inputs:
+        for part in (name, text):
+            data = part.encode("utf-8")
+            h.update(f"{len(data)}:".encode())
+            h.update(data)
+    return h.hexdigest()
+
+
+def trim_store(signoff_dir):
+    """The folder of shared trims: .trim in the run's spec folder, two levels above $SIGNOFF_DIR
+    (spec/BENCH/CORNER), so that `signoff run` and `signoff sim` each share within their own run."""
+    return os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(signoff_dir))), ".trim")
+
+
+def check_trim_result(data, key, default_code):
+    """(code, gain, untrimmed, trace, folder) from a shared result file's data; SystemExit if it is
+    not whole and for this key."""
+    def bad(why):
+        raise SystemExit(f"shared trim result {key}.json is unusable: {why}; delete the run's "
+                         f"folder and run again") from None
+    if not isinstance(data, dict):
+        bad("not a JSON object")
+    if data.get("format") != TRIM_FORMAT:
+        bad(f"format {data.get('format')!r}, not {TRIM_FORMAT}")
+    if data.get("key") != key:
+        bad(f"it is for key {data.get('key')!r}")
+    missing = [k for k in ("code", "gain", "untrimmed", "trace", "folder") if k not in data]
+    if missing:
+        bad(f"it lacks {', '.join(missing)}")
+    trace = data["trace"]
+    if not (isinstance(trace, list) and trace and all(
+            isinstance(p, list) and len(p) == 2 and type(p[0]) is int and 0 <= p[0] <= 31
+            and type(p[1]) is float and math.isfinite(p[1]) and p[1] > 0 for p in trace)):
+        bad(f"its trace is not a list of [code, gain]: {trace!r}")
+    trace = [(c, g) for c, g in trace]
+    code, gain, untrimmed, folder = data["code"], data["gain"], data["untrimmed"], data["folder"]
+    if type(code) is not int or dict(trace).get(code) != gain:
+        bad(f"code {code!r} with gain {gain!r} is not in its trace")
+    if dict(trace).get(default_code) != untrimmed:
+        bad(f"untrimmed gain {untrimmed!r} is not the trace's at the default code {default_code}")
+    if not (isinstance(folder, str) and folder):
+        bad(f"folder {folder!r}")
+    return code, gain, untrimmed, trace, folder
+
+
+def shared_trim(store, key, default_code, compute, folder):
+    """The trim of this key: read from store/KEY.json, or computed once and written there.
+
+    compute() -> (code, gain, untrimmed, trace) runs the trim; folder is where its runs go. The
+    first caller takes an exclusive lock on store/KEY.lock and computes; any other waits on the
+    lock, then reads. The result is written whole (a temporary file renamed). Returns
+    (code, gain, untrimmed, trace, folder of the runs, True if read). A result file that is
+    garbled, incomplete or for another key stops the bench (SystemExit), never a recompute.
+    """
+    os.makedirs(store, exist_ok=True)
+    path = os.path.join(store, f"{key}.json")
+    with open(os.path.join(store, f"{key}.lock"), "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            if os.path.exists(path):
+                try:
+                    with open(path, encoding="utf-8") as f:
+                        data = json.load(f)
+                except (OSError, ValueError) as err:
+                    raise SystemExit(f"shared trim result {path} is unreadable: {err}") from None
+                return check_trim_result(data, key, default_code) + (True,)
+            code, gain, untrimmed, trace = compute()
+            data = {"format": TRIM_FORMAT, "key": key, "folder": str(folder), "code": int(code),
+                    "gain": float(gain), "untrimmed": float(untrimmed),
+                    "trace": [[int(c), float(g)] for c, g in trace]}
+            check_trim_result(json.loads(json.dumps(data)), key, default_code)
+            fd, tmp = tempfile.mkstemp(prefix=f".{key}.", dir=store)
+            try:
+                with os.fdopen(fd, "w", encoding="utf-8") as f:
+                    json.dump(data, f, indent=1)
+                    f.flush()
+                    os.fsync(f.fileno())
+                os.replace(tmp, path)
+            except BaseException:
+                if os.path.exists(tmp):
+                    os.unlink(tmp)
+                raise
+            return code, gain, untrimmed, trace, str(folder), False
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
 
 
 class Corner:
@@ -264,15 +449,39 @@ class Corner:
             raise SystemExit(f"false operating point of the divider at codes {wrong}")
         return table
 
-    def trim(self, default_code):
-        """The production trim at 27 C and 0.6 V: returns (code, gain, untrimmed gain, trace)."""
-        vthr = self.vthr_table(temp=27, vdd=0.6)
+    def trim_search(self, default_code):
+        """The production trim at 27 C and 0.6 V, simulated here: (code, gain, untrimmed gain, trace)."""
+        vthr = self.vthr_table(temp=TRIM_TEMP, vdd=TRIM_VDD)
         try:
-            code, gain, trace = trim_search(lambda c: self.gain(c, temp=27, vdd=0.6), vthr,
+            code, gain, trace = trim_search(lambda c: self.gain(c, temp=TRIM_TEMP, vdd=TRIM_VDD), vthr,
                                             self.vref, default_code)
         except MeasureError as err:
             raise SystemExit(f"trim search failed: {err}") from None
         untrimmed = dict(trace)[default_code]
+        return code, gain, untrimmed, trace
+
+    def trim_key(self, default_code):
+        """The key of this corner's trim (trim_inputs): from the header's and netlist's text."""
+        texts = []
+        for path in (self.header, self.netlist):
+            try:
+                with open(path, encoding="utf-8") as f:
+                    texts.append(f.read())
+            except OSError as err:
+                raise SystemExit(f"the trim's key needs {path}: {err}") from None
+        return trim_key(trim_inputs(texts[0], texts[1], self.mim, self.vref, default_code))
+
+    def trim(self, default_code):
+        """The production trim at 27 C and 0.6 V: returns (code, gain, untrimmed gain, trace).
+
+        Shared by every bench of a run whose trim has the same key (shared_trim): the first
+        simulates it in its own folder, the others read its result and print where it came from.
+        """
+        code, gain, untrimmed, trace, where, read = shared_trim(
+            trim_store(self.folder), self.trim_key(default_code), default_code,
+            lambda: self.trim_search(default_code), self.folder)
+        if read:
+            print(f"trim_from = {where}")
         return code, gain, untrimmed, trace
 
 
