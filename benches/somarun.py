@@ -20,7 +20,7 @@ everything the trim's result follows (trim_inputs: the header less its title, .t
 fixture and the cells it includes; MIM factor, VREF, default code, the trim's settings and the
 code that builds and searches). The first bench with a key simulates the trim in its own folder
 under an exclusive lock on .trim/KEY.lock; the others wait on the lock, read the result and print
-trim_from = the folder of the runs that measured it. A result file that is garbled, incomplete or
+"trim read from FOLDER", the folder of the runs that measured it (not a figure). A result file that is garbled, incomplete or
 for another key stops the bench.
 """
 import fcntl
@@ -481,7 +481,7 @@ class Corner:
             trim_store(self.folder), self.trim_key(default_code), default_code,
             lambda: self.trim_search(default_code), self.folder)
         if read:
-            print(f"trim_from = {where}")
+            print(f"trim read from {where}")
         return code, gain, untrimmed, trace
 
 
