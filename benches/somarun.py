@@ -20,8 +20,8 @@ everything the trim's result follows (trim_inputs: the header less its title, .t
 fixture and the cells it includes; MIM factor, VREF, default code, the trim's settings and the
 code that builds and searches). The first bench with a key simulates the trim in its own folder
 under an exclusive lock on .trim/KEY.lock; the others wait on the lock, read the result and print
-"trim read from FOLDER", the folder of the runs that measured it (not a figure). A result file that is garbled, incomplete or
-for another key stops the bench.
+"trim read from FOLDER", the folder of the runs that measured it (a note, not a figure). A result
+file that is garbled, incomplete or for another key stops the bench.
 """
 import fcntl
 import hashlib
