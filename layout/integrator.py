@@ -159,40 +159,52 @@ def cy(b):
 
 
 # ---------------------------------------------------------------- OTA: eight cinv halves in columns
-C, GAP = 18.0, 6.0                      # column pitch; room for the deep n-well's ring between pairs
+# Every cinv device is drawn as two fingers (MP1a and MP1b as one diffusion of four), poly vertical:
+# pfet fingers 32 um (the kit's widest pfet_01v8 bin, as the schematic's W=64), nfet fingers 40 um.
+# In each column the two stack devices of a side stand next to each other in their own wells:
+# pfets [MP2 in BP2 | MP1 in BP1], nfets [MN1 in BN1A | MN2a MN2b in BN2A] (input pair); the
+# load pair draws the same devices in one VDD n-well and in the substrate.
+P, GAP = 10.0, 6.0                       # column pitch; room for the deep n-well's ring between pairs
 ORDER = ["I1a", "I4a", "I4b", "I1b", "I2a", "I3a", "I3b", "I2b"]
 A_NET = dict(I1="VREF", I4="IN", I2="X", I3="X")    # each inverter's input
 Y_NET = dict(I1="X", I4="OUT", I2="X", I3="OUT")    # and output
-XC = [c * C + (GAP if c >= 4 else 0) for c in range(8)]
-XE = XC[7] + C                          # right end of the array
-XAR, XBL = XC[3] + C, XC[4] - 1.2       # the pfet wells: A (input pair) to XAR, B (load pair) from XBL
-W1, W2 = 1.0, 2.0                       # finger widths: MP2 (2 rows x 32 = 64), MP1 (2 rows x 32 x 2 = 128)
-SUB, SUB1 = W1 + 2.7, W2 + 2.7          # pitches of the pfet sub-rows
-WN, NFN = 10.0, 8                       # nfet fingers: MN1, MN2a, MN2b each 8 x 10 = 80
-HN = NFN * .64 + .29                    # height of an nfet on its side
+XC = [c * P + (GAP if c >= 4 else 0) for c in range(8)]
+XE = XC[7] + P                          # right end of the array
+XBL = XC[4] - 1.2                       # the load pair's pfet n-well starts here
+WP, WN = 32.0, 40.0                     # finger widths: pfets (W=64, 2 fingers), nfets (W=80, 2 fingers)
+# column offsets (x from the column's left edge): devices, wells, met3 lines
+OX = dict(MP2=.6, MP1=4.4, MN1=1.45, MN2a=4.66, MN2b=6.66)
+LN = dict(Y=3.0, A=3.8, SN=8.9)         # met3 lines: output, input (gates), nfet source rail
+NW2, NW1 = (.3, 2.8), (4.1, 7.5)        # BP2 and BP1 n-wells of the input pair's columns
+NS1, NS2 = (3.42, 4.26), (9.33, 10.35)  # n-well strips between the p-wells BN1A | BN2A | next BN1A
+TP2, TP1 = (.5, 2.6), (4.4, 7.3)        # n-taps: BP2 (top row), BP1 (bottom row)
+TN1, TN2 = (.65, 3.1), (4.6, 9.03)      # p-taps: BN1A (top row), BN2A (bottom row)
+# taps along the fingers (latch-up: no diffusion 15 um or more from a tap): x ranges in the column
+VT = dict(MP2=(2.15, 2.57), MP1=(6.83, 7.25), MN1=(.65, 1.07), MN2=(8.61, 9.03))
 
-# y from the top down: VDD rail, tails, BP2 n-wells (tap, MP2 x2), BP1 n-wells (MP1 x2, tap), channel
+# y from the top down: VDD rail, tails, pfet n-wells (BP2 taps, met2 tracks, MP2 | MP1, BP1 taps),
+# channel, deep n-well (BN1A taps, tracks, MN1 | MN2a MN2b, BN2A taps), SNA, sink, VSS
 Y_VDD = 0.0
 Y_TAIL = Y_VDD - 1.0 - 0.7 - 9.45       # tails' diffusion bottom (4 fingers of L=2 on their side)
 NW_VDD = (Y_TAIL - .5, Y_VDD - .3)
 NW_PB_TOP = NW_VDD[0] - 1.6
 Y_PBTAP = NW_PB_TOP - .6                # BP2 taps' centre
-Y_MP2 = [Y_PBTAP - .6 - 2.45 - k * SUB for k in range(2)]
-Y_MP1 = [Y_MP2[-1] - SUB1 - k * SUB1 for k in range(2)]
-NW_PB = (Y_MP2[-1] - .3, NW_PB_TOP)
-Y_BP1TAP = Y_MP1[1] - 1.3
-NW_BP1 = (Y_BP1TAP - .45, Y_MP1[0] + W2 + .3)
+TP = [Y_PBTAP - .8 - .7 * k for k in range(3)]   # pfet tracks: SP (pair-wide), Y, PM
+Y_MP = TP[2] - .55 - WP                 # pfets' diffusion bottom
+Y_BP1TAP = Y_MP - 1.3
+NW_PF = (Y_BP1TAP - .45, NW_PB_TOP)     # the pfet n-wells' extent
+NW_BP1 = NW_PF
 TRACKS = ["VREF", "IN", "X", "OUT", "CO", "MSH", "MFB", "MRF"]
-Y_TR = {n: NW_BP1[0] - .8 - 1.0 * i for i, n in enumerate(TRACKS)}  # 0.34 um wide, 0.66 apart
-# deep n-well of the input pair: ring (VDD), BN1A p-well (MN1), n-well strip, BN2A p-well (MN2a, MN2b)
-DNW_TOP = NW_BP1[0] - 8.6
+Y_TR = {n: NW_PF[0] - .8 - 1.0 * i for i, n in enumerate(TRACKS)}  # 0.34 um wide, 0.66 apart
+# deep n-well of the input pair: ring (VDD), p-wells BN1A (MN1) and BN2A (MN2a, MN2b) in each
+# column, split by n-well strips from the ring's top to its bottom
+DNW_TOP = NW_PF[0] - 8.6
 Y_BN1TAP = DNW_TOP - 1.5 - .7
-Y_MN1 = Y_BN1TAP - .6 - HN
-NWS = (Y_MN1 - 2.0, Y_MN1 - .8)         # the n-well strip between the two p-wells
-Y_MN2 = [NWS[0] - .6 - HN, NWS[0] - .6 - HN - .8 - HN]
-Y_NBTAP = Y_MN2[1] - .7                 # BN2A tap
+TN = [Y_BN1TAP - .8 - .7 * k for k in range(3)]  # nfet tracks: Y and SN, NM, NM2
+Y_MN = TN[2] - .55 - WN                 # nfets' diffusion bottom
+Y_NBTAP = Y_MN - 1.3                    # BN2A taps
 DNW_BOT = Y_NBTAP - .6 - 1.5
-DNW_X = (XC[0] - 7.0, XC[3] + C + 1.8)
+DNW_X = (XC[0] - 7.0, XC[3] + P + 1.8)
 Y_SNA = DNW_BOT - 1.5                   # SNA track under the deep n-well
 Y_SINK = Y_SNA - 1.5 - 9.45             # the NB sink (XMKA) on its side
 Y_VSSTAP = Y_SINK - 1.2
@@ -261,45 +273,54 @@ for name, x0, w, nf in (("XMSA", XC[0] + 2.5, 36, 4), ("XMSB", XC[4] + 2.5, 24, 
 Y_PBS = cy(tails["XMSA"]["G"])
 label("m4", "PB", X_PB, Y_PBS)
 
-# ---- BP2 and BP1 n-wells, A (columns 0-3) and B (4-7): MP2 (source side), MP1 (drain side)
-for x1, x2 in ((XC[0] - .5, XAR), (XBL, XE + .5)):
-    box("nwell", x1, NW_PB[0], x2, NW_PB[1])
-    box("nwell", x1, NW_BP1[0], x2, NW_BP1[1])
-    tap(x1 + .3, Y_PBTAP - .225, x2 - .5, Y_PBTAP + .225, True)
-    tap(x1 + .3, Y_BP1TAP - .225, x2 - .5, Y_BP1TAP + .225, True)
-for name, t in tails.items():  # the tails' drains reach the top MP2 row's source bus (SPA, SPB)
-    vbar("m2", cx(t["D"]), t["D"][3], Y_MP2[0] + W1 + 1.25, .4)
+# ---- pfet n-wells: input pair (columns 0-3) BP2A around each MP2 and BP1A around each MP1, fed
+# wells; load pair (columns 4-7) one n-well on VDD. Taps: BP2 in the top row, BP1 in the bottom row;
+# each row's tap pieces joined by a met2 line
+box("nwell", XBL, NW_PF[0], XE + .5, NW_PF[1])
+tap(XBL + .3, Y_PBTAP - .225, XE, Y_PBTAP + .225, True)
+tap(XBL + .3, Y_BP1TAP - .225, XE, Y_BP1TAP + .225, True)
+for c in range(4):
+    x = XC[c]
+    box("nwell", x + NW2[0], NW_PF[0], x + NW2[1], NW_PF[1])
+    box("nwell", x + NW1[0], NW_PF[0], x + NW1[1], NW_PF[1])
+    tap(x + TP2[0], Y_PBTAP - .225, x + TP2[1], Y_PBTAP + .225, True)
+    tap(x + TP1[0], Y_BP1TAP - .225, x + TP1[1], Y_BP1TAP + .225, True)
+    v1(x + sum(TP2) / 2, Y_PBTAP)
+    v1(x + sum(TP1) / 2, Y_BP1TAP)
+hbar("m2", XC[0] + sum(TP2) / 2, XC[3] + sum(TP2) / 2, Y_PBTAP)          # BP2A
+hbar("m2", XC[0] + sum(TP1) / 2, XC[3] + sum(TP1) / 2, Y_BP1TAP)         # BP1A
+X_TD = {}
+for name, t in tails.items():  # the tails' drains come down in met3 to the SP tracks (SPA, SPB)
+    X_TD[name] = cx(t["D"])
+    v2(cx(t["D"]), t["D"][1] + .3)
+    vbar("m3", cx(t["D"]), t["D"][1] + .3, TP[0])
+    v2(cx(t["D"]), TP[0])
 
 col = {}
 for c, inst in enumerate(ORDER):
-    x, inv = XC[c], inst[:2]
-    lines = dict(A=x + .8, SP=x + 9.0, PM=x + 16.3, Y=x + 17.53)
-    rows2 = [mos(x + 1.2, y, W1, .15, 32, True, inner="D") for y in Y_MP2]     # S=SP, D=PM
-    rows1 = [mos(x + 1.2, y, W2, .15, 32, True, inner="S") for y in Y_MP1]     # S=PM, D=Y
-    for r in rows2 + rows1:   # gate bars to the A line
-        box("m1", lines["A"] - .13, r["G"][1], r["G"][0], r["G"][3])
-        v12(lines["A"], cy(r["G"]))
-    for r in rows2:
-        hbar("m2", r["D"][0], lines["PM"] + .2, cy(r["D"]))
-        v2(lines["PM"], cy(r["D"]))
-        v2(lines["SP"], cy(r["S"]))
-    for r in rows1:
-        hbar("m2", r["S"][0], lines["PM"] + .2, cy(r["S"]))
-        v2(lines["PM"], cy(r["S"]))
-        hbar("m2", r["D"][0], lines["Y"] + .2, cy(r["D"]))
-        v2(lines["Y"], cy(r["D"]))
-    vbar("m3", lines["SP"], cy(rows2[0]["S"]), cy(rows2[-1]["S"]))
-    vbar("m3", lines["PM"], cy(rows2[0]["D"]), cy(rows1[-1]["S"]))
-    col[c] = dict(lines=lines, rows2=rows2, rows1=rows1)
-# the source buses of MP2 run across each pair: SPA (columns 0-3), SPB (columns 4-7)
-for k in range(len(Y_MP2)):
-    for a, b in ((0, 3), (4, 7)):
-        hbar("m2", col[a]["rows2"][k]["S"][0], col[b]["rows2"][k]["S"][2], cy(col[a]["rows2"][k]["S"]))
+    x = XC[c]
+    gx = lambda v: x + v  # noqa: E731
+    mp2 = mos(gx(OX["MP2"]), Y_MP, WP, .15, 2, True, to={"S": TP[0], "D": TP[2]})   # S=SP, D=PM
+    mp1 = mos(gx(OX["MP1"]), Y_MP, WP, .15, 4, True, to={"S": TP[2], "D": TP[1]})   # S=PM, D=Y
+    xs2 = {n: [gx(OX["MP2"]) + v for v in xs] for n, xs in mp2["xs"].items()}
+    xs1 = {n: [gx(OX["MP1"]) + v for v in xs] for n, xs in mp1["xs"].items()}
+    hbar("m2", xs2["D"][0] - .2, xs1["S"][-1] + .2, TP[2])                   # PM
+    hbar("m2", gx(LN["Y"]) - .2, xs1["D"][-1] + .2, TP[1])                   # Y
+    v2(gx(LN["Y"]), TP[1])
+    hbar("m1", cx(mp2["G"]), cx(mp1["G"]), cy(mp2["G"]), .29)               # gates to the A line
+    v12(gx(LN["A"]), cy(mp2["G"]))
+    for k, yr in (("MP2", Y_PBTAP), ("MP1", Y_BP1TAP)):   # n-taps along the fingers, to their row
+        tap(gx(VT[k][0]), Y_MP, gx(VT[k][1]), Y_MP + WP, True, side=True)
+        vbar("m1", gx(sum(VT[k]) / 2), Y_MP + (WP if yr > Y_MP else 0), yr, .26)
+    col[c] = dict(sp=xs2["S"], gy=cy(mp2["G"]))
+# the SP tracks run across each pair: SPA (columns 0-3, to XMSA's drain), SPB (columns 4-7)
+hbar("m2", col[0]["sp"][0] - .2, max(col[3]["sp"][-1], X_TD["XMSA"]) + .2, TP[0])
+hbar("m2", col[4]["sp"][0] - .2, max(col[7]["sp"][-1], X_TD["XMSB"]) + .2, TP[0])
 # well feeds of the pfet wells (XFP*: nfet LVT on NB, in the substrate beside each well's tap)
 # A: into the BP2A, BP1A taps; B: the load pair's pfets sit in VDD (the B wells' taps go up to the
 # VDD rail), and BP2B, BP1B hold only the schematic's edge dummies: drawn as two small n-wells
-Y_NBS = feeder(XL + 6.0, Y_PBTAP, True, False, "NB", XC[0] + .4, X_VSSL)      # top of the NB spine
-feeder(XL + 6.0, Y_BP1TAP, False, False, "NB", XC[0] + .4, X_VSSL)
+Y_NBS = feeder(XL + 6.0, Y_PBTAP, True, False, "NB", XC[0] + sum(TP2) / 2, X_VSSL)   # top of the NB spine
+feeder(XL + 6.0, Y_BP1TAP, False, False, "NB", XC[0] + sum(TP1) / 2, X_VSSL)
 for y, top_tie in ((Y_PBTAP, True), (Y_BP1TAP, False)):
     box("nwell", XE + 2.0, y - 1.0, XE + 4.0, y + 1.0)
     tap(XE + 2.4, y - .225, XE + 3.6, y + .225, True)
@@ -311,20 +332,24 @@ v2(XE + 1.0, Y_VDD - .775)
 
 # ---- channel: horizontal met2 tracks (VREF IN X OUT through the OTA; CO MSH MFB MRF on the right)
 X_SW = XE + 24.0                        # start of the switch region
-TR_X = dict(VREF=(XC[0] + .5, X_SW + 16.0), IN=(XC[1] + .5, X_SW + 8.0), X=(XC[0] + 17.0, XE),
-            OUT=(XC[1] + 17.0, X_SW + 10.0), CO=(XC[6] + 14.0, X_SW + 12.0), MSH=(XE + 19.5, X_SW + 6.0),
+X_I1 = XC[4] + 57.5 + 2.7 + 24.0          # S_int's nfet (its diffusion's right end): CO and OUT reach its lines
+TR_X = dict(VREF=(XC[0] + .5, X_SW + 16.0), IN=(XC[1] + .5, X_SW + 8.0), X=(XC[0] + 2.2, XE),
+            OUT=(XC[1] + 2.2, max(X_SW + 10.0, X_I1 + 1.8)),
+            CO=(XC[6] + 14.0, max(X_SW + 12.0, X_I1 + 1.2)), MSH=(XE + 19.5, X_SW + 6.0),
             MFB=(XE + 19.5, X_SW + 10.0), MRF=(X_SW + 10.0, X_SW + 14.0))   # each as far as its users
 for n in TRACKS:
     hbar("m2", TR_X[n][0], TR_X[n][1], Y_TR[n], .34)
     label("m2", n, TR_X[n][1] - .5, Y_TR[n]) if n in ("VREF", "IN", "OUT", "CO") else None
 
-# ---- deep n-well of the input pair, its VDD ring and the two p-wells
+# ---- deep n-well of the input pair, its VDD ring and the p-wells (BN1A | BN2A in each column)
 box("dnwell", DNW_X[0], DNW_BOT, DNW_X[1], DNW_TOP)
 box("nwell", DNW_X[0] - .5, DNW_TOP - 1.5, DNW_X[1] + .5, DNW_TOP + .5)
 box("nwell", DNW_X[0] - .5, DNW_BOT - .5, DNW_X[1] + .5, DNW_BOT + 1.5)
 box("nwell", DNW_X[0] - .5, DNW_BOT, XC[0] - .5, DNW_TOP)       # left side (holds XFN1A, XFN2A)
 box("nwell", DNW_X[1] - 1.5, DNW_BOT, DNW_X[1] + .5, DNW_TOP)    # right side
-box("nwell", DNW_X[0], NWS[0], DNW_X[1], NWS[1])                 # strip between BN1A and BN2A
+for c in range(4):                                               # strips between the p-wells
+    for s in ((NS1, NS2) if c < 3 else (NS1,)):
+        box("nwell", XC[c] + s[0], DNW_BOT + 1.0, XC[c] + s[1], DNW_TOP - 1.0)
 rt = tap(DNW_X[0] + .6, DNW_TOP - .725, DNW_X[1] - .6, DNW_TOP - .275, True)
 rb = tap(DNW_X[0] + .6, DNW_BOT + .275, DNW_X[1] - .6, DNW_BOT + .725, True)
 for y in (cy(rt), cy(rb)):
@@ -332,40 +357,53 @@ for y in (cy(rt), cy(rb)):
     v1(X_VDDL, y)
 vbar("m2", X_VDDL, Y_VDD - .775, DNW_BOT, .6)                      # VDD line on the left
 label("m2", "VDD", X_VDDL, Y_VDD - .775)
-bn1 = tap(XC[0] + .3, Y_BN1TAP - .225, XC[3] + C, Y_BN1TAP + .225, False)
-nbt = tap(XC[0] + .3, Y_NBTAP - .225, XC[3] + C, Y_NBTAP + .225, False)
+for c in range(4):      # p-taps: BN1A in the top row, BN2A in the bottom row, joined in met2
+    x = XC[c]
+    tap(x + TN1[0], Y_BN1TAP - .225, x + TN1[1], Y_BN1TAP + .225, False)
+    tap(x + TN2[0], Y_NBTAP - .225, x + TN2[1], Y_NBTAP + .225, False)
+    v1(x + sum(TN1) / 2, Y_BN1TAP)
+    v1(x + sum(TN2) / 2, Y_NBTAP)
+hbar("m2", XC[0] + sum(TN1) / 2, XC[3] + sum(TN1) / 2, Y_BN1TAP)        # BN1A
+hbar("m2", XC[0] + sum(TN2) / 2, XC[3] + sum(TN2) / 2, Y_NBTAP)         # BN2A
 # the p-wells' feeds (XFN1A, XFN2A: pfet LVT on PB from VDD) in the ring's left side
-feeder(DNW_X[0] + 3.0, Y_BN1TAP, True, True, "PB", XC[0] + .6, X_VDDL)
-feeder(DNW_X[0] + 3.0, Y_NBTAP, False, True, "PB", XC[0] + .6, X_VDDL)
+feeder(DNW_X[0] + 3.0, Y_BN1TAP, True, True, "PB", XC[0] + sum(TN1) / 2, X_VDDL)
+feeder(DNW_X[0] + 3.0, Y_NBTAP, False, True, "PB", XC[0] + sum(TN2) / 2, X_VDDL)
 # the load pair's substrate ties (VSS), in the same rows
 lt1 = tap(XC[4] + .3, Y_BN1TAP - .225, XE + 1.5, Y_BN1TAP + .225, False)
 lt2 = tap(XC[4] + .3, Y_NBTAP - .225, XE + 4.0, Y_NBTAP + .225, False)
 box("m1", XE + .6, Y_NBTAP, XE + .9, Y_BN1TAP)                    # join the two
 
 for c, inst in enumerate(ORDER):
-    x, inv, L = XC[c], inst[:2], col[c]["lines"]
-    mn1 = mos(x + 1.28, Y_MN1, WN, .35, NFN, False, inner="S", side=True)      # S=NM, D=Y
-    mn2a = mos(x + 1.28, Y_MN2[0], WN, .35, NFN, False, inner="D", side=True)  # S=NM2, D=NM
-    mn2b = mos(x + 1.28, Y_MN2[1], WN, .35, NFN, False, inner="S", side=True)  # S=SN, D=NM2
-    vbar("m2", cx(mn1["S"]), cy(mn1["S"]), cy(mn2a["D"]))               # NM
-    vbar("m2", cx(mn2a["S"]), cy(mn2a["S"]), cy(mn2b["D"]))             # NM2
-    for m in (mn1, mn2a, mn2b):
-        v12(L["A"], cy(m["G"]))
-    hbar("m2", cx(mn1["D"]), L["Y"], cy(mn1["D"]))
-    v2(L["Y"], cy(mn1["D"]))
-    ytop = cy(col[c]["rows2"][0]["G"])
-    vbar("m3", L["A"], ytop, cy(mn2b["G"]))
-    vbar("m3", L["Y"], cy(col[c]["rows1"][0]["D"]), cy(mn1["D"]))
-    v2(L["A"], Y_TR[A_NET[inv]])
-    v2(L["Y"], Y_TR[Y_NET[inv]])
-    if c < 4:   # input pair: sink side to the SNA track under the deep n-well
-        vbar("m2", cx(mn2b["S"]), mn2b["S"][3], Y_SNA)
-    else:       # load pair: source to the substrate tie and the VSS rail
-        vbar("m2", cx(mn2b["S"]), mn2b["S"][3], Y_VSS)
-hbar("m2", XC[0], XC[3] + C, Y_SNA)
+    x, inv = XC[c], inst[:2]
+    gx = lambda v: x + v  # noqa: E731
+    mn1 = mos(gx(OX["MN1"]), Y_MN, WN, .35, 2, False, to={"S": TN[1], "D": TN[0]})    # S=NM, D=Y
+    mn2a = mos(gx(OX["MN2a"]), Y_MN, WN, .35, 2, False, to={"S": TN[2], "D": TN[1]})  # S=NM2, D=NM
+    mn2b = mos(gx(OX["MN2b"]), Y_MN, WN, .35, 2, False, to={"S": TN[0], "D": TN[2]})  # S=SN, D=NM2
+    xs = {k: {n: [gx(OX[k]) + v for v in s] for n, s in m["xs"].items()}
+          for k, m in (("MN1", mn1), ("MN2a", mn2a), ("MN2b", mn2b))}
+    hbar("m2", xs["MN1"]["D"][0] - .2, gx(LN["Y"]) + .2, TN[0])              # Y
+    v2(gx(LN["Y"]), TN[0])
+    hbar("m2", xs["MN1"]["S"][0] - .2, xs["MN2a"]["D"][-1] + .2, TN[1])      # NM
+    hbar("m2", xs["MN2a"]["S"][0] - .2, xs["MN2b"]["D"][-1] + .2, TN[2])     # NM2
+    hbar("m2", xs["MN2b"]["S"][0] - .2, gx(LN["SN"]) + .2, TN[0])            # SN
+    v2(gx(LN["SN"]), TN[0])
+    box("nsdm", gx(OX["MN2a"]), Y_MN - .13, gx(OX["MN2b"]) + .1, Y_MN + WN + .13)   # one implant
+    for k, yr in (("MN1", Y_BN1TAP), ("MN2", Y_NBTAP)):   # p-taps along the fingers, to their row
+        tap(gx(VT[k][0]), Y_MN, gx(VT[k][1]), Y_MN + WN, False, side=True)
+        vbar("m1", gx(sum(VT[k]) / 2), Y_MN + (WN if yr > Y_MN else 0), yr, .26)
+    hbar("m1", cx(mn1["G"]), cx(mn2b["G"]), cy(mn1["G"]), .29)              # gates to the A line
+    v12(gx(LN["A"]), cy(mn1["G"]))
+    vbar("m3", gx(LN["A"]), col[c]["gy"], cy(mn1["G"]))                     # A: pfet to nfet gates
+    vbar("m3", gx(LN["Y"]), TP[1], TN[0])                                   # Y: MP1 to MN1 drains
+    v2(gx(LN["A"]), Y_TR[A_NET[inv]])
+    v2(gx(LN["Y"]), Y_TR[Y_NET[inv]])
+    # SN: input pair to the SNA track under the deep n-well, load pair to the VSS rail
+    vbar("m3", gx(LN["SN"]), TN[0], Y_SNA if c < 4 else Y_VSS)
+    v2(gx(LN["SN"]), Y_SNA if c < 4 else Y_VSS)
 
 # ---- NB sink (XMKA, 4 x 36 = 144) under the deep n-well, on its side
 mk = mos(XC[0] + 2.8, Y_SINK, 36, 2, 4, False, lvt=True, inner="D", side=True)
+hbar("m2", XC[0], max(XC[3] + P, cx(mk["D"]) + .2), Y_SNA)          # SNA
 vbar("m2", cx(mk["D"]), mk["D"][3], Y_SNA)                          # drain to SNA
 vbar("m2", cx(mk["S"]), mk["S"][1], Y_VSS)                          # source to VSS
 v12(cx(mk["G"]), cy(mk["G"]))
