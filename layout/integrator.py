@@ -1,15 +1,16 @@
 # integrator.py: the drawn integrator core (ota + intnet, cells/integrator.spice) in klayout.db.
 # Run: $PYTHON_EXE layout/integrator.py [out.gds [out.png]]  (or `make layout`).
 # Devices are drawn as plain shapes on the kit's layers (the kit's KLayout PCells do not load here).
-# Floor plan, top to bottom: the tails (PB sources) in a VDD n-well; the OTA's pfet halves in two
-# rows of n-wells (BP2: source-side MP2, BP1: drain-side MP1), each split in A (input pair, fed wells)
-# and B (load pair, VDD); a channel of horizontal met2 tracks; the input pair's nfets in two p-wells
-# (BN1A: MN1, BN2A: MN2a over MN2b) over a deep n-well with its VDD ring, the load pair's nfets in
-# the substrate beside them; the NB sink; S_int's transmission gate. The eight cinv halves stand in
-# columns I1a I4a I4b I1b | I2a I3a I3b I2b (ABBA for each pair). The wells' current feeds (XFN*,
-# XFP*) sit beside their taps at the array ends. Cf (2x2 MIM) sits above the channel on the right,
+# Floor plan, top to bottom: the tails (PB sources) in a VDD n-well; the OTA's pfet halves, in each
+# column MP2 (source side) in its BP2 n-well beside MP1 (drain side) in its BP1 n-well for the input
+# pair (fed wells, A), both in one VDD n-well for the load pair (B); a channel of horizontal met2
+# tracks; the input pair's nfets, in each column MN1 in a BN1A p-well beside MN2a, MN2b in a BN2A
+# p-well, over a deep n-well with its VDD ring, the load pair's nfets in the substrate beside them;
+# the NB sink; S_int's transmission gate. Every cinv device is two fingers (pfets 32 um, nfets 40 um,
+# poly vertical). The eight cinv halves stand in columns I1a I4a I4b I1b | I2a I3a I3b I2b (ABBA for
+# each pair). The wells' current feeds (XFN*, XFP*) sit beside their taps at the array ends. Cf (2x2 MIM) sits above the channel on the right,
 # the switch row below it. The schematic's shorted edge dummies (XDM* of the OTA) are not drawn.
-# Wires: met1 inside devices, met2 horizontal (buses, channel), met3 vertical (column lines);
+# Wires: met1 inside devices, met2 horizontal (tracks, channel), met3 vertical (column lines);
 # PB (met4) and NB (met3) come down spines at the left edge and reach the far end in met4.
 import sys
 import klayout.db as db
