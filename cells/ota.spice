@@ -72,21 +72,22 @@ XDMP1Bb SPB SPB SPB BP1B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XDMP2Ba SPB SPB SPB BP2B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDMP2Bb SPB SPB SPB BP2B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- parasitic well junctions (areas in um2, perimeters in um, estimated from the arrays)
-* isolated p-wells to their deep n-well: MN1 wells hold 4 x W=80 devices (about 600 um2),
-* MN2 wells 8 x W=80 devices (about 1100 um2), each with its two edge dummies.
+* isolated p-wells to their deep n-well, areas as drawn (layout/integrator.py): the MN1 wells
+* about 595 um2, the MN2 wells about 960 um2.
 * The junction lies between the p-well and the deep n-well (at VDD). The kit's level-3 diode
 * models give ngspice 45 no operating point when neither terminal is ground (a p-well held
 * 0.3 V below VDD drifts above VDD or never converges), so each junction is returned to VSS
 * instead: VDD and VSS are the same AC ground, and at tt the reverse bias is the same 0.3 V.
 XDPW1A VSS BN1A sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=110
-XDPW2A VSS BN2A sky130_fd_pr__model__parasitic__diode_pw2dn area=1100 perim=150
+XDPW2A VSS BN2A sky130_fd_pr__model__parasitic__diode_pw2dn area=960  perim=140
 * deep n-well of the input pair's nfet wells (tied to VDD by its n-well ring) to the substrate
-XDDNA VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=2000 perim=180
-* pfet n-wells to the substrate: MP1 wells 8 x W=64 (about 500 um2), MP2 wells 4 x W=64 (about 260 um2)
+XDDNA VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=2360 perim=196
+* pfet n-wells to the substrate, as drawn: MP1 wells about 505 um2, MP2 wells about 370 um2; the
+* B wells hold only the edge dummies (two 2 x 2 um n-wells)
 XDNW1A VSS BP1A sky130_fd_pr__model__parasitic__diode_pd2nw area=500 perim=100
-XDNW2A VSS BP2A sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=75
-XDNW1B VSS BP1B sky130_fd_pr__model__parasitic__diode_pd2nw area=500 perim=100
-XDNW2B VSS BP2B sky130_fd_pr__model__parasitic__diode_pd2nw area=260 perim=75
+XDNW2A VSS BP2A sky130_fd_pr__model__parasitic__diode_pd2nw area=370 perim=89
+XDNW1B VSS BP1B sky130_fd_pr__model__parasitic__diode_pd2nw area=4   perim=8
+XDNW2B VSS BP2B sky130_fd_pr__model__parasitic__diode_pd2nw area=4   perim=8
 * ---- estimated wire loads (0.1 fF/um of route)
 Cw_x X VSS 3f
 Cw_out OUT VSS 5f
