@@ -271,3 +271,11 @@ pfet_01v8 model (bins by finger width: 7 um and up, 5, 3, ...) than the schemati
 fingers, so the drawn OTA carries another current per um at the same bias. Fix: few wide fingers
 (pfet fingers of 7 um or more, in the schematic's bin) and the schematic stating the drawn
 fingers (nf); see the next note for what was drawn.
+Drawn now: every cinv device in two fingers (pfets 32 um, in the schematic's bin; nfets 40 um),
+the two devices of a stack side by side in each column, a tap strip along each device (Magic's
+latch-up rules, 136 errors with taps only at the well ends), and cells/cinv.spice giving nf=2 with
+the drawn drain and source strips. The extraction holds 123 transistors instead of 1,247; the
+same 1 nA transient took 35 s extracted against 26 s on the schematic, 4998.7 Hz against 5068.3 Hz
+(`signoff sim signoff/soma.toml rate --corner tt`, with and without --schematic). The nf=2
+diffusions cut the OTA's C_OUT from 0.58 to 0.43 pF (ota bench, tt) and raised the schematic rate
+by 2.1 %. `signoff run signoff/integrator.toml`: SIGNOFF PASS, 18,089 um2.
