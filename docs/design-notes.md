@@ -279,3 +279,19 @@ same 1 nA transient took 35 s extracted against 26 s on the schematic, 4998.7 Hz
 (`signoff sim signoff/soma.toml rate --corner tt`, with and without --schematic). The nf=2
 diffusions cut the OTA's C_OUT from 0.58 to 0.43 pF (ota bench, tt) and raised the schematic rate
 by 2.1 %. `signoff run signoff/integrator.toml`: SIGNOFF PASS, 18,089 um2.
+
+## bench: `.if` in a deck stops ngspice with this kit
+Taking the integrator bench's two T0_loop cores out of the runs that do not read them, with a
+`.param` and `.if` around their instances, stopped ngspice at once ("Undefined parameter [rrdl]",
+then rcrdlcon, cp1f, cl1f): with `.if` in a deck ngspice evaluates every model card, used or not,
+and the kit's typical resistor and capacitor file does not define those parameters. The bench is
+left as it was (its x3 and x4 cores run in all three supply runs, read in the first only).
+
+## soma: the slow corner's dead time
+Measured at last at slow (`signoff sim signoff/soma.toml deadtime --corner slow`, schematic): T0
+4.33 us, f(1 nA) 4866 Hz, f(10 nA) 40.9 kHz. Waveforms at 10 nA through a reset: the ramp ends
+with IN at 0.306 V (the OTA's gain at OUT 0.1 V is about 13 dB at slow, so IN follows OUT); the
+reset ends with IN, CO and OUT near 0.283 V, 20 mV under the input level of the ramp; for 3 us
+after S_int closes, IN climbs back at 10 nA over about 2 pF (Csyn and the OTA's input) while OUT
+hardly moves. The loop's gain, not the switches or the one-shot, sets the slow corner's dead time
+(the OTA rows in runs/ota.md, review V1).
