@@ -3,13 +3,17 @@
 * sensed by the comparator); VREF: 0.3 V, also the OTA's non-inverting input.
 * GSH, GFB, GREF: boosted gates (about 2*VDD closed, VSS open) of S_sh (IN-CO), S_fb (IN-OUT),
 * S_ref (CO-VREF). INT/INTB: logic pair of S_int (CO-OUT). Sequence: cells/README.md.
-* S_sh and S_fb are T-switches: two nfet_01v8 in series, their middle node held at VREF by an
+* S_sh and S_fb are T-switches: two nfets in series, their middle node held at VREF by an
 * LVT pfet on the same boosted gate while open (on at gate 0, off at gate 2*VDD; it turns on only
 * after the nfets are off and off before they turn on), so an open switch has about 0 V across
 * its IN-side device and leaks nothing into IN.
-* nfet_01v8 switch length: at the slow corner with the gate at about 2*VDD the channel is near
-* threshold and its resistance per um of W is the same at L=0.35, 0.5 and 1 um (reverse short-
-* channel effect) and twice as high at L=0.15..0.25, so L=0.35 gives the least gate charge.
+* S_sh and S_ref are nfet_01v8_lvt, S_fb nfet_01v8. At the slow corner (ss, 0 C) with the gate at
+* the booster's 0.99 V and the source at VREF, an nfet_01v8 W=10 L=0.35 is near threshold (about
+* 11.6 kOhm a device); an LVT one carries about 7x the current (1.6 kOhm at 1.0 V) and moves far
+* less with the gate level. Off (gate VSS, source at VREF or CO) its leakage with 3 mV across is the
+* same junction floor as the nfet_01v8's (1.4 pA at fast, W=10). Single-device figures, schematic.
+* L=0.35 for both: the LVT nfet is stronger at L=0.35 than at 0.15 at ss 0 C, and the nfet_01v8's
+* resistance per um is the same at L=0.35, 0.5 and 1 um there and twice as high at L=0.15..0.25.
 * intnet: the integrator without its OTA (Cf, S_sh, S_fb, S_ref, S_int, their wells, dummies and
 * wires); the stability bench breaks the loop between it and the OTA.
 .subckt intnet IN OUT CO VREF GSH GFB GREF INT INTB VDD VSS
@@ -26,12 +30,12 @@ XCF1 IN CO sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
 XCF2 IN CO sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
 XCF3 IN CO sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
 XCF4 IN CO sky130_fd_pr__cap_mim_m3_1 w=9.62 l=9.62
-* ---- S_sh (IN - CO), empties Cf in phi1: R_sh <= 20 kOhm at slow.
-* W=10 L=0.35: at ss 0 C the channel is near threshold with the booster's 0.99 V, so R moves
-* steeply with the gate level (about 13 %/10 mV): W=14 loaded the booster down to 0.97 V and
-* gave 27 kOhm against 23 kOhm at W=10. Its opening charge lands while S_fb holds IN.
-XSS1 IN GSH MSH VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSS2 MSH GSH CO VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ---- S_sh (IN - CO), empties Cf in phi1: R_sh <= 8 kOhm at slow (phi1 spans five time constants).
+* W=10 L=0.35 LVT: 3.8 kOhm the pair at the booster's 0.99 V (slow), against 23.2 kOhm as
+* nfet_01v8 of the same size (integrator bench, schematic, runs/switches.md). Its opening charge
+* lands while S_fb holds IN.
+XSS1 IN GSH MSH VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSS2 MSH GSH CO VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * T shunt: pfet_01v8_lvt W=1 L=0.35, holds MSH at VREF against nA-level leakage while open
 XSST MSH GSH VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- S_fb (IN - OUT), unity feedback in phi1 and phi2; its opening is the only charge that
@@ -42,11 +46,11 @@ XSST MSH GSH VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 XSF1 IN GFB MFB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSF2 MFB GFB OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSFT MFB GFB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- S_ref (CO - VREF), writes VREF on CO in phi2: R_ref <= 30 kOhm at slow.
-* Two W=8 L=0.35 in series: about 8..20 kOhm each at slow. No shunt: its far end is VREF and
-* what it leaks lands on CO, which the loop drives while integrating.
-XSR1 CO GREF MRF VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSR2 MRF GREF VREF VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- S_ref (CO - VREF), writes VREF on CO in phi1 and phi2: R_ref <= 8 kOhm at slow.
+* Two W=8 L=0.35 LVT in series: 4.4 kOhm at the booster's 0.99 V (slow; 25.5 kOhm as nfet_01v8).
+* No shunt: its far end is VREF and what it leaks lands on CO, which the loop drives while integrating.
+XSR1 CO GREF MRF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSR2 MRF GREF VREF VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- S_int (CO - OUT): LVT transmission gate on INT / INTB: R_int <= 1 MOhm for CO 0.05..0.3 V.
 * At slow (0.55 V, ss, 0 C) both halves are weak in the middle of the range, and with bodies at
 * the rails each also carries up to 0.25 V of reverse body bias: W=8/16 gave 14 MOhm at CO 0.25 V.

@@ -454,6 +454,7 @@ Y_SWTAP = Y_ST - 14.2
 SW = [("XDM1", 1, "VREF", "VREF", "VSS"), ("XSS1", 10, "IN", "MSH", "GSH"), ("XSS2", 10, "MSH", "CO", "GSH"),
       ("XSF1", .42, "IN", "MFB", "GFB"), ("XSF2", 4, "MFB", "OUT", "GFB"), ("XSR1", 8, "CO", "MRF", "GREF"),
       ("XSR2", 8, "MRF", "VREF", "GREF"), ("XDM2", 1, "VREF", "VREF", "VSS")]
+LVT_SW = ("XSS1", "XSS2", "XSR1", "XSR2")  # S_sh and S_ref: nfet_01v8_lvt; S_fb and the dummies nfet_01v8
 PSW = [("XSST", XE + 20.1, "MSH", "VREF", "GSH"), ("XSFT", XE + 21.4, "MFB", "VREF", "GFB")]
 for n, yy in Y_G.items():
     hbar("m2", XE + 19.5, X_SW + 16.5, yy)
@@ -463,8 +464,8 @@ vbar("m2", X_SW + 8.0, Y_SWTAP, Y_VSS, .6)                         # substrate t
 v1(X_SW + 8.0, Y_SWTAP)
 
 
-def switch(x0, w, d, s_, gnet, p=False):
-    m = mos(x0, Y_ST - w, w, .35, 1, p, lvt=p, to={"D": Y_TR[d], "S": Y_TR[s_]})
+def switch(x0, w, d, s_, gnet, p=False, lvt=False):
+    m = mos(x0, Y_ST - w, w, .35, 1, p, lvt=p or lvt, to={"D": Y_TR[d], "S": Y_TR[s_]})
     gx, yg = cx(m["G"]), (Y_SWTAP if gnet == "VSS" else Y_G[gnet])
     vbar("m1", gx, m["G"][1], yg, .26)
     v1(gx, yg)
@@ -472,7 +473,7 @@ def switch(x0, w, d, s_, gnet, p=False):
 
 
 for k, (name, w, d, s_, gnet) in enumerate(SW):
-    switch(X_SW + 1.0 + 2.0 * k, w, d, s_, gnet)
+    switch(X_SW + 1.0 + 2.0 * k, w, d, s_, gnet, lvt=name in LVT_SW)
 box("nwell", XE + 18.5, Y_ST - 1.5, XE + 23.2, Y_ST + .4)
 for name, x0, d, s_, gnet in PSW:
     switch(x0, 1, d, s_, gnet, p=True)
