@@ -1,6 +1,6 @@
 # Block benches at the corners' crossings (schematic figures)
 
-Made by `make crossings` (runs/crossings.toml, one `signoff sim runs/crossings.toml BENCH --corner C1,C2,C3,C4` a bench; logs in build/crossings/). Every figure below is a schematic figure of that run at the crossing named in its column. The rows are those of signoff/soma.toml: a row without corners is judged at every crossing, a row named for the slow corner at C1 and C3 (ss), one named for the fast corner at C2 and C4 (ff); a row named for tt alone is printed and marked `tt row`, not judged. The booster has no row: its figures are read against the plan's booster budget (architecture, Blocks and ports) and marked `plan`.
+Made by the steps of `make crossings` (runs/crossings.toml, one `signoff sim runs/crossings.toml BENCH --corner C1,C2,C3,C4` a bench; logs in build/crossings/), run on 2026-12-24 in two parts: `make crossings-sim` for ota, comparator, oneshot, threshold and spikebuf on commit 0eb7a68, then for integrator, booster and stability on d9b3bff (S_sh and S_ref as LVT since 16fbe6c; the first five benches do not hold the switches), then benches/crossings_report.py over all eight. Every figure below is a schematic figure of that run at the crossing named in its column. The rows are those of signoff/soma.toml: a row without corners is judged at every crossing, a row named for the slow corner at C1 and C3 (ss), one named for the fast corner at C2 and C4 (ff); a row named for tt alone is printed and marked `tt row`, not judged. The booster has no row: its figures are read against the plan's booster budget (architecture, Blocks and ports) and marked `plan`.
 
 | Crossing | process | VDD | temp | res | cap | params |
 |---|---|---|---|---|---|---|
@@ -16,37 +16,37 @@ Marks: `ok` meets the row; **MISS** misses it; **NONE** the figure was not print
 
 | Figure | Row | Limit | C1 | C2 | C3 | C4 |
 |---|---|---|---|---|---|---|
-| ota_gm_us | ota_gm (tt) | >= 4.5 uS | 1.549 tt row | 2.671 tt row | 1.549 tt row | 3.127 tt row |
-| ota_gm_us | ota_gm_slow (slow) | >= 3.5 uS | 1.549 **MISS** | 2.671 - | 1.549 **MISS** | 3.127 - |
-| ota_cin_cout_pf | ota_cap | <= 1.2 pF | 0.6474 ok | 0.7322 ok | 0.6474 ok | 0.7536 ok |
-| ota_tau2_us | ota_tau2 (tt, fast) | <= 0.55 us | 1.193 - | 0.7233 **MISS** | 1.193 - | 0.6249 **MISS** |
-| ota_tau2_us | ota_tau2_slow (slow) | <= 0.7 us | 1.193 **MISS** | 0.7233 - | 1.193 **MISS** | 0.6249 - |
-| ota_a0_db_min | ota_a0 | >= 40 dB | 13.46 **MISS** | -13.08 **MISS** | 13.46 **MISS** | -24.4 **MISS** |
-| ota_a0_db_min_hi | ota_a0_hi | >= 40 dB | 25.37 **MISS** | 5.032 **MISS** | 25.37 **MISS** | 9.692 **MISS** |
-| ota_trip_offset_mv | ota_trip | -5..5 mV | 2.131 ok | -7.158 **MISS** | 2.131 ok | 0.9923 ok |
-| ota_trip_tmove_mv | ota_trip_tmove | <= 2 mV | 2.063 **MISS** | 7.833 **MISS** | 2.063 **MISS** | 0.001503 ok |
-| ota_trip_vmove_mv | ota_trip_vmove | <= 1 mV | 3.265 **MISS** | 8.139 **MISS** | 3.265 **MISS** | 8.242 **MISS** |
-| ota_vin_move_tmove_mv | ota_move_tmove | <= 1 mV | 1.261 **MISS** | 20.48 **MISS** | 1.261 **MISS** | 28.02 **MISS** |
-| ota_vin_move_vmove_mv | ota_move_vmove | <= 1 mV | 1.171 **MISS** | 7.26 **MISS** | 1.171 **MISS** | 7.113 **MISS** |
-| ota_idd_na | ota_idd (tt) | <= 230 nA | 86.53 tt row | 357.6 tt row | 86.53 tt row | 462.8 tt row |
+| ota_gm_us | ota_gm (tt) | >= 4.5 uS | 1.199 tt row | 2.214 tt row | 1.199 tt row | 2.524 tt row |
+| ota_gm_us | ota_gm_slow (slow) | >= 3.5 uS | 1.199 **MISS** | 2.214 - | 1.199 **MISS** | 2.524 - |
+| ota_cin_cout_pf | ota_cap | <= 1.2 pF | 1.341 **MISS** | 1.552 **MISS** | 1.341 **MISS** | 1.439 **MISS** |
+| ota_tau2_us | ota_tau2 (tt, fast) | <= 0.55 us | 2.12 - | 1.243 **MISS** | 2.12 - | 1.045 **MISS** |
+| ota_tau2_us | ota_tau2_slow (slow) | <= 0.7 us | 2.12 **MISS** | 1.243 - | 2.12 **MISS** | 1.045 - |
+| ota_a0_db_min | ota_a0 | >= 40 dB | 13.62 **MISS** | 4.699 **MISS** | 13.62 **MISS** | 4.443 **MISS** |
+| ota_a0_db_min_hi | ota_a0_hi | >= 40 dB | 36.98 **MISS** | 11.25 **MISS** | 36.98 **MISS** | 12.52 **MISS** |
+| ota_trip_offset_mv | ota_trip | -5..5 mV | -13.3 **MISS** | -11.72 **MISS** | -13.3 **MISS** | -9.207 **MISS** |
+| ota_trip_tmove_mv | ota_trip_tmove | <= 2 mV | 12.44 **MISS** | 8.384 **MISS** | 12.44 **MISS** | 9.355 **MISS** |
+| ota_trip_vmove_mv | ota_trip_vmove | <= 1 mV | 14 **MISS** | 2.514 **MISS** | 14 **MISS** | 2.514 **MISS** |
+| ota_vin_move_tmove_mv | ota_move_tmove | <= 1 mV | 0.9406 ok | 9.318 **MISS** | 0.9406 ok | 7.751 **MISS** |
+| ota_vin_move_vmove_mv | ota_move_vmove | <= 1 mV | 0.8355 ok | 1.729 **MISS** | 0.8355 ok | 1.729 **MISS** |
+| ota_idd_na | ota_idd (tt) | <= 230 nA | 66.69 tt row | 270.5 tt row | 66.69 tt row | 278.9 tt row |
 
-Other figures the deck prints (not judged): ota_bn1_v 0.38877 / 0.481112 / 0.38877 / 0.54905; ota_bp1_v 0.208065 / 0.00883904 / 0.208065 / 0.00942685; ota_nb_v 0.348311 / 0.236689 / 0.348311 / 0.237994; ota_pb_v 0.111475 / 0.423191 / 0.111475 / 0.523178; ota_cin_pf 0.461751 / 0.431058 / 0.461751 / 0.44609; ota_cout_pf 0.185608 / 0.301165 / 0.185608 / 0.307559; ota_vin_move_mv 9.75399 / 24.4764 / 9.75399 / 31.603 (C1 / C2 / C3 / C4).
+Other figures the deck prints (not judged): ota_bn1_v 0.391403 / 0.223196 / 0.391403 / 0.22401; ota_bn2_v 0.347693 / 0.154895 / 0.347693 / 0.155501; ota_bp1_v 0.0911971 / 0.143299 / 0.0911971 / 0.145237; ota_bp2_v 0.143258 / 0.189339 / 0.143258 / 0.191354; ota_nb_v 0.349093 / 0.241433 / 0.349093 / 0.242381; ota_pb_v 0.111414 / 0.423218 / 0.111414 / 0.523218; ota_cin_pf 0.896885 / 0.790916 / 0.896885 / 0.789782; ota_cout_pf 0.44449 / 0.761313 / 0.44449 / 0.648821; ota_vin_move_mv 3.07882 / 13.1056 / 3.07882 / 11.3763 (C1 / C2 / C3 / C4).
 
 ## integrator
 
 
 | Figure | Row | Limit | C1 | C2 | C3 | C4 |
 |---|---|---|---|---|---|---|
-| int_qinj_fc | int_qinj | -1.5..1.5 fC | -0.2354 ok | -0.0128 ok | -0.1784 ok | -0.6999 ok |
-| int_qinj_move_fc | int_qinj_move | <= 0.5 fC | 0.6005 **MISS** | 0.6871 **MISS** | 0.6454 **MISS** | 0.6887 **MISS** |
-| int_rsh_kohm | int_rsh (slow) | <= 8 kOhm | 23.14 **MISS** | 12.72 - | 38.74 **MISS** | 1.779 - |
-| int_rref_kohm | int_rref (slow) | <= 8 kOhm | 25.65 **MISS** | 11.34 - | 39.16 **MISS** | 1.96 - |
+| int_qinj_fc | int_qinj | -1.5..1.5 fC | -0.2301 ok | 0.1238 ok | -0.1691 ok | -0.5303 ok |
+| int_qinj_move_fc | int_qinj_move | <= 0.5 fC | 0.2752 ok | 0.6876 **MISS** | 0.342 ok | 0.7167 **MISS** |
+| int_rsh_kohm | int_rsh (slow) | <= 8 kOhm | 3.831 ok | 2.964 - | 5.342 ok | 1.024 - |
+| int_rref_kohm | int_rref (slow) | <= 8 kOhm | 4.36 ok | 3.038 - | 5.645 ok | 1.184 - |
 | int_rint_kohm_max | int_rint (slow) | <= 250 kOhm | 786.3 **MISS** | 4.074 - | 786.3 **MISS** | 1.931 - |
-| int_t0loop_us | int_t0loop (tt, fast) | <= 0.3 us | 0.8628 - | 0.4377 **MISS** | 0.6945 - | 0.4931 **MISS** |
-| int_t0loop_us | int_t0loop_slow (slow) | <= 0.4 us | 0.8628 **MISS** | 0.4377 - | 0.6945 **MISS** | 0.4931 - |
-| int_leak_in_pa | int_leak (fast) | -2..2 pA | -0.6003 - | -1.761 ok | -0.6003 - | -1.761 ok |
+| int_t0loop_us | int_t0loop (tt, fast) | <= 0.3 us | 0.8898 - | 0.5034 **MISS** | 0.7901 - | 0.553 **MISS** |
+| int_t0loop_us | int_t0loop_slow (slow) | <= 0.4 us | 0.8898 **MISS** | 0.5034 - | 0.7901 **MISS** | 0.553 - |
+| int_leak_in_pa | int_leak (fast) | -2..2 pA | -0.6003 - | -1.763 ok | -0.6003 - | -1.763 ok |
 
-Other figures the deck prints (not judged): a3e 2.991242e-01 / 2.963932e-01 / 2.988374e-01 / 2.996818e-01; a3f 3.021888e-01 / 2.948671e-01 / 3.020896e-01 / 3.024447e-01; a3g 3.033103e-01 / 2.953856e-01 / 3.033102e-01 / 3.021890e-01; a4e 3.008073e-01 / 2.977853e-01 / 3.009116e-01 / 3.008715e-01; a4f 3.093119e-01 / 3.011318e-01 / 3.096697e-01 / 3.075288e-01; a4g 3.114946e-01 / 3.048347e-01 / 3.122281e-01 / 3.092556e-01; c1 2.997210e-01 / 2.933387e-01 / 2.974053e-01 / 2.999731e-01; c2 2.950932e-01 / 2.893574e-01 / 2.915408e-01 / 2.963378e-01; vr0 3.000035e-01 / 2.999838e-01 / 2.999919e-01 / 3.000731e-01; int_residue_1na_mv 2.25712 / -1.89942 / 2.37337 / 2.947; int_residue_10na_mv 6.93306 / 0.680412 / 6.91605 / 5.414; int_in_phi1_0v55_mv 0.9212 / 1.782 / 1.0137 / 1.8533; int_in_phi1_0v65_mv 0.5752 / 1.3855 / 0.5146 / 1.3048; int_ramp_start_mv 5.62991 / -1.55865 / 4.9058 / 4.54441; int_qinj_fc_0v55 -0.23537 / -0.0128007 / -0.178373 / -0.0111821; int_qinj_fc_0v65 -0.835878 / -0.699851 / -0.823784 / -0.699878; int_cin_pf 1.66065 / 1.52692 / 1.37598 / 1.79886; int_gsh_v 0.992377 / 0.949137 / 0.969242 / 1.14486; int_gfb_v 1.04096 / 1.01812 / 1.02717 / 1.22178; int_gref_v 0.997912 / 0.97119 / 0.978388 / 1.16773 (C1 / C2 / C3 / C4).
+Other figures the deck prints (not judged): a3e 2.897275e-01 / 2.877746e-01 / 2.880939e-01 / 2.900180e-01; a3f 2.830547e-01 / 2.838572e-01 / 2.826076e-01 / 2.873297e-01; a3g 2.855205e-01 / 2.857432e-01 / 2.853376e-01 / 2.889303e-01; a4e 2.910777e-01 / 2.890196e-01 / 2.896072e-01 / 2.911494e-01; a4f 2.909365e-01 / 2.903180e-01 / 2.909051e-01 / 2.929117e-01; a4g 2.958873e-01 / 2.954874e-01 / 2.965047e-01 / 2.968219e-01; c1 2.812294e-01 / 2.860119e-01 / 2.789831e-01 / 2.909186e-01; c2 2.766675e-01 / 2.811043e-01 / 2.732163e-01 / 2.868435e-01; vr0 2.999037e-01 / 2.999553e-01 / 2.999102e-01 / 2.999803e-01; int_residue_1na_mv -8.44818 / -5.27532 / -7.4519 / -3.84073; int_residue_10na_mv -3.70578 / -2.42357 / -2.73381 / -1.05304; int_in_phi1_0v55_mv -0.7659 / 0.4394 / -1.4144 / 0.6053; int_in_phi1_0v65_mv 0.5305 / 0.6537 / 0.5405 / 0.633; int_ramp_start_mv -12.8461 / -7.67352 / -13.5595 / -3.85541; int_qinj_fc_0v55 -0.230074 / 0.123761 / -0.169108 / 0.186417; int_qinj_fc_0v65 -0.505295 / -0.56386 / -0.511138 / -0.530286; int_cin_pf 1.68862 / 1.58871 / 1.5072 / 1.78537; int_gsh_v 0.9873 / 0.941445 / 0.96286 / 1.13751; int_gfb_v 1.04086 / 1.01805 / 1.02699 / 1.21795; int_gref_v 0.994852 / 0.965163 / 0.974573 / 1.16153 (C1 / C2 / C3 / C4).
 
 ## comparator
 
@@ -117,65 +117,61 @@ Other figures the deck prints (not judged): tr1 1.067786e-06 / 1.014507e-06 / 1.
 
 ## stability
 
-- **C2 voided by signoff**: the measure f3, pm3 found nothing, and other figures rest on it; see build/crossings/stability/spec/stability/C2/run.log
-- **C4 voided by signoff**: the measure f3, pm3 found nothing, and other figures rest on it; see build/crossings/stability/spec/stability/C4/run.log
 
 | Figure | Row | Limit | C1 | C2 | C3 | C4 |
 |---|---|---|---|---|---|---|
-| pm_deg | stability | >= 60 deg | 91.37 ok | **VOID** (106.118) | 91.21 ok | **VOID** (95.33) |
+| pm_deg | stability | >= 60 deg | 86.28 ok | 100.7 ok | 85.82 ok | 97.22 ok |
 
-Other figures the deck prints (not judged): f1 1.202495e+05 / 2.489614e+05 / 1.382090e+05 / 2.399291e+05; pm1 9.137448e+01 / 1.061184e+02 / 9.121287e+01 / 9.533001e+01; f2 1.702324e+05 / 2.032740e+05 / 1.593146e+05 / 2.863241e+05; pm2 9.524981e+01 / 1.354310e+02 / 9.695670e+01 / 1.094416e+02; f3 1.794860e+05 / - / 1.652194e+05 / -; pm3 1.059405e+02 / - / 1.085427e+02 / -; pm_phi2_deg 91.3745 / 106.118 / 91.2129 / 95.33; pm_int_out0v3_deg 95.2498 / 135.431 / 96.9567 / 109.442; pm_int_out0v05_deg 105.94 / - / 108.543 / -; ugf_phi2_khz 120.249 / 248.961 / 138.209 / 239.929; ugf_int_out0v3_khz 170.232 / 203.274 / 159.315 / 286.324; ugf_int_out0v05_khz 179.486 / - / 165.219 / -; out_int_v 0.302684 / 0.292739 / 0.302684 / 0.301973; out_low_v 0.0662993 / 0.0861688 / 0.0662993 / 0.106095 (C1 / C2 / C3 / C4).
+Other figures the deck prints (not judged): f1 8.456289e+04 / 2.057247e+05 / 9.259223e+04 / 2.055163e+05; pm1 8.627670e+01 / 1.006697e+02 / 8.582022e+01 / 9.721985e+01; f2 7.215297e+04 / 7.363801e+04 / 6.423081e+04 / 1.418608e+05; pm2 9.495569e+01 / 1.453868e+02 / 9.850065e+01 / 1.248784e+02; f3 2.554435e+04 / 1.516540e+02 / 4.713649e+02 / 1.753591e+02; pm3 1.552635e+02 / 1.455290e+02 / 1.601820e+02 / 1.521873e+02; pm_phi2_deg 86.2767 / 100.67 / 85.8202 / 97.2199; pm_int_out0v3_deg 94.9557 / 145.387 / 98.5007 / 124.878; pm_int_out0v05_deg 155.263 / 145.529 / 160.182 / 152.187; ugf_phi2_khz 84.5629 / 205.725 / 92.5922 / 205.516; ugf_int_out0v3_khz 72.153 / 73.638 / 64.2308 / 141.861; ugf_int_out0v05_khz 25.5443 / 0.151654 / 0.471365 / 0.175359; out_int_v 0.287252 / 0.289822 / 0.287252 / 0.292358; out_low_v 0.0458733 / 0.063264 / 0.0458733 / 0.0635671 (C1 / C2 / C3 / C4).
 
 ## C1 is the locked corner slow
 
-Rows missed at C1: cmp_delay, int_qinj_move, int_rint, int_rref, int_rsh, int_t0loop_slow, os_fire_int_slow, os_move, ota_a0, ota_a0_hi, ota_gm_slow, ota_move_tmove, ota_move_vmove, ota_tau2_slow, ota_trip_tmove, ota_trip_vmove. Of these, signoff/pending does not list: int_rint, int_rref, int_t0loop_slow, os_fire_int_slow, ota_a0_hi, ota_move_tmove, ota_move_vmove, ota_tau2_slow, ota_trip_tmove, ota_trip_vmove.
+Rows missed at C1: cmp_delay, int_rint, int_t0loop_slow, os_fire_int_slow, os_move, ota_a0, ota_a0_hi, ota_cap, ota_gm_slow, ota_tau2_slow, ota_trip, ota_trip_tmove, ota_trip_vmove. signoff/pending lists every one.
 
 ## What breaks
 
-- ota C1: ota_gm_us = 1.549 misses row ota_gm_slow (>= 3.5 uS)
-- ota C3: ota_gm_us = 1.549 misses row ota_gm_slow (>= 3.5 uS)
-- ota C2: ota_tau2_us = 0.7233 misses row ota_tau2 (<= 0.55 us)
-- ota C4: ota_tau2_us = 0.6249 misses row ota_tau2 (<= 0.55 us)
-- ota C1: ota_tau2_us = 1.193 misses row ota_tau2_slow (<= 0.7 us)
-- ota C3: ota_tau2_us = 1.193 misses row ota_tau2_slow (<= 0.7 us)
-- ota C1: ota_a0_db_min = 13.46 misses row ota_a0 (>= 40 dB)
-- ota C2: ota_a0_db_min = -13.08 misses row ota_a0 (>= 40 dB)
-- ota C3: ota_a0_db_min = 13.46 misses row ota_a0 (>= 40 dB)
-- ota C4: ota_a0_db_min = -24.4 misses row ota_a0 (>= 40 dB)
-- ota C1: ota_a0_db_min_hi = 25.37 misses row ota_a0_hi (>= 40 dB)
-- ota C2: ota_a0_db_min_hi = 5.032 misses row ota_a0_hi (>= 40 dB)
-- ota C3: ota_a0_db_min_hi = 25.37 misses row ota_a0_hi (>= 40 dB)
-- ota C4: ota_a0_db_min_hi = 9.692 misses row ota_a0_hi (>= 40 dB)
-- ota C2: ota_trip_offset_mv = -7.158 misses row ota_trip (-5..5 mV)
-- ota C1: ota_trip_tmove_mv = 2.063 misses row ota_trip_tmove (<= 2 mV)
-- ota C2: ota_trip_tmove_mv = 7.833 misses row ota_trip_tmove (<= 2 mV)
-- ota C3: ota_trip_tmove_mv = 2.063 misses row ota_trip_tmove (<= 2 mV)
-- ota C1: ota_trip_vmove_mv = 3.265 misses row ota_trip_vmove (<= 1 mV)
-- ota C2: ota_trip_vmove_mv = 8.139 misses row ota_trip_vmove (<= 1 mV)
-- ota C3: ota_trip_vmove_mv = 3.265 misses row ota_trip_vmove (<= 1 mV)
-- ota C4: ota_trip_vmove_mv = 8.242 misses row ota_trip_vmove (<= 1 mV)
-- ota C1: ota_vin_move_tmove_mv = 1.261 misses row ota_move_tmove (<= 1 mV)
-- ota C2: ota_vin_move_tmove_mv = 20.48 misses row ota_move_tmove (<= 1 mV)
-- ota C3: ota_vin_move_tmove_mv = 1.261 misses row ota_move_tmove (<= 1 mV)
-- ota C4: ota_vin_move_tmove_mv = 28.02 misses row ota_move_tmove (<= 1 mV)
-- ota C1: ota_vin_move_vmove_mv = 1.171 misses row ota_move_vmove (<= 1 mV)
-- ota C2: ota_vin_move_vmove_mv = 7.26 misses row ota_move_vmove (<= 1 mV)
-- ota C3: ota_vin_move_vmove_mv = 1.171 misses row ota_move_vmove (<= 1 mV)
-- ota C4: ota_vin_move_vmove_mv = 7.113 misses row ota_move_vmove (<= 1 mV)
-- integrator C1: int_qinj_move_fc = 0.6005 misses row int_qinj_move (<= 0.5 fC)
-- integrator C2: int_qinj_move_fc = 0.6871 misses row int_qinj_move (<= 0.5 fC)
-- integrator C3: int_qinj_move_fc = 0.6454 misses row int_qinj_move (<= 0.5 fC)
-- integrator C4: int_qinj_move_fc = 0.6887 misses row int_qinj_move (<= 0.5 fC)
-- integrator C1: int_rsh_kohm = 23.14 misses row int_rsh (<= 8 kOhm)
-- integrator C3: int_rsh_kohm = 38.74 misses row int_rsh (<= 8 kOhm)
-- integrator C1: int_rref_kohm = 25.65 misses row int_rref (<= 8 kOhm)
-- integrator C3: int_rref_kohm = 39.16 misses row int_rref (<= 8 kOhm)
+- ota C1: ota_gm_us = 1.199 misses row ota_gm_slow (>= 3.5 uS)
+- ota C3: ota_gm_us = 1.199 misses row ota_gm_slow (>= 3.5 uS)
+- ota C1: ota_cin_cout_pf = 1.341 misses row ota_cap (<= 1.2 pF)
+- ota C2: ota_cin_cout_pf = 1.552 misses row ota_cap (<= 1.2 pF)
+- ota C3: ota_cin_cout_pf = 1.341 misses row ota_cap (<= 1.2 pF)
+- ota C4: ota_cin_cout_pf = 1.439 misses row ota_cap (<= 1.2 pF)
+- ota C2: ota_tau2_us = 1.243 misses row ota_tau2 (<= 0.55 us)
+- ota C4: ota_tau2_us = 1.045 misses row ota_tau2 (<= 0.55 us)
+- ota C1: ota_tau2_us = 2.12 misses row ota_tau2_slow (<= 0.7 us)
+- ota C3: ota_tau2_us = 2.12 misses row ota_tau2_slow (<= 0.7 us)
+- ota C1: ota_a0_db_min = 13.62 misses row ota_a0 (>= 40 dB)
+- ota C2: ota_a0_db_min = 4.699 misses row ota_a0 (>= 40 dB)
+- ota C3: ota_a0_db_min = 13.62 misses row ota_a0 (>= 40 dB)
+- ota C4: ota_a0_db_min = 4.443 misses row ota_a0 (>= 40 dB)
+- ota C1: ota_a0_db_min_hi = 36.98 misses row ota_a0_hi (>= 40 dB)
+- ota C2: ota_a0_db_min_hi = 11.25 misses row ota_a0_hi (>= 40 dB)
+- ota C3: ota_a0_db_min_hi = 36.98 misses row ota_a0_hi (>= 40 dB)
+- ota C4: ota_a0_db_min_hi = 12.52 misses row ota_a0_hi (>= 40 dB)
+- ota C1: ota_trip_offset_mv = -13.3 misses row ota_trip (-5..5 mV)
+- ota C2: ota_trip_offset_mv = -11.72 misses row ota_trip (-5..5 mV)
+- ota C3: ota_trip_offset_mv = -13.3 misses row ota_trip (-5..5 mV)
+- ota C4: ota_trip_offset_mv = -9.207 misses row ota_trip (-5..5 mV)
+- ota C1: ota_trip_tmove_mv = 12.44 misses row ota_trip_tmove (<= 2 mV)
+- ota C2: ota_trip_tmove_mv = 8.384 misses row ota_trip_tmove (<= 2 mV)
+- ota C3: ota_trip_tmove_mv = 12.44 misses row ota_trip_tmove (<= 2 mV)
+- ota C4: ota_trip_tmove_mv = 9.355 misses row ota_trip_tmove (<= 2 mV)
+- ota C1: ota_trip_vmove_mv = 14 misses row ota_trip_vmove (<= 1 mV)
+- ota C2: ota_trip_vmove_mv = 2.514 misses row ota_trip_vmove (<= 1 mV)
+- ota C3: ota_trip_vmove_mv = 14 misses row ota_trip_vmove (<= 1 mV)
+- ota C4: ota_trip_vmove_mv = 2.514 misses row ota_trip_vmove (<= 1 mV)
+- ota C2: ota_vin_move_tmove_mv = 9.318 misses row ota_move_tmove (<= 1 mV)
+- ota C4: ota_vin_move_tmove_mv = 7.751 misses row ota_move_tmove (<= 1 mV)
+- ota C2: ota_vin_move_vmove_mv = 1.729 misses row ota_move_vmove (<= 1 mV)
+- ota C4: ota_vin_move_vmove_mv = 1.729 misses row ota_move_vmove (<= 1 mV)
+- integrator C2: int_qinj_move_fc = 0.6876 misses row int_qinj_move (<= 0.5 fC)
+- integrator C4: int_qinj_move_fc = 0.7167 misses row int_qinj_move (<= 0.5 fC)
 - integrator C1: int_rint_kohm_max = 786.3 misses row int_rint (<= 250 kOhm)
 - integrator C3: int_rint_kohm_max = 786.3 misses row int_rint (<= 250 kOhm)
-- integrator C2: int_t0loop_us = 0.4377 misses row int_t0loop (<= 0.3 us)
-- integrator C4: int_t0loop_us = 0.4931 misses row int_t0loop (<= 0.3 us)
-- integrator C1: int_t0loop_us = 0.8628 misses row int_t0loop_slow (<= 0.4 us)
-- integrator C3: int_t0loop_us = 0.6945 misses row int_t0loop_slow (<= 0.4 us)
+- integrator C2: int_t0loop_us = 0.5034 misses row int_t0loop (<= 0.3 us)
+- integrator C4: int_t0loop_us = 0.553 misses row int_t0loop (<= 0.3 us)
+- integrator C1: int_t0loop_us = 0.8898 misses row int_t0loop_slow (<= 0.4 us)
+- integrator C3: int_t0loop_us = 0.7901 misses row int_t0loop_slow (<= 0.4 us)
 - comparator C1: cmp_delay_us = 1.046 misses row cmp_delay (<= 0.15 us)
 - comparator C2: cmp_delay_us = 0.2705 misses row cmp_delay (<= 0.15 us)
 - comparator C3: cmp_delay_us = 1.046 misses row cmp_delay (<= 0.15 us)
@@ -194,5 +190,16 @@ Rows missed at C1: cmp_delay, int_qinj_move, int_rint, int_rref, int_rsh, int_t0
 - booster C4: bst_idd_static_na = 44.06 misses the plan bound (<= 2 nA)
 - spikebuf C1: sb_toggle = 0.001011 misses the works bound (>= 0.9 )
 - spikebuf C3: sb_toggle = 1.091e-06 misses the works bound (>= 0.9 )
-- stability C2: run voided (the measure f3, pm3 found nothing, and other figures rest on it; see build/crossings/stability/spec/stability/C2/run.log)
-- stability C4: run voided (the measure f3, pm3 found nothing, and other figures rest on it; see build/crossings/stability/spec/stability/C4/run.log)
+
+## Read against the locked corners
+
+Every break above, except the booster's and the spike buffer's, is a row that also misses at a
+locked corner and stands in signoff/pending with its figure. The cases that only the crossings
+show are listed in signoff/pending under `crossings`:
+- booster at C2 (ff, 0.55 V, 70 C) and C3 (ss, low res and cap): the boosted level reaches 1.77
+  and 1.80 VDD with 20 fF of load, under the plan's 1.8 VDD; at C2 and C4 the booster draws 40
+  and 44 nA static, over the plan's 2 nA (hot, fast transistors). The switches still close: S_sh
+  and S_ref are LVT since 16fbe6c: 3.8..5.6 kOhm at C1 and C3, where int_rsh and int_rref are
+  judged, and 1.0..3.0 kOhm at C2 and C4.
+- spike buffer at C1 and C3 (ss, 0 C, 0.55 V): the kit's counter flop on the bench does not
+  toggle, as at the locked slow corner (review V5); the rates do not rest on it.
