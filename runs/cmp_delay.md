@@ -100,9 +100,11 @@ and XM7 to stay saturated; L=0.75 holds 0.15 V.
 Mismatch (`signoff sim signoff/soma.toml comparator --corner tt --samples 30 -j 2`):
 - 3c: 1 of 30 samples gave no value (sample 7: it had not fired by the end of the 1 mV/us ramp at
   -10 mV; its 10 mV/us crossing gives an offset near -7 mV, stage 2's XM5/XR5 at L=0.5 about 45 mV
-  apart at X in its transient), so the row is not measured; the other 29 give 3-sigma 8.1 mV.
-- 3e: again 1 of 30 unmeasured (sample 7); the other 29 give 3-sigma 9.3 mV about a mean of 0.14 mV
-  (the committed cell, same command: 8.58 mV, 3-sigma 8.07 about a mean of 0.52 mV). The samples are
+  apart at X in its transient), so the row is not measured; the other 29 give 3-sigma 8.11 mV about a mean of 0.50 mV (8.61 mV).
+- 3e: again sample 7 voided: its nominal run gives -9.33 mV (it fires at -9.67 mV on the 1 mV/us
+  ramp), but its 0.55 V and 70 C runs had not fired by -10 mV. With it the 30 give 3-sigma 9.49 mV
+  about a mean of 0.14 mV (9.63 mV as the row reads it); without it 7.97 about 0.47 (8.44 mV). The
+  committed cell, same command: 8.58 mV (3-sigma 8.07 about a mean of 0.52 mV). The samples are
   not the same devices from one netlist to the next (new instances shift the draws), so 30 samples
   compare only as statistics (about +-13 % on sigma), but a sample that fails is a failed row.
 - Soma rate with 3e (`signoff sim signoff/soma.toml rate --corner tt --schematic`): 5045 Hz, against
