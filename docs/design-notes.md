@@ -295,3 +295,14 @@ reset ends with IN, CO and OUT near 0.283 V, 20 mV under the input level of the 
 after S_int closes, IN climbs back at 10 nA over about 2 pF (Csyn and the OTA's input) while OUT
 hardly moves. The loop's gain, not the switches or the one-shot, sets the slow corner's dead time
 (the OTA rows in runs/ota.md, review V1).
+
+## comparator: the offset moves at the fast corner
+At ff, 70 C, 0.65 V the offset reads -2.32 mV against -0.08 mV at 0 C and -0.42 mV at 0.55 V
+(comparator bench, schematic). Causes: the clamp pair's drains sit at different levels (XMR on H,
+which follows VDD; XMC on S, 0.07 V above X), about -0.9 mV; and stage 1's gain falls to about 3
+at 70 C, so the first inverter's trip, which moves half as much with VDD as the replica level P5,
+shows through (about -1.2 mV). Both drains on S with a defined H, and a third stage of replica
+devices that trips at P5, met both move rows at every corner; with shorter stage-2 devices to win
+the delay back (attempt 3e) the 3-sigma offset rose from 8.58 to 9.63 mV with one of 30 samples
+outside the bench's ramp. Not kept: the offset spread is the trim's budget (second review, case
+3). Records: runs/cmp_delay.md.
