@@ -9,9 +9,9 @@ import os
 # off current at tt (0.6 V): pfet L=0.5 0.17 nA/um, L=0.35 1.4 nA/um, nfet 0.5 pA/um.
 P = dict(
     # phi1 timer: kch PB units into a MIM of mim um; trip n*Ut*ln(ratio) above the start
-    t1=dict(kch=22, mim=(5, 5), nb=1, wr=8, wd=2, sw=16),
+    t1=dict(kch=22, mim=(5, 5), nb=1, wr=8, wd=2, sw=64),
     # phi1 + phi2 timer (starts with T1): long sources (stack=2: W=8 L=4 each, no floating node); a second detector (W=wd2) trips a little later for REF
-    t2=dict(kch=7, mim=(4.2, 4.2), nb=1, wr=8, wd=2, wd2=1.5, sw=6, stack=2),
+    t2=dict(kch=7, mim=(4.2, 4.2), nb=1, wr=8, wd=2, wd2=1.5, sw=24, stack=2, ref='T1_R'),
     refint=5,  # inverters (with CLRN's; an odd count) from REF's fall to the clear of A (INT rises after REF's booster is off)
 )
 L = []
@@ -84,25 +84,30 @@ def detector(n, tag, wd, nb, inp, inpb, cnode, ratio):
     L.append(f"Cw_{n.lower()}_e{tag.lower()} {e} VSS 1f")
 
 
-def timer(n, inp, inpb, kch, mim, nb, wr, wd, why, wd2=None, sw=6, stack=1):
+def timer(n, inp, inpb, kch, mim, nb, wr, wd, why, wd2=None, sw=6, stack=1, ref=None):
     c(f"--- timer {n}: {why}. Runs while {inp} is high ({inpb} low)")
-    c(f"start level: MR, a diode of W={wr} L=2 fed by four PB units in series (about 2.4 nA), sits at {n}_R;")
-    c(f"the zeroing switch holds {n}_C there while idle")
-    nf(f"MN{n}R", f"{n}_R", f"{n}_R", 'VSS', 'VSS', wr, 2)
-    for i in range(4):
-        a = 'VDD' if i == 0 else f"{n}_Q{i}"
-        b = f"{n}_R" if i == 3 else f"{n}_Q{i+1}"
-        pf(f"MP{n}Q{i}", b, 'PB', a, 'VDD', 4, 2,
-           "idle source: four PB units in series act as one of L=8 (about 2.4 nA): the timer's idle current" if i == 0 else None)
-    nf(f"MN{n}Z", f"{n}_C", inpb, f"{n}_R", 'VSS', 4, 0.35,
+    R = ref or f"{n}_R"
+    if ref:
+        c(f"start level: {ref}, shared with the first timer (the same diode, so both start from one level; a second")
+        c(f"diode and its 2.4 nA feed would only pay for a copy). The zeroing switch holds {n}_C there while idle")
+    else:
+        c(f"start level: MR, a diode of W={wr} L=2 fed by four PB units in series (about 2.4 nA), sits at {n}_R;")
+        c(f"the zeroing switch holds {n}_C there while idle")
+        nf(f"MN{n}R", f"{n}_R", f"{n}_R", 'VSS', 'VSS', wr, 2)
+        for i in range(4):
+            a = 'VDD' if i == 0 else f"{n}_Q{i}"
+            b = f"{n}_R" if i == 3 else f"{n}_Q{i+1}"
+            pf(f"MP{n}Q{i}", b, 'PB', a, 'VDD', 4, 2,
+               "idle source: four PB units in series act as one of L=8 (about 2.4 nA): the timers' idle current" if i == 0 else None)
+    nf(f"MN{n}Z", f"{n}_C", inpb, R, 'VSS', 4, 0.35,
        "zeroing switch, nfet W=4 L=0.35 and pfet W=4 L=0.35 (a transmission gate): the pfet empties the node from near VDD")
     c(f"after a sequence (the nfet alone, with its gate 0.2 V above the node at the slow corner, left it 0.1 V high 15 us")
     c(f"later); the two gates' opposite steps at the start cancel on {n}_C")
-    pf(f"MP{n}Z", f"{n}_C", inp, f"{n}_R", 'VDD', 4, 0.35)
+    pf(f"MP{n}Z", f"{n}_C", inp, R, 'VDD', 4, 0.35)
     c(f"charge: {kch} sources from a source-side switch; {n}_U is held at VSS while idle,")
     c(f"so the sources are off and no leakage reaches {n}_C")
     pf(f"MP{n}W", f"{n}_U", inpb, 'VDD', 'VDD', sw, 0.5,
-       f"source switch: W={sw} L=0.5: drops about a mV at {10*kch if stack == 1 else round(6.6*kch)} nA (each mV lowers the sources' current by about 3 %, more at a lower VDD); {0.17*sw:.1f} nA of leakage at tt while idle")
+       f"source switch: W={sw} L=0.5 for {10*kch if stack == 1 else round(6.6*kch)} nA: a quarter of this W dropped 3..4.6 mV at 0.55 V against 0.8..1.4 mV at 0.65 V (ss, 0 C), each mV about 3 % of the sources' current: most of phi1 + phi2's supply move; about {0.022*sw:.1f} nA of leakage at tt while idle")
     nf(f"MN{n}WR", f"{n}_U", inpb, 'VSS', 'VSS', 0.42, 0.35, f"holds {n}_U at VSS while idle")
     for i in range(kch):
         if stack == 1:
@@ -126,7 +131,8 @@ def timer(n, inp, inpb, kch, mim, nb, wr, wd, why, wd2=None, sw=6, stack=1):
         c(f"second detector, W={wd2}: {ratio2:.1f}x the start density, so it trips n*Ut*ln({wd}/{wd2}) later on the same ramp")
         detector(n, 'B', wd2, nb, inp, inpb, f"{n}_C", ratio2)
     L.append(f"Cw_{n.lower()}_c {n}_C VSS 1f")
-    L.append(f"Cw_{n.lower()}_r {n}_R VSS 1f")
+    if not ref:
+        L.append(f"Cw_{n.lower()}_r {n}_R VSS 1f")
 
 
 def chain(n, inp, out, stages, why):
