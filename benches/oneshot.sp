@@ -1,7 +1,8 @@
 * oneshot block bench: phase lengths, gap, supply current, and the move of phi1+phi2 over supply
 * FIRE from a pulse source through 10 kOhm with 10 ns edges, high 0.3 us (the comparator's OUT is high
-* until the ramp is reset, during phi2). SH, FB, REF each drive a booster (G loaded by 10 fF);
-* INT and INTB load S_int's gates (10 fF each); SPK drives the spike buffer (Y loaded by 20 fF).
+* until the ramp is reset, during phi2). SH, FB, REF each drive a booster, whose G drives its switch's
+* gates; INT and INTB drive S_int's gates (copies of the integrator's devices, plus the wire loads
+* of cells/soma.spice); SPK drives the spike buffer (Y loaded by 20 fF).
 * Bias from the bias cell on its own supply source, so os_idd_na is the one-shot, its three boosters
 * and the spike buffer: the average supply current over 200 us with one spike (a 5 kHz rate).
 * os_pulses: SH's high time over the 200 us in units of the first phi1, 1 for one sequence a FIRE
@@ -26,11 +27,24 @@ xo fire sh fb ref int intb spk vref pb nb vdd 0 oneshot
 xbsh sh gsh vdd 0 booster
 xbfb fb gfb vdd 0 booster
 xbrf ref gref vdd 0 booster
-cgsh gsh 0 10f
-cgfb gfb 0 10f
-cgrf gref 0 10f
-cint int 0 10f
-cintb intb 0 10f
+* the switches' gates as the integrator has them (cells/integrator.spice), drains and sources on
+* VREF, where S_sh, S_fb, S_ref and S_int sit at the start of a reset
+xlsh1 vref gsh vref 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlsh2 vref gsh vref 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlsht vref gsh vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlfb1 vref gfb vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlfb2 vref gfb vref 0 sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlfbt vref gfb vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlrf1 vref gref vref 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlrf2 vref gref vref 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlint vref int vref vref sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xlintb vref intb vref vref sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* wire loads of the undrawn routes to the core (cells/soma.spice)
+cgsh gsh 0 2f
+cgfb gfb 0 2f
+cgrf gref 0 2f
+cint int 0 4f
+cintb intb 0 4f
 xsb spk spike pb vdd 0 spikebuf
 cspike spike 0 20f
 .control

@@ -306,3 +306,15 @@ devices that trips at P5, met both move rows at every corner; with shorter stage
 the delay back (attempt 3e) the 3-sigma offset rose from 8.58 to 9.63 mV with one of 30 samples
 outside the bench's ramp. Not kept: the offset spread is the trim's budget (second review, case
 3). Records: runs/cmp_delay.md.
+
+## one-shot: S_int opened after S_sh once its bench carried the real gates
+The one-shot bench loaded GSH, GFB, GREF, INT and INTB with 10 fF each; the integrator's switch
+gates are about 80 fF (S_int's nfet) and 140 fF (its pfet). With copies of the switches' devices as
+the bench's load, INT fell 0.30 ns after SH at tt (row os_int_first, INT before SH: -1.46 ns with
+10 fF), so S_int and S_sh were closed together for a moment. Fix: INT's series pull-down nfets W=6
+to W=12 and INTB's inverter W=2/2 to W=6/4: INT now falls 1.5 ns (tt), 11.6 ns (slow) and 0.87 ns
+(fast) before SH (`signoff sim signoff/soma.toml oneshot --corner tt,slow,fast`, schematic). Cost:
+FIRE to INT at slow 0.868 to 0.906 us (row os_fire_int_slow, already missed), 0.533 us at tt.
+The timers' source switches (4x wider, T2 on T1's start level; runs/oneshot.md attempt 3) halve
+os_move at slow (9.94 to 4.98 %) and raise the one-shot's idle current at ff, 70 C from 484 to
+707 nA (leakage of the wider switches; the power row holds at tt).
