@@ -1,0 +1,108 @@
+# Supply drift of the trimmed gain: analysis and attempts (schematic, tt)
+
+Row supply: trimmed gain movement over 0.55..0.65 V at most 1 %. Start: 2.02 % at tt (supply bench,
+schematic, code 14: 5.0479 / 4.9916 / 4.9471 kHz/nA at 0.55 / 0.60 / 0.65 V). Every figure below is
+a schematic figure at tt (tt models, 27 C) unless it says otherwise.
+
+## Block benches at tt (schematic), as run here
+`signoff sim signoff/soma.toml ota --corner tt --schematic`: ota_trip_offset_mv 0.209,
+ota_trip_vmove_mv 1.277, ota_vin_move_vmove_mv 0.163, ota_gm_us 3.42, ota_tau2_us 0.715.
+`signoff sim signoff/soma.toml integrator --corner tt --schematic`: int_qinj_fc -0.444 (0.6 V),
+-0.167 (0.55 V), -0.659 (0.65 V), int_qinj_move_fc 0.492; int_in_phi1 0.94 mV (0.55 V) and 0.34 mV
+(0.65 V); int_t0loop_us 0.583.
+The block figures alone do not explain 2 %: the S_fb charge moves 0.49 fC (0.25 % of the 0.18 pC
+a spike), and the OTA trip's move cancels to first order (IN starts from and returns to the trip
+only if phi2 settles it; see below). The charge that moves most is not one that a block bench
+prints: the opening of S_int and S_sh at the end of phi1.
+
+## Whole-soma waveforms (own decks, /tmp scratch, not a signoff run)
+Decks: the bench fixture (benches/fixture.spice) with the schematic cells, tt header, code 14,
+1 nA and 8 nA, 0.55 and 0.65 V, 4+ periods each; saved IN, OUT, CO, FIRE, SH, FB, REF, INT, VTHR,
+GSH, GFB, GREF. From each: the periods, then T = Q/I + T0 from the 1 nA and 8 nA periods, and the
+levels of IN and CO at the phase edges of the last reset.
+
+| figure (tt, code 14) | 0.55 V 1 nA | 0.55 V 8 nA | 0.65 V 1 nA | 0.65 V 8 nA |
+|---|---|---|---|---|
+| period (us) | 175.69 | 23.832 | 182.96 | 24.472 |
+| IN - VREF at end of phi1 (mV) | -1.66 | -1.27 | -0.21 | -0.18 |
+| IN - VREF, lowest just after SH falls (mV) | -7.66 | -7.31 | -10.06 | -10.00 |
+| IN - VREF at FB's fall (mV) | -6.45 | -5.43 | -9.28 | -8.85 |
+| IN - VREF after FB's fall (mV) | -7.25 | -6.09 | -10.74 | -10.21 |
+| IN - VREF at the comparator's crossing (mV) | 2.77 | 7.20 | 4.14 | 7.76 |
+| CO ramp start, extrapolated to INT's rise (mV above VREF) | 16.4 | 16.3 | 24.2 | 28.0 |
+| CO at FIRE - VREF (mV) | -183.7 | -189.4 | -183.8 | -188.0 |
+| Cf,eff from CO's slope (pF) | 0.874 | 0.911 | 0.875 | 0.883 |
+| FIRE to INT rising (us) | 0.585 | 0.570 | 0.534 | 0.519 |
+| CO crossing VTHR to FIRE (us) | 0.710 | 0.744 | 0.785 | 0.583 |
+| GSH / GFB boosted level (V) | 0.972 / 1.029 | | 1.135 / 1.213 | |
+
+From the periods: Q = 173.6 fC, T0 = 2.138 us at 0.55 V; Q = 181.1 fC, T0 = 1.831 us at 0.65 V;
+g = 5.181 and 5.057 kHz/nA (2.4 % over 0.55..0.65 V in these short runs; the bench's 8 periods give
+2.02 %). With f = I/(Q + I*T0): 1 % of Q moves g by -0.90 %, 100 ns of T0 by -0.47 %. The Q move
+alone (+4.4 %) gives -3.77 %, the T0 move alone (-0.31 us) +1.48 %: net -2.4 %.
+
+What the waveforms show at the end of phi1 (0.65 V, 8 nA): INT falls and SH falls within 5 ns.
+S_int's opening dips OUT by 11 mV and IN by 6 mV while S_sh is still closed; S_sh's gate then
+falls from 1.13 V to 0 in about 20 ns and its own charge takes IN to -10 mV. IN is captured
+there: S_ref holds only CO once S_sh is open, and in phi2 the OTA (tau2 0.7 us, 0.31 us of phi2)
+recovers IN by only about 1 mV. After INT rises the loop lifts IN back to its integrating level by
+pushing CO up through Cf (the ramp starts 16 mV above VREF at 0.55 V, 24..28 mV at 0.65 V), and
+that charge is part of every spike's Q. At 0.55 V the gates swing 0.97 V instead of 1.13 V and the
+dip is 6 mV instead of 10.
+
+## Budget of the drift (0.55 -> 0.65 V, tt; gain change, % of g)
+Charge per mV of IN's swing: C_IN,eff about 1.4 pF (CO's start moves 1.6 mV per mV of IN), 0.71 % of
+g per mV.
+
+| cause | move 0.55 -> 0.65 V | gain change |
+|---|---|---|
+| S_sh + S_int opening at the end of phi1 (booster levels follow VDD) | IN -3.85 mV | -2.7 % |
+| S_fb opening (int_qinj) | IN -0.65 mV | -0.5 % |
+| phi2's recovery of IN | IN -0.4 mV | -0.3 % |
+| IN at the end of phi1 (switches against the OTA's trip) | IN +1.45 mV | +1.0 % |
+| IN at the crossing (OTA trip and static move at low OUT) | IN +1.37 mV | -1.0 % |
+| comparator offset (two-slope fit of the crossing-to-FIRE times) | +0.31 mV | -0.15 % |
+| comparator delay (same fit: 0.749 -> 0.553 us) | -0.196 us | +0.9 % |
+| reset length FIRE to INT rising | -0.051 us | +0.25 % |
+| I-dependent rest of T0 | -0.06 us | +0.3 % |
+| sum | | -2.2 % (measured -2.4 %, bench -2.0 %) |
+
+The trip move (1.3..1.4 mV) enters twice with opposite signs (end of phi1 and the crossing) and
+nets about zero. The injected charge at the end of phi1, mostly S_sh's and S_int's, is the
+dominant term (-2.7 %, plus -0.5 % from S_fb); the comparator's and the one-shot's faster timing at
+0.65 V hide about 1.2 % of it. The block that dominates is the switch network's gate drive:
+the boosters' level, 1.77 x VDD, sets the channel charge that S_sh leaves on IN.
+
+## Exploration in scratch copies (own decks, tt, 8 nA only, 0.55 and 0.65 V)
+S_sh's booster (cells/booster.spice) lies outside the drawn core, so its turn-off edge can change
+without a layout change. The idea: S_int opens a few ns before S_sh; while S_sh is still on, S_ref
+takes back through it the charge that S_int and S_sh put on IN. A slower fall of GSH leaves more
+time for that and lets more of S_sh's own channel charge leave through CO; the charge that is cut
+off on IN is then set more by the threshold than by the boosted level.
+
+| variant (S_sh's booster only) | IN after FB's fall, 0.55 / 0.65 V (mV) | move (mV) | period at 8 nA, 0.55 / 0.65 V (us) |
+|---|---|---|---|
+| as is (MPD W=6, MN6 W=4, MNP W=1 L=0.5) | -6.09 / -10.21 | -4.12 | 23.832 / 24.472 |
+| v1: MPD W=0.42, MN6 W=1 | -6.33 / -9.56 | -3.23 | 23.887 / 24.331 |
+| v2: MPD W=0.42, MN6 W=0.42 | -6.30 / -9.09 | -2.79 | 23.880 / 24.231 |
+| v3: v2 with MN6 L=1 and MNP L=4 | -3.80 / -8.76 | -4.96 | 23.315 / 24.160 |
+
+v3 failed: GSH's boosted level fell (0.93 V at 0.55 V against 0.97), S_sh no longer wrote IN to
+VREF in phi1 at 0.55 V (IN +4.4 mV at the end of phi1 against -1.3 mV), and the move grew. GSH still
+falls from its level to about 0.75 V in about 10 ns at 0.65 V in v2: the fall that matters (down to
+S_sh's cut-off, about 0.75 V) is still fast; the INT dip (-6 mV) recovers to about -3 mV before it.
+v2 was taken to the supply bench (attempt 1).
+
+## Attempt 1 (kept): S_sh's booster with a slow turn-off edge
+Change: cells/booster.spice takes parameters wpd (MPD's W) and wn6 (MN6's W), defaults 6 and 4 as
+before; cells/soma.spice gives S_sh's booster wpd=0.42 and wn6=0.42 (variant v2 above). No device
+of the drawn core changes; the S_fb and S_ref boosters and every block bench keep the fast edge.
+Why: the charge that S_int and S_sh leave on IN at the end of phi1 is the largest mover (budget
+above); a slower GSH fall leaves S_ref more time to take it back through S_sh.
+Command: `signoff sim signoff/soma.toml supply --corner tt --schematic` (schematic, tt).
+Result: gain 5.0714 / 5.0195 / 5.0031 kHz/nA at 0.55 / 0.60 / 0.65 V, code 15, drift_pct 1.36
+(was 2.02 at code 14). Row supply still missed (1 %), by 0.36 %.
+Not run for this change: the tempco bench at slow, the supply bench at slow and fast (voided before
+this change at both, see signoff/pending), the block benches (they drive their own boosters at the
+default, fast edge, so their figures do not change), the whole soma at the slow corner. The neuron
+bench at tt was started after this record; its figure is in the report if it finished.
