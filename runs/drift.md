@@ -106,3 +106,22 @@ Not run for this change: the tempco bench at slow, the supply bench at slow and 
 this change at both, see signoff/pending), the block benches (they drive their own boosters at the
 default, fast edge, so their figures do not change), the whole soma at the slow corner. The neuron
 bench at tt was started after this record; its figure is in the report if it finished.
+
+Turn-off edge of the booster alone (own deck, one booster at the default edge and one at wpd=wn6=0.42,
+each loading two nfet_01v8 W=10 L=0.35 gates as S_sh does; IN falls at t = 0; schematic):
+
+| corner, VDD | boosted level (V) | to 0.75 V: fast / slow edge (ns) | to 0.1 V: fast / slow edge (ns) |
+|---|---|---|---|
+| tt 27 C, 0.55 V | 0.977 / 0.974 | 11 / 29 | 39 / 71 |
+| tt 27 C, 0.60 V | 1.060 / 1.058 | 9 / 22 | 24 / 40 |
+| tt 27 C, 0.65 V | 1.142 / 1.139 | 9 / 18 | 17 / 26 |
+| ss 0 C, res/cap high, 0.55 V | 0.996 / 0.996 | 30 / 114 | 122 / 270 |
+| ss 0 C, res/cap high, 0.60 V | 1.081 / 1.080 | 19 / 60 | 61 / 117 |
+| ss 0 C, res/cap high, 0.65 V | 1.164 / 1.164 | 14 / 36 | 36 / 61 |
+
+At the slow corner and 0.55 V the slow edge takes 270 ns to bring GSH to 0.1 V, against a phi2 of
+about 0.3 us: S_sh is cut off (0.75 V) 114 ns into phi2, but little margin is left before FB falls.
+Not verified in the whole soma at slow (its operating point is voided there, signoff/pending).
+The slow edge buys its improvement at 0.65 V, where the edge is still 18..26 ns long at tt: a
+further gain would need S_int's lead over S_sh to be bias-timed (the os_int_first row allows up to
+50 ns) rather than a gate delay, which moves 4x between tt and slow.
