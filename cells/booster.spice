@@ -14,14 +14,14 @@
 * p-substrate at VSS) is reverse-biased by up to 2*VDD. Largest device voltage 2*VDD = 1.3 V < 1.8 V.
 * Leakage: pfets that are off while idle or while boosted are long (MPS, MPC L=1; MP6, MPD L=0.5): an LVT pfet at
 * L=0.35 leaks about 1.4 nA/um at tt.
-* Parameters: wpd (MPD's W) and wn6 (MN6's W) set how fast the turn-off edge is; the defaults are
-* the fast edge. The soma gives S_sh's booster a slow one (cells/soma.spice).
-.subckt booster IN G VDD VSS wpd=6 wn6=4
+* Parameters: wp0 and lp0 (MP0's W and L), wpd (MPD's W) and wn6 (MN6's W) set how fast the turn-off
+* edge is; the defaults are the fast edge. The soma gives S_sh's booster a slow one (cells/soma.spice).
+.subckt booster IN G VDD VSS wpd=6 wn6=4 wp0=1 lp0=0.35
 * --- INN = NOT IN, drives MP6 and MN6 (about 25 fF of gate)
 * nfet W=4 L=0.35: its fall starts B's rise; about 1.4 uA at the slow corner
 XMN0 INN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pfet W=1 L=0.35: INN's rise only starts MN6, the turn-off edge is MPD's
-XMP0 INN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet W=wp0 L=lp0 (1 and 0.35 by default): INN's rise only starts MN6, the turn-off edge is MPD's
+XMP0 INN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wp0} l={lp0} ad={0.29*wp0} as={0.29*wp0} pd={2*(wp0+0.29)} ps={2*(wp0+0.29)}
 * --- INB = NOR(IN, B): falls with IN (through MN1), rises only after B has fallen
 * series pfets W=1 L=0.5: INB's rise only closes MNP after the switch is open; L=0.5 for leakage
 XMP1 n1 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

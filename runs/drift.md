@@ -104,8 +104,8 @@ Result: gain 5.0714 / 5.0195 / 5.0031 kHz/nA at 0.55 / 0.60 / 0.65 V, code 15, d
 (was 2.02 at code 14). Row supply still missed (1 %), by 0.36 %.
 Not run for this change: the tempco bench at slow, the supply bench at slow and fast (voided before
 this change at both, see signoff/pending), the block benches (they drive their own boosters at the
-default, fast edge, so their figures do not change), the whole soma at the slow corner. The neuron
-bench at tt was started after this record; its figure is in the report if it finished.
+default, fast edge, so their figures do not change), the whole soma at the slow corner. `signoff sim signoff/soma.toml neuron --corner tt --schematic`: rate_err_pct 6.116 (511.29 Hz at
+100 pA, 5091.6 Hz at 1 nA, 46942 Hz at 10 nA), counter_misses 0: rows function_tt and counter met.
 
 Turn-off edge of the booster alone (own deck, one booster at the default edge and one at wpd=wn6=0.42,
 each loading two nfet_01v8 W=10 L=0.35 gates as S_sh does; IN falls at t = 0; schematic):
@@ -125,3 +125,36 @@ Not verified in the whole soma at slow (its operating point is voided there, sig
 The slow edge buys its improvement at 0.65 V, where the edge is still 18..26 ns long at tt: a
 further gain would need S_int's lead over S_sh to be bias-timed (the os_int_first row allows up to
 50 ns) rather than a gate delay, which moves 4x between tt and slow.
+
+## Further exploration (own decks, tt, 8 nA, 0.55 and 0.65 V), on top of attempt 1
+What is left at 0.65 V: GSH still crosses S_sh's cut-off (about 0.75..0.8 V) within about 20 ns of
+INT's fall. The delay before B starts to fall is INN's rise through MP0 (W=1 L=0.35), which also
+turns MP6 off and MN6 on; a slower INN makes B's fall a gentler ramp (MP6 and MN6 overlap).
+
+| variant (S_sh's booster, with attempt 1's MPD and MN6) | IN after FB's fall, 0.55 / 0.65 V (mV) | move (mV) | period at 8 nA, 0.55 / 0.65 V (us) |
+|---|---|---|---|
+| attempt 1 (v2) | -6.30 / -9.09 | -2.79 | 23.880 / 24.231 |
+| v4: MP0 W=0.42 L=0.5 | -5.80 / -7.46 | -1.66 | 23.772 / 23.887 |
+| v5: MN6 L=1 | -6.27 / -8.48 | -2.21 | 23.875 / 24.100 |
+
+Turn-off edge of the booster alone (own deck as above): time from IN's fall to GSH at 0.75 V and at
+0.1 V, fast (default) edge against the variant:
+
+| corner, VDD | attempt 1: to 0.75 / 0.1 V (ns) | v4: to 0.75 / 0.1 V (ns) | v5: to 0.75 / 0.1 V (ns) |
+|---|---|---|---|
+| tt 27 C, 0.55 V | 29 / 71 | 42 / 84 | 35 / 80 |
+| tt 27 C, 0.65 V | 18 / 26 | 26 / 34 | 28 / 33 |
+| ss 0 C, res/cap high, 0.55 V | 114 / 270 | 215 / 373 | 105 / 250 |
+| ss 0 C, res/cap high, 0.65 V | 36 / 61 | 66 / 91 | 44 / 71 |
+
+(default fast edge: tt 11 / 39 and 9 / 17 ns, slow 30 / 122 and 14 / 36 ns.) At the slow corner and
+0.55 V, v4 cuts S_sh off 215 ns after SH falls, against phi2 = 0.35 us there (runs/crossings.md,
+C1), and GSH reaches 0.1 V about 20 ns after FB has fallen: the last 0.1..0.2 V of GSH's fall
+couples through S_sh's overlap onto IN after S_fb is open (a charge that does not follow VDD).
+
+## Attempt 2 (kept): v4, MP0 of S_sh's booster at W=0.42 L=0.5
+Change: cells/booster.spice takes wp0 and lp0 (MP0's W and L; defaults 1 and 0.35 as before);
+cells/soma.spice gives S_sh's booster wp0=0.42 lp0=0.5 besides attempt 1's wpd=0.42 wn6=0.42.
+Command: `signoff sim signoff/soma.toml supply --corner tt --schematic` (schematic, tt).
+Result: gain 5.0213 / 5.0072 / 4.9971 kHz/nA at 0.55 / 0.60 / 0.65 V, code 16, drift_pct 0.4844:
+row supply met at tt (1 %).
