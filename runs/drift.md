@@ -158,3 +158,24 @@ cells/soma.spice gives S_sh's booster wp0=0.42 lp0=0.5 besides attempt 1's wpd=0
 Command: `signoff sim signoff/soma.toml supply --corner tt --schematic` (schematic, tt).
 Result: gain 5.0213 / 5.0072 / 4.9971 kHz/nA at 0.55 / 0.60 / 0.65 V, code 16, drift_pct 0.4844:
 row supply met at tt (1 %).
+Other rows with attempt 2 (schematic):
+- `signoff sim signoff/soma.toml tempco --corner slow --schematic`: 4.9255 / 4.9884 / 5.0187 kHz/nA
+  at 0 / 27 / 70 C, code 9, drift_pct 1.868 (was 3.842): row tempco met at slow.
+- `signoff sim signoff/soma.toml tempco --corner tt --schematic`: 5.0148 / 5.0072 / 5.0487, code 16,
+  drift_pct 0.8276 (was 1.787).
+- `signoff sim signoff/soma.toml neuron --corner tt --schematic`: rate_err_pct 5.026 (517.87 Hz at
+  100 pA, 5156.3 Hz at 1 nA, 47487 Hz at 10 nA), counter_misses 0.
+- `signoff sim signoff/soma.toml deadtime --corner tt --schematic`: dead_us 1.845 (was 2.026; row
+  dead_time, 1.4 us, still missed).
+The block benches (ota, integrator, oneshot, booster) drive their own boosters at the default edge:
+their figures do not change with this and were not run again. Not run: the supply and tempco
+benches at fast, the supply bench at slow, linearity, lowend, trim at slow and fast, startup.
+- With the integrator core extracted (C only; `signoff sim signoff/soma.toml supply --corner tt`,
+  the other cells schematic): 4.9681 / 4.9752 / 4.9711 kHz/nA at 0.55 / 0.60 / 0.65 V, code 15,
+  drift_pct 0.1433. The same run on the cells before attempt 1 (commit 0eb7a68, files checked out
+  for the run and restored): 5.0361 / 4.9765 / 4.9321, code 14, drift_pct 2.091.
+
+No third attempt was made: attempt 2 meets the row at tt. Open: the slow corner's margin of S_sh's
+turn-off against phi2 (215 ns to cut-off, GSH at 0.1 V about 20 ns after FB's fall, booster alone
+at ss 0 C 0.55 V) is not checked in the whole soma at slow; the supply bench at slow and fast were
+voided before this change and were not run again.
