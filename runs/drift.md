@@ -177,5 +177,10 @@ benches at fast, the supply bench at slow, linearity, lowend, trim at slow and f
 
 No third attempt was made: attempt 2 meets the row at tt. Open: the slow corner's margin of S_sh's
 turn-off against phi2 (215 ns to cut-off, GSH at 0.1 V about 20 ns after FB's fall, booster alone
-at ss 0 C 0.55 V) is not checked in the whole soma at slow; the supply bench at slow and fast were
-voided before this change and were not run again.
+at ss 0 C 0.55 V) is not checked in the whole soma at slow; the supply bench at slow was voided before this change and was not run again.
+- `signoff sim signoff/soma.toml supply --corner fast --schematic` (run after the paragraph above was
+  written; voided before this change, so no figure to compare): 4.7904 / 4.7655 / 4.7277 kHz/nA at
+  0.55 / 0.60 / 0.65 V and 70 C, code 23, drift_pct 1.316: row supply missed at fast (1 %). Not
+  analysed: at fast the boosters' edges are fastest (S_sh's variant edge not measured at ff) and the
+  OTA trip and S_fb's charge move most (ota_trip_vmove 2.2 mV, int_qinj_move 0.80 fC at fast, from
+  signoff/pending).
