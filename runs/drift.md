@@ -1,0 +1,186 @@
+# Supply drift of the trimmed gain: analysis and attempts (schematic, tt)
+
+Row supply: trimmed gain movement over 0.55..0.65 V at most 1 %. Start: 2.02 % at tt (supply bench,
+schematic, code 14: 5.0479 / 4.9916 / 4.9471 kHz/nA at 0.55 / 0.60 / 0.65 V). Every figure below is
+a schematic figure at tt (tt models, 27 C) unless it says otherwise.
+
+## Block benches at tt (schematic), as run here
+`signoff sim signoff/soma.toml ota --corner tt --schematic`: ota_trip_offset_mv 0.209,
+ota_trip_vmove_mv 1.277, ota_vin_move_vmove_mv 0.163, ota_gm_us 3.42, ota_tau2_us 0.715.
+`signoff sim signoff/soma.toml integrator --corner tt --schematic`: int_qinj_fc -0.444 (0.6 V),
+-0.167 (0.55 V), -0.659 (0.65 V), int_qinj_move_fc 0.492; int_in_phi1 0.94 mV (0.55 V) and 0.34 mV
+(0.65 V); int_t0loop_us 0.583.
+The block figures alone do not explain 2 %: the S_fb charge moves 0.49 fC (0.25 % of the 0.18 pC
+a spike), and the OTA trip's move cancels to first order (IN starts from and returns to the trip
+only if phi2 settles it; see below). The charge that moves most is not one that a block bench
+prints: the opening of S_int and S_sh at the end of phi1.
+
+## Whole-soma waveforms (own decks, /tmp scratch, not a signoff run)
+Decks: the bench fixture (benches/fixture.spice) with the schematic cells, tt header, code 14,
+1 nA and 8 nA, 0.55 and 0.65 V, 4+ periods each; saved IN, OUT, CO, FIRE, SH, FB, REF, INT, VTHR,
+GSH, GFB, GREF. From each: the periods, then T = Q/I + T0 from the 1 nA and 8 nA periods, and the
+levels of IN and CO at the phase edges of the last reset.
+
+| figure (tt, code 14) | 0.55 V 1 nA | 0.55 V 8 nA | 0.65 V 1 nA | 0.65 V 8 nA |
+|---|---|---|---|---|
+| period (us) | 175.69 | 23.832 | 182.96 | 24.472 |
+| IN - VREF at end of phi1 (mV) | -1.66 | -1.27 | -0.21 | -0.18 |
+| IN - VREF, lowest just after SH falls (mV) | -7.66 | -7.31 | -10.06 | -10.00 |
+| IN - VREF at FB's fall (mV) | -6.45 | -5.43 | -9.28 | -8.85 |
+| IN - VREF after FB's fall (mV) | -7.25 | -6.09 | -10.74 | -10.21 |
+| IN - VREF at the comparator's crossing (mV) | 2.77 | 7.20 | 4.14 | 7.76 |
+| CO ramp start, extrapolated to INT's rise (mV above VREF) | 16.4 | 16.3 | 24.2 | 28.0 |
+| CO at FIRE - VREF (mV) | -183.7 | -189.4 | -183.8 | -188.0 |
+| Cf,eff from CO's slope (pF) | 0.874 | 0.911 | 0.875 | 0.883 |
+| FIRE to INT rising (us) | 0.585 | 0.570 | 0.534 | 0.519 |
+| CO crossing VTHR to FIRE (us) | 0.710 | 0.744 | 0.785 | 0.583 |
+| GSH / GFB boosted level (V) | 0.972 / 1.029 | | 1.135 / 1.213 | |
+
+From the periods: Q = 173.6 fC, T0 = 2.138 us at 0.55 V; Q = 181.1 fC, T0 = 1.831 us at 0.65 V;
+g = 5.181 and 5.057 kHz/nA (2.4 % over 0.55..0.65 V in these short runs; the bench's 8 periods give
+2.02 %). With f = I/(Q + I*T0): 1 % of Q moves g by -0.90 %, 100 ns of T0 by -0.47 %. The Q move
+alone (+4.4 %) gives -3.77 %, the T0 move alone (-0.31 us) +1.48 %: net -2.4 %.
+
+What the waveforms show at the end of phi1 (0.65 V, 8 nA): INT falls and SH falls within 5 ns.
+S_int's opening dips OUT by 11 mV and IN by 6 mV while S_sh is still closed; S_sh's gate then
+falls from 1.13 V to 0 in about 20 ns and its own charge takes IN to -10 mV. IN is captured
+there: S_ref holds only CO once S_sh is open, and in phi2 the OTA (tau2 0.7 us, 0.31 us of phi2)
+recovers IN by only about 1 mV. After INT rises the loop lifts IN back to its integrating level by
+pushing CO up through Cf (the ramp starts 16 mV above VREF at 0.55 V, 24..28 mV at 0.65 V), and
+that charge is part of every spike's Q. At 0.55 V the gates swing 0.97 V instead of 1.13 V and the
+dip is 6 mV instead of 10.
+
+## Budget of the drift (0.55 -> 0.65 V, tt; gain change, % of g)
+Charge per mV of IN's swing: C_IN,eff about 1.4 pF (CO's start moves 1.6 mV per mV of IN), 0.71 % of
+g per mV.
+
+| cause | move 0.55 -> 0.65 V | gain change |
+|---|---|---|
+| S_sh + S_int opening at the end of phi1 (booster levels follow VDD) | IN -3.85 mV | -2.7 % |
+| S_fb opening (int_qinj) | IN -0.65 mV | -0.5 % |
+| phi2's recovery of IN | IN -0.4 mV | -0.3 % |
+| IN at the end of phi1 (switches against the OTA's trip) | IN +1.45 mV | +1.0 % |
+| IN at the crossing (OTA trip and static move at low OUT) | IN +1.37 mV | -1.0 % |
+| comparator offset (two-slope fit of the crossing-to-FIRE times) | +0.31 mV | -0.15 % |
+| comparator delay (same fit: 0.749 -> 0.553 us) | -0.196 us | +0.9 % |
+| reset length FIRE to INT rising | -0.051 us | +0.25 % |
+| I-dependent rest of T0 | -0.06 us | +0.3 % |
+| sum | | -2.2 % (measured -2.4 %, bench -2.0 %) |
+
+The trip move (1.3..1.4 mV) enters twice with opposite signs (end of phi1 and the crossing) and
+nets about zero. The injected charge at the end of phi1, mostly S_sh's and S_int's, is the
+dominant term (-2.7 %, plus -0.5 % from S_fb); the comparator's and the one-shot's faster timing at
+0.65 V hide about 1.2 % of it. The block that dominates is the switch network's gate drive:
+the boosters' level, 1.77 x VDD, sets the channel charge that S_sh leaves on IN.
+
+## Exploration in scratch copies (own decks, tt, 8 nA only, 0.55 and 0.65 V)
+S_sh's booster (cells/booster.spice) lies outside the drawn core, so its turn-off edge can change
+without a layout change. The idea: S_int opens a few ns before S_sh; while S_sh is still on, S_ref
+takes back through it the charge that S_int and S_sh put on IN. A slower fall of GSH leaves more
+time for that and lets more of S_sh's own channel charge leave through CO; the charge that is cut
+off on IN is then set more by the threshold than by the boosted level.
+
+| variant (S_sh's booster only) | IN after FB's fall, 0.55 / 0.65 V (mV) | move (mV) | period at 8 nA, 0.55 / 0.65 V (us) |
+|---|---|---|---|
+| as is (MPD W=6, MN6 W=4, MNP W=1 L=0.5) | -6.09 / -10.21 | -4.12 | 23.832 / 24.472 |
+| v1: MPD W=0.42, MN6 W=1 | -6.33 / -9.56 | -3.23 | 23.887 / 24.331 |
+| v2: MPD W=0.42, MN6 W=0.42 | -6.30 / -9.09 | -2.79 | 23.880 / 24.231 |
+| v3: v2 with MN6 L=1 and MNP L=4 | -3.80 / -8.76 | -4.96 | 23.315 / 24.160 |
+
+v3 failed: GSH's boosted level fell (0.93 V at 0.55 V against 0.97), S_sh no longer wrote IN to
+VREF in phi1 at 0.55 V (IN +4.4 mV at the end of phi1 against -1.3 mV), and the move grew. GSH still
+falls from its level to about 0.75 V in about 10 ns at 0.65 V in v2: the fall that matters (down to
+S_sh's cut-off, about 0.75 V) is still fast; the INT dip (-6 mV) recovers to about -3 mV before it.
+v2 was taken to the supply bench (attempt 1).
+
+## Attempt 1 (kept): S_sh's booster with a slow turn-off edge
+Change: cells/booster.spice takes parameters wpd (MPD's W) and wn6 (MN6's W), defaults 6 and 4 as
+before; cells/soma.spice gives S_sh's booster wpd=0.42 and wn6=0.42 (variant v2 above). No device
+of the drawn core changes; the S_fb and S_ref boosters and every block bench keep the fast edge.
+Why: the charge that S_int and S_sh leave on IN at the end of phi1 is the largest mover (budget
+above); a slower GSH fall leaves S_ref more time to take it back through S_sh.
+Command: `signoff sim signoff/soma.toml supply --corner tt --schematic` (schematic, tt).
+Result: gain 5.0714 / 5.0195 / 5.0031 kHz/nA at 0.55 / 0.60 / 0.65 V, code 15, drift_pct 1.36
+(was 2.02 at code 14). Row supply still missed (1 %), by 0.36 %.
+Not run for this change: the tempco bench at slow, the supply bench at slow and fast (voided before
+this change at both, see signoff/pending), the block benches (they drive their own boosters at the
+default, fast edge, so their figures do not change), the whole soma at the slow corner. `signoff sim signoff/soma.toml neuron --corner tt --schematic`: rate_err_pct 6.116 (511.29 Hz at
+100 pA, 5091.6 Hz at 1 nA, 46942 Hz at 10 nA), counter_misses 0: rows function_tt and counter met.
+
+Turn-off edge of the booster alone (own deck, one booster at the default edge and one at wpd=wn6=0.42,
+each loading two nfet_01v8 W=10 L=0.35 gates as S_sh does; IN falls at t = 0; schematic):
+
+| corner, VDD | boosted level (V) | to 0.75 V: fast / slow edge (ns) | to 0.1 V: fast / slow edge (ns) |
+|---|---|---|---|
+| tt 27 C, 0.55 V | 0.977 / 0.974 | 11 / 29 | 39 / 71 |
+| tt 27 C, 0.60 V | 1.060 / 1.058 | 9 / 22 | 24 / 40 |
+| tt 27 C, 0.65 V | 1.142 / 1.139 | 9 / 18 | 17 / 26 |
+| ss 0 C, res/cap high, 0.55 V | 0.996 / 0.996 | 30 / 114 | 122 / 270 |
+| ss 0 C, res/cap high, 0.60 V | 1.081 / 1.080 | 19 / 60 | 61 / 117 |
+| ss 0 C, res/cap high, 0.65 V | 1.164 / 1.164 | 14 / 36 | 36 / 61 |
+
+At the slow corner and 0.55 V the slow edge takes 270 ns to bring GSH to 0.1 V, against a phi2 of
+about 0.3 us: S_sh is cut off (0.75 V) 114 ns into phi2, but little margin is left before FB falls.
+Not verified in the whole soma at slow (its operating point is voided there, signoff/pending).
+The slow edge buys its improvement at 0.65 V, where the edge is still 18..26 ns long at tt: a
+further gain would need S_int's lead over S_sh to be bias-timed (the os_int_first row allows up to
+50 ns) rather than a gate delay, which moves 4x between tt and slow.
+
+## Further exploration (own decks, tt, 8 nA, 0.55 and 0.65 V), on top of attempt 1
+What is left at 0.65 V: GSH still crosses S_sh's cut-off (about 0.75..0.8 V) within about 20 ns of
+INT's fall. The delay before B starts to fall is INN's rise through MP0 (W=1 L=0.35), which also
+turns MP6 off and MN6 on; a slower INN makes B's fall a gentler ramp (MP6 and MN6 overlap).
+
+| variant (S_sh's booster, with attempt 1's MPD and MN6) | IN after FB's fall, 0.55 / 0.65 V (mV) | move (mV) | period at 8 nA, 0.55 / 0.65 V (us) |
+|---|---|---|---|
+| attempt 1 (v2) | -6.30 / -9.09 | -2.79 | 23.880 / 24.231 |
+| v4: MP0 W=0.42 L=0.5 | -5.80 / -7.46 | -1.66 | 23.772 / 23.887 |
+| v5: MN6 L=1 | -6.27 / -8.48 | -2.21 | 23.875 / 24.100 |
+
+Turn-off edge of the booster alone (own deck as above): time from IN's fall to GSH at 0.75 V and at
+0.1 V, fast (default) edge against the variant:
+
+| corner, VDD | attempt 1: to 0.75 / 0.1 V (ns) | v4: to 0.75 / 0.1 V (ns) | v5: to 0.75 / 0.1 V (ns) |
+|---|---|---|---|
+| tt 27 C, 0.55 V | 29 / 71 | 42 / 84 | 35 / 80 |
+| tt 27 C, 0.65 V | 18 / 26 | 26 / 34 | 28 / 33 |
+| ss 0 C, res/cap high, 0.55 V | 114 / 270 | 215 / 373 | 105 / 250 |
+| ss 0 C, res/cap high, 0.65 V | 36 / 61 | 66 / 91 | 44 / 71 |
+
+(default fast edge: tt 11 / 39 and 9 / 17 ns, slow 30 / 122 and 14 / 36 ns.) At the slow corner and
+0.55 V, v4 cuts S_sh off 215 ns after SH falls, against phi2 = 0.35 us there (runs/crossings.md,
+C1), and GSH reaches 0.1 V about 20 ns after FB has fallen: the last 0.1..0.2 V of GSH's fall
+couples through S_sh's overlap onto IN after S_fb is open (a charge that does not follow VDD).
+
+## Attempt 2 (kept): v4, MP0 of S_sh's booster at W=0.42 L=0.5
+Change: cells/booster.spice takes wp0 and lp0 (MP0's W and L; defaults 1 and 0.35 as before);
+cells/soma.spice gives S_sh's booster wp0=0.42 lp0=0.5 besides attempt 1's wpd=0.42 wn6=0.42.
+Command: `signoff sim signoff/soma.toml supply --corner tt --schematic` (schematic, tt).
+Result: gain 5.0213 / 5.0072 / 4.9971 kHz/nA at 0.55 / 0.60 / 0.65 V, code 16, drift_pct 0.4844:
+row supply met at tt (1 %).
+Other rows with attempt 2 (schematic):
+- `signoff sim signoff/soma.toml tempco --corner slow --schematic`: 4.9255 / 4.9884 / 5.0187 kHz/nA
+  at 0 / 27 / 70 C, code 9, drift_pct 1.868 (was 3.842): row tempco met at slow.
+- `signoff sim signoff/soma.toml tempco --corner tt --schematic`: 5.0148 / 5.0072 / 5.0487, code 16,
+  drift_pct 0.8276 (was 1.787).
+- `signoff sim signoff/soma.toml neuron --corner tt --schematic`: rate_err_pct 5.026 (517.87 Hz at
+  100 pA, 5156.3 Hz at 1 nA, 47487 Hz at 10 nA), counter_misses 0.
+- `signoff sim signoff/soma.toml deadtime --corner tt --schematic`: dead_us 1.845 (was 2.026; row
+  dead_time, 1.4 us, still missed).
+The block benches (ota, integrator, oneshot, booster) drive their own boosters at the default edge:
+their figures do not change with this and were not run again. Not run: the supply and tempco
+benches at fast, the supply bench at slow, linearity, lowend, trim at slow and fast, startup.
+- With the integrator core extracted (C only; `signoff sim signoff/soma.toml supply --corner tt`,
+  the other cells schematic): 4.9681 / 4.9752 / 4.9711 kHz/nA at 0.55 / 0.60 / 0.65 V, code 15,
+  drift_pct 0.1433. The same run on the cells before attempt 1 (commit 0eb7a68, files checked out
+  for the run and restored): 5.0361 / 4.9765 / 4.9321, code 14, drift_pct 2.091.
+
+No third attempt was made: attempt 2 meets the row at tt. Open: the slow corner's margin of S_sh's
+turn-off against phi2 (215 ns to cut-off, GSH at 0.1 V about 20 ns after FB's fall, booster alone
+at ss 0 C 0.55 V) is not checked in the whole soma at slow; the supply bench at slow was voided before this change and was not run again.
+- `signoff sim signoff/soma.toml supply --corner fast --schematic` (run after the paragraph above was
+  written; voided before this change, so no figure to compare): 4.7904 / 4.7655 / 4.7277 kHz/nA at
+  0.55 / 0.60 / 0.65 V and 70 C, code 23, drift_pct 1.316: row supply missed at fast (1 %). Not
+  analysed: at fast the boosters' edges are fastest (S_sh's variant edge not measured at ff) and the
+  OTA trip and S_fb's charge move most (ota_trip_vmove 2.2 mV, int_qinj_move 0.80 fC at fast, from
+  signoff/pending).
