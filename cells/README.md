@@ -8,7 +8,7 @@ written without unit suffixes.
 
 - One block a file: `cells/NAME.spice` holds `.subckt NAME ...` and nothing else but comments.
 - Every MOSFET is a kit subcircuit (`XM... d g s b sky130_fd_pr__...`) with ad, as, pd, ps.
-  For one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+  For one finger of width W: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (cinv.spice gives nf=2).
 - A short comment beside each device gives the reason for its size.
 - No `m=` on our own subcircuits, and none on kit devices either (copies made with m share
   one mismatch draw): repeat the instance or widen the device.
@@ -48,10 +48,12 @@ written without unit suffixes.
 The oneshot has a VREF port beyond the plan's list, meant for a trip referred to VREF; this cut
 leaves it unconnected inside and refers its timers to the bias (cells/oneshot.spice says why).
 
-The OTA's wells: the drain-side nfet p-wells (BN1) and pfet n-wells (BP1) are fed from the far rail
-by MOS-diode pseudo-resistors; the source-side wells of the input pair sit on NB and PB, so their
-forward bias follows the bias devices' thresholds (cells/ota.spice says why). The pfets of every
-composite are drawn in 1 um fingers (nf = W).
+The OTA's wells: each input-pair stack device's well (BN1A, BN2A, BP1A, BP2A) is fed a
+bias-derived current of about 1 nA from the far rail and settles forward-biased against its source
+rail; the load pair's pfets sit in VDD and its nfets in the substrate (cells/ota.spice says why).
+Every cinv device is drawn as two fingers of W/2 (nf=2), the pfet fingers 32 um wide, in the same
+model bin as one 64 um finger (cells/cinv.spice gives the drawn diffusions). The improved
+composite with pseudo-resistor wells was built and taken out (runs/ota.md).
 
 ## Reset sequence (oneshot outputs)
 
