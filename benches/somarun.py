@@ -369,7 +369,10 @@ class Corner:
     def rate_deck(self, code, current, periods, temp=None, vdd=None):
         """One transient at one code and synapse current; SPIKE goes to spike.txt."""
         period = 1.0 / (5e12 * current)
-        stop = period * (periods + 1.1) * 1.45  # room for a soma 30 % slow
+        # room for a rate 24 % under 5.00 kHz/nA (the first ramp and the periods counted); the
+        # lowest seen is 16 % under (untrimmed, slow, MIM at 1.15; sign-off run of 2026-12-25).
+        # Too few spikes stop the bench (rate_hz), never a short figure.
+        stop = period * (periods + 1.1) * 1.3
         control = [f"alterparam code={code}", f"alterparam isyn={current:g}", "reset",
                    "save v(spike)",
                    f"tran {period / 200:.4g} {stop:.4g} 0 {min(period / 400, TMAX):.4g}",
