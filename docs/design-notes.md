@@ -318,3 +318,22 @@ FIRE to INT at slow 0.868 to 0.906 us (row os_fire_int_slow, already missed), 0.
 The timers' source switches (4x wider, T2 on T1's start level; runs/oneshot.md attempt 3) halve
 os_move at slow (9.94 to 4.98 %) and raise the one-shot's idle current at ff, 70 C from 484 to
 707 nA (leakage of the wider switches; the power row holds at tt).
+
+## integrator: S_sh and S_ref too resistive at slow; S_int's opening charge
+S_sh and S_ref read 23.2 and 25.5 kOhm at slow (integrator bench, schematic; budget 8 kOhm): an
+nfet_01v8 on a 0.99 V boosted gate at ss, 0 C sits near its threshold (9.8 kOhm for W=10 alone).
+Fix: the same sizes as nfet_01v8_lvt, 3.8 and 4.4 kOhm (1.6 kOhm for W=10 alone; a 3x wider
+nfet_01v8 would have needed a 3x larger booster capacitor); drawn under lvtn, the core's sign-off
+passes. S_int (786 kOhm at slow, budget 250 kOhm) was widened three ways and met its budget
+(167..225 kOhm), but the larger charge of its opening lands on OUT, phi2 does not settle it at
+slow (tau2 2.1 us against 0.35 us), and the untrimmed rate moved by -4..+8 %: not kept
+(runs/switches.md).
+
+## booster: S_sh's gate fell in 20 ns and left a charge that follows VDD
+The supply row read 2.02 % at tt. A budget from whole-soma waveforms (runs/drift.md): the charge
+that S_sh's and S_int's openings leave on IN at the end of phi1 moves IN by 3.9 mV between 0.55
+and 0.65 V (the boosted level follows VDD), -2.7 % of gain; the OTA's trip enters twice and
+cancels; the comparator's and reset's faster timing at 0.65 V hide about 1.2 %. Fix: S_sh's
+booster turns off slowly (its INN pull-up and B's pull-down at W=0.42, L=0.5), so S_sh's channel
+empties into both sides: 0.48 % at tt on the schematic before the LVT switches and the stronger
+INT driver landed; with them, see the pending list and runs/drift.md.
