@@ -14,9 +14,9 @@
 * p-substrate at VSS) is reverse-biased by up to 2*VDD. Largest device voltage 2*VDD = 1.3 V < 1.8 V.
 * Leakage: pfets that are off while idle or while boosted are long (MPS, MPC L=1; MP6, MPD L=0.5): an LVT pfet at
 * L=0.35 leaks about 1.4 nA/um at tt.
-* Parameters: wp0 and lp0 (MP0's W and L), wpd (MPD's W) and wn6 (MN6's W) set how fast the turn-off
+* Parameters: wp0 and lp0 (MP0's W and L), wpd (MPD's W), wn6 and ln6 (MN6's W and L) set how fast the turn-off
 * edge is; the defaults are the fast edge. The soma gives S_sh's booster a slow one (cells/soma.spice).
-.subckt booster IN G VDD VSS wpd=6 wn6=4 wp0=1 lp0=0.35
+.subckt booster IN G VDD VSS wpd=6 wn6=4 ln6=0.35 wp0=1 lp0=0.35
 * --- INN = NOT IN, drives MP6 and MN6 (about 25 fF of gate)
 * nfet W=4 L=0.35: its fall starts B's rise; about 1.4 uA at the slow corner
 XMN0 INN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,8 +36,8 @@ XMP6 B INN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.
 * MPD W=wpd (6 by default) L=0.5: pfet pull-down gated by IN itself; drops B by the first 0.2..0.3 V in about 15 ns at slow;
 * L=0.5 limits its leakage while IN is high
 XMPD VSS IN B VDD sky130_fd_pr__pfet_01v8_lvt w={wpd} l=0.5 ad={0.29*wpd} as={0.29*wpd} pd={2*(wpd+0.29)} ps={2*(wpd+0.29)}
-* MN6 W=wn6 (4 by default) L=0.35: takes B the rest of the way to VSS (about 1.4 uA at slow) and holds it there while idle
-XMN6 B INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn6} l=0.35 ad={0.29*wn6} as={0.29*wn6} pd={2*(wn6+0.29)} ps={2*(wn6+0.29)}
+* MN6 W=wn6 L=ln6 (4 and 0.35 by default): takes B the rest of the way to VSS (about 1.4 uA at slow) and holds it there while idle
+XMN6 B INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn6} l={ln6} ad={0.29*wn6} as={0.29*wn6} pd={2*(wn6+0.29)} ps={2*(wn6+0.29)}
 * --- boost capacitor: 13 x 13 um MIM, about 350 fF: G's load (10 fF gate, 3 fF wire, about 8 fF of
 * MPC gate and MNP/MPS drains) and T's parasitics (about 15 fF) take 10 % of it, so G >= 1.8*VDD
 * at cap low (-11 %); T on the top plate (c0, low parasitic)

@@ -184,3 +184,62 @@ at ss 0 C 0.55 V) is not checked in the whole soma at slow; the supply bench at 
   analysed: at fast the boosters' edges are fastest (S_sh's variant edge not measured at ff) and the
   OTA trip and S_fb's charge move most (ota_trip_vmove 2.2 mV, int_qinj_move 0.80 fC at fast, from
   signoff/pending).
+
+## Round 2 (LVT S_sh, stronger INT)
+Since attempt 2, S_sh and S_ref became nfet_01v8_lvt (runs/switches.md) and the one-shot's INT
+pull-down and INTB inverter were made stronger (docs/design-notes.md). With attempt 2's booster
+settings the supply bench at tt reads 1.584 % (5.0482 / 4.9998 / 4.969 kHz/nA at 0.55 / 0.60 /
+0.65 V, code 16; 1.164 % with S_sh back at nfet_01v8). Only the parameters of S_sh's booster
+instance change in this round (cells/soma.spice), plus one new parameter of cells/booster.spice,
+ln6 (MN6's L, default 0.35 as before). The drawn core and the one-shot are unchanged.
+
+Own decks (tt, 27 C, code 16, 8 nA, 0.55 and 0.65 V, 110 us each, schematic cells as the
+--schematic runs assemble them: build/lvs/ cinv, ota and integrator, the other cells from cells/;
+saved IN, GSH, SH, FB, INT, CO, VREF, SPIKE). Figures are from the last reset of each run: IN - VREF
+10 ns before FB falls (the charge S_sh's and S_int's openings leave on IN, plus phi2's drift),
+IN - VREF 10 ns before INT rises (after S_fb's opening as well), the mean of the last three
+periods, and GSH's fall measured from SH's fall (SH at VDD/2) to 0.75 V and to 0.1 V.
+
+Waveforms with the round-1 settings (tt, 8 nA): INT now crosses VDD/2 only 0.7..1.5 ns before SH
+(it led by a few ns before the one-shot change). IN - VREF is -0.1 mV 50 ns before SH falls at both
+supplies, -1.3 / -0.9 mV at SH's fall (S_int's opening), -4.1 / -6.4 mV 120 ns later when GSH has
+reached 0 (0.55 / 0.65 V), and it keeps drifting by -0.6 / -0.9 mV until FB falls (+305 ns). So
+the move is still the opening of S_sh: about -2.2 mV between 0.55 and 0.65 V, in the ratio of the
+gate overdrive (GSH 0.961 / 1.125 V against an LVT threshold).
+
+| variant (S_sh's booster; wpd=0.42 wn6=0.42 wp0=0.42 unless named) | IN before FB's fall 0.55 / 0.65 V (mV) | move (mV) | move before INT's rise (mV) | period 0.55 / 0.65 V (us), change | GSH to 0.75 V / to 0.1 V at 0.55 V; at 0.65 V (ns) |
+|---|---|---|---|---|---|
+| default edge (wpd=6 wn6=4 wp0=1 lp0=0.35) | -5.02 / -7.75 | -2.72 | -3.52 | 24.499 / 24.984, +1.98 % | 12 / 41; 10 / 16 |
+| attempt 1 (wpd=0.42 wn6=0.42) | -4.71 / -7.27 | -2.57 | -3.37 | 24.435 / 24.889, +1.86 % | 31 / 76; 19 / 25 |
+| attempt 2, as committed (lp0=0.5) | -4.70 / -7.23 | -2.52 | -3.34 | 24.434 / 24.878, +1.82 % | 43 / 88; 27 / 33 |
+| A: lp0=1 | -4.71 / -7.09 | -2.38 | -3.19 | 24.433 / 24.849, +1.70 % | 76 / 121; 43 / 49 |
+| B: lp0=2 | -4.23 / -6.51 | -2.28 | -3.07 | 24.332 / 24.730, +1.63 % | 150 / 199; 81 / 87 |
+| C: lp0=0.5 ln6=1 | -4.69 / -7.03 | -2.34 | -3.16 | 24.430 / 24.838, +1.67 % | 48 / 96; 34 / 40 |
+| D: lp0=0.5, MPD L=1 | -4.81 / -7.29 | -2.48 | -3.29 | 24.455 / 24.891, +1.78 % | 50 / 94; 28 / 34 |
+| E: lp0=1 ln6=1 | -4.67 / -6.89 | -2.22 | -3.04 | 24.424 / 24.809, +1.57 % | 81 / 129; 49 / 55 |
+| F: lp0=1, MPD L=1 | -4.77 / -7.22 | -2.45 | -3.25 | 24.445 / 24.876, +1.76 % | 84 / 129; 45 / 51 |
+| G: lp0=2 ln6=1 | -4.18 / -6.32 | -2.14 | -2.93 | 24.322 / 24.690, +1.52 % | 157 / 208; 88 / 94 |
+| H: MPD L=2, wn6=4, lp0=2 (a delay, then a fast fall) | -4.55 / -7.14 | -2.59 | -3.39 | 24.393 / 24.856, +1.90 % | 162 / 198; 83 / 88 |
+| I: MPD L=2, lp0=2 ln6=1 | -4.25 / -6.60 | -2.35 | -3.09 | 24.340 / 24.747, +1.67 % | 178 / 228; 95 / 101 |
+| J: lp0=1 ln6=2 | -4.52 / -6.52 | -2.00 | -2.80 | 24.393 / 24.734, +1.40 % | 97 / 156; 61 / 67 |
+| K: MPD L=1, wn6=1, lp0=4 | -0.88 / -5.89 | -5.01 | -0.11 | 24.236 / 24.600, +1.50 % | 316 / 366; 159 / 164 |
+| L: lp0=0.5 ln6=4 | -4.41 / -6.12 | -1.71 | -2.53 | 24.373 / 24.653, +1.15 % | 93 / 164; 64 / 70 |
+| M: lp0=1 ln6=4 | -4.27 / -5.98 | -1.71 | -2.52 | 24.341 / 24.622, +1.16 % | 128 / 198; 80 / 86 |
+| N: lp0=0.5 ln6=2 | -4.60 / -6.67 | -2.07 | -2.89 | 24.412 / 24.765, +1.45 % | 64 / 123; 45 / 51 |
+
+(The MPD L variants were run with a temporary MPD-length parameter that was not kept.) Reading:
+with S_int now opening together with S_sh, the delay before GSH falls does nothing (H is worse
+than attempt 2) and a slower MPD does little (D, F); what helps is a slower last part of the fall,
+through S_sh's cut-off, which MN6 alone sets (C, J, L: ln6 1, 2, 4). K keeps S_sh on past FB's fall
+at 0.55 V (GSH at 0.1 V 60 ns after FB falls): rejected. L and M give the same move; L has the
+faster edge (less risk at the slow corner), so L went to the bench.
+
+Supply bench at tt (schematic), `signoff sim signoff/soma.toml supply --corner tt --schematic`:
+
+| settings | gain 0.55 / 0.60 / 0.65 V (kHz/nA) | code | drift_pct |
+|---|---|---|---|
+| attempt 2 (before this round; figure from the brief of this round, not run again here) | 5.0482 / 4.9998 / 4.969 | 16 | 1.584 |
+| E: wpd=0.42 wn6=0.42 ln6=1 wp0=0.42 lp0=1 | 5.0494 / 5.0104 / 4.9825 | 16 | 1.333 (missed) |
+| L: wpd=0.42 wn6=0.42 ln6=4 wp0=0.42 lp0=0.5 | 5.06 / 5.0306 / 5.0134 | 16 | 0.926 (met) |
+
+Kept: L (cells/soma.spice; ln6 added to cells/booster.spice, default 0.35 as before).
