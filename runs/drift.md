@@ -243,3 +243,23 @@ Supply bench at tt (schematic), `signoff sim signoff/soma.toml supply --corner t
 | L: wpd=0.42 wn6=0.42 ln6=4 wp0=0.42 lp0=0.5 | 5.06 / 5.0306 / 5.0134 | 16 | 0.926 (met) |
 
 Kept: L (cells/soma.spice; ln6 added to cells/booster.spice, default 0.35 as before).
+
+Other rows with L (schematic):
+- `signoff sim signoff/soma.toml tempco --corner slow --schematic`: 4.9054 / 4.9892 / 5.0416 kHz/nA
+  at 0 / 27 / 70 C, code 9, drift_pct 2.73: row tempco met at slow (3 %). Not run with attempt 2's
+  settings after the LVT and one-shot changes, so there is no figure of this round to compare with
+  (attempt 2 before them: 1.868 %).
+
+Turn-off of S_sh at the slow corner with L (own deck as above with the slow header: ss, 0 C, res/cap
+high, 0.55 V, code 9, 8 nA, last reset; schematic): INT falls 8 ns before SH; FB falls at +300 ns and
+INT rises at +651 ns after SH's fall. GSH is at 0.83 V when FB falls, 0.67 V at +500 ns, reaches
+0.75 V at +398 ns and 0.1 V at +662 ns, 11 ns after INT has risen. With attempt 2's settings in
+the same deck: 0.75 V at +235 ns, 0.1 V at +400 ns (before INT's rise, 100 ns after FB's fall).
+So with L, S_sh (LVT) is not fully off when S_fb opens and only reaches 0.1 V just as S_int closes
+at ss 0 C 0.55 V: the phase order holds only in the sense that GSH is below an LVT nfet's threshold
+(about 0.4..0.5 V above VREF) by then. The 8 nA period there moved 23.582 -> 23.391 us (-0.8 %).
+Open: this margin is not acceptable as a design rule without a check; a faster MN6 at slow (it
+is W=0.42 L=4, about 10x weaker than at L=0.35) would need either the one-shot's phi2 longer at
+slow or a turn-off whose slowness does not grow 4x from tt to ss 0 C. Not run with L: supply bench
+at slow and fast, tempco at tt and fast, neuron, deadtime, block benches (they use the default
+booster edge, unchanged), the extracted-core supply run.
