@@ -226,13 +226,18 @@ gate overdrive (GSH 0.961 / 1.125 V against an LVT threshold).
 | L: lp0=0.5 ln6=4 | -4.41 / -6.12 | -1.71 | -2.53 | 24.373 / 24.653, +1.15 % | 93 / 164; 64 / 70 |
 | M: lp0=1 ln6=4 | -4.27 / -5.98 | -1.71 | -2.52 | 24.341 / 24.622, +1.16 % | 128 / 198; 80 / 86 |
 | N: lp0=0.5 ln6=2 | -4.60 / -6.67 | -2.07 | -2.89 | 24.412 / 24.765, +1.45 % | 64 / 123; 45 / 51 |
+| P: lp0=0.5 wn6=0.84 ln6=4 (run after L's slow-corner check) | -4.66 / -6.72 | -2.07 | -2.90 | 24.423 / 24.775, +1.44 % | 66 / 121; 47 / 53 |
+| Q: lp0=0.5 ln6=3 (same) | -4.51 / -6.37 | -1.86 | -2.69 | 24.392 / 24.703, +1.28 % | 79 / 145; 55 / 61 |
 
 (The MPD L variants were run with a temporary MPD-length parameter that was not kept.) Reading:
 with S_int now opening together with S_sh, the delay before GSH falls does nothing (H is worse
 than attempt 2) and a slower MPD does little (D, F); what helps is a slower last part of the fall,
 through S_sh's cut-off, which MN6 alone sets (C, J, L: ln6 1, 2, 4). K keeps S_sh on past FB's fall
 at 0.55 V (GSH at 0.1 V 60 ns after FB falls): rejected. L and M give the same move; L has the
-faster edge (less risk at the slow corner), so L went to the bench.
+faster edge (less risk at the slow corner), so L went to the bench. P and Q (a faster MN6 than L)
+give back part of the gain: the improvement comes from the slowness itself. On the bench the 8 nA
+period change (this table) has read about 0.24 % above drift_pct (attempt 2: 1.82 -> 1.584;
+E: 1.57 -> 1.333; L: 1.15 -> 0.926), so P and Q would not reach 1 % with margin; not benched.
 
 Supply bench at tt (schematic), `signoff sim signoff/soma.toml supply --corner tt --schematic`:
 
@@ -256,10 +261,10 @@ INT rises at +651 ns after SH's fall. GSH is at 0.83 V when FB falls, 0.67 V at 
 0.75 V at +398 ns and 0.1 V at +662 ns, 11 ns after INT has risen. With attempt 2's settings in
 the same deck: 0.75 V at +235 ns, 0.1 V at +400 ns (before INT's rise, 100 ns after FB's fall).
 So with L, S_sh (LVT) is not fully off when S_fb opens and only reaches 0.1 V just as S_int closes
-at ss 0 C 0.55 V: the phase order holds only in the sense that GSH is below an LVT nfet's threshold
-(about 0.4..0.5 V above VREF) by then. The 8 nA period there moved 23.582 -> 23.391 us (-0.8 %).
+at ss 0 C 0.55 V: the phase order then rests only on GSH being below the LVT nfet's threshold by
+then (that threshold at ss 0 C was not measured here). The 8 nA period there moved 23.582 -> 23.391 us (-0.8 %).
 Open: this margin is not acceptable as a design rule without a check; a faster MN6 at slow (it
-is W=0.42 L=4, about 10x weaker than at L=0.35) would need either the one-shot's phi2 longer at
+is W=0.42 L=4, a W/L 11x smaller than at L=0.35) would need either the one-shot's phi2 longer at
 slow or a turn-off whose slowness does not grow 4x from tt to ss 0 C. Not run with L: supply bench
 at slow and fast, tempco at tt and fast, neuron, deadtime, block benches (they use the default
 booster edge, unchanged), the extracted-core supply run.
