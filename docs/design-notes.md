@@ -337,3 +337,10 @@ cancels; the comparator's and reset's faster timing at 0.65 V hide about 1.2 %. 
 booster turns off slowly (its INN pull-up and B's pull-down at W=0.42, L=0.5), so S_sh's channel
 empties into both sides: 0.48 % at tt on the schematic before the LVT switches and the stronger
 INT driver landed; with them, see the pending list and runs/drift.md.
+Round 2 (runs/drift.md): with S_sh as LVT and the stronger INT driver, the supply bench read
+1.584 % at tt (schematic). MN6 of S_sh's booster at L=4 slows the last part of GSH's fall, through
+S_sh's cut-off: 0.926 % at tt, tempco at slow 2.73 % (schematic). Open: the slowness grows about
+4x from tt to slow, and at ss, 0 C, 0.55 V GSH is still at 0.83 V when FB falls and reaches 0.1 V
+11 ns after INT rises (scratch deck, 8 nA, schematic), so S_sh is not fully open when S_fb opens
+there (signoff/pending, ssh_turnoff). A turn-off whose slope does not follow the corner (a
+bias-limited pull-down) is the fix not yet built.
