@@ -46,9 +46,11 @@ MISMATCH_MD ?= runs/mismatch.md
 MISMATCH_CMD = signoff sim signoff/soma.toml trim --corner tt --at mim=1 --samples $(SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
 mismatch:
 	@mkdir -p build $(dir $(MISMATCH_MD)); set -o pipefail; \
+	started=$$(python3 benches/mismatch_report.py --commit); \
 	$(MISMATCH_CMD) 2>&1 | tee build/mismatch.log; status=$$?; \
 	python3 benches/mismatch_report.py --out $(MISMATCH_OUT) --log build/mismatch.log \
-	  --status $$status --samples $(SAMPLES) --command "$(MISMATCH_CMD)" > $(MISMATCH_MD); rep=$$?; \
+	  --status $$status --samples $(SAMPLES) --command "$(MISMATCH_CMD)" --started "$$started" \
+	  > $(MISMATCH_MD); rep=$$?; \
 	echo "wrote $(MISMATCH_MD)"; [ $$status -eq 0 ] && [ $$rep -eq 0 ]
 
 # the blocks' own benches at the corners' crossings (runs/crossings.toml: C1 slow and cold, C2 fast

@@ -74,13 +74,24 @@ def commit():
         return "unknown (not a git checkout)"
 
 
-def report(out, log, status, samples, command):
-    """The report's lines and whether anything failed."""
+def report(out, log, status, samples, command, started=None, ended=None):
+    """The report's lines and whether anything failed.
+
+    started and ended are the checkout's commit (commit()) before and after the run; a run whose
+    checkout changed in between may hold samples of two circuits, and fails.
+    """
+    ended = commit() if ended is None else ended
+    started = ended if started is None else started
     lines = ["# Trimmed gain under mismatch at tt (make mismatch)", "",
-             f"Run {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')} on commit {commit()}: "
-             f"`{command}` (exit status {status}). Schematic figures at tt (27 C, 0.6 V), "
-             f"{samples} fixed-seed mismatch samples, each trimmed by benches/trim.py.", ""]
+             f"Run ended {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')}, started on commit {started}: "
+             f"`{command}` (exit status {status}). Figures at tt (27 C, 0.6 V) on the netlists of "
+             f"signoff/soma.toml, {samples} fixed-seed mismatch samples, each trimmed by benches/trim.py.", ""]
     failed = status != 0
+    if started != ended:
+        failed = True
+        lines += [f"**The checkout changed during the run**: it started on commit {started} and ended on "
+                  f"{ended}, and the decks read cells/ as they stood when each ngspice run began, so the "
+                  "samples need not share one circuit. This run does not count.", ""]
     folders, nominal = sample_folders(out)
     rows, gains, problems = [], [], []
     if nominal:
@@ -132,13 +143,21 @@ def report(out, log, status, samples, command):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", required=True, help="the folder given to signoff sim --out")
-    ap.add_argument("--log", required=True, help="signoff sim's output")
-    ap.add_argument("--status", type=int, required=True, help="signoff sim's exit status")
-    ap.add_argument("--samples", type=int, required=True)
+    ap.add_argument("--out", help="the folder given to signoff sim --out")
+    ap.add_argument("--log", help="signoff sim's output")
+    ap.add_argument("--status", type=int, help="signoff sim's exit status")
+    ap.add_argument("--samples", type=int)
     ap.add_argument("--command", default="signoff sim signoff/soma.toml trim --corner tt")
+    ap.add_argument("--started", help="the checkout's commit before the run (--commit printed it)")
+    ap.add_argument("--commit", action="store_true", help="print the checkout's commit and stop")
     args = ap.parse_args(argv)
-    lines, failed = report(args.out, args.log, args.status, args.samples, args.command)
+    if args.commit:
+        print(commit())
+        return 0
+    missing = [k for k in ("out", "log", "status", "samples") if getattr(args, k) is None]
+    if missing:
+        ap.error("missing " + ", ".join("--" + k for k in missing))
+    lines, failed = report(args.out, args.log, args.status, args.samples, args.command, args.started)
     print("\n".join(lines))
     return 1 if failed else 0
 
