@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: neuron test unit signoff pending mismatch crossings crossings-sim clean layout
 
 # the soma at tt with 1 nA in: prints the spike rate
-neuron:
+neuron: layout
 	signoff sim signoff/soma.toml rate --corner tt
 
 # unit tests of the measurement code, then every signoff configuration
@@ -44,7 +44,7 @@ JOBS ?= 4
 MISMATCH_OUT ?= build/mismatch
 MISMATCH_MD ?= runs/mismatch.md
 MISMATCH_CMD = signoff sim signoff/soma.toml trim --corner tt --at mim=1 --samples $(SAMPLES) -j $(JOBS) --out $(MISMATCH_OUT)
-mismatch:
+mismatch: layout
 	@mkdir -p build $(dir $(MISMATCH_MD)); set -o pipefail; \
 	started=$$(python3 benches/mismatch_report.py --commit); \
 	$(MISMATCH_CMD) 2>&1 | tee build/mismatch.log; status=$$?; \

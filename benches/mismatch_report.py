@@ -74,24 +74,43 @@ def commit():
         return "unknown (not a git checkout)"
 
 
-def report(out, log, status, samples, command, started=None, ended=None):
+# what the run's decks read while it goes (the report script itself is read after it)
+INPUTS = ["cells", "benches", "measure", "layout", "signoff/soma.toml", "signoff/soma.limits.toml",
+          ":(exclude)benches/mismatch_report.py"]
+
+
+def changed_inputs(started):
+    """Files the run reads that differ now from the commit it started on (working tree included)."""
+    base = started.split()[0]
+    try:
+        out = subprocess.run(["git", "diff", "--name-only", base, "--"] + INPUTS, cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.split()
+    except (OSError, subprocess.CalledProcessError) as err:
+        return [f"(git could not compare with {base}: {err})"]
+    return out
+
+
+def report(out, log, status, samples, command, started=None, changed=None):
     """The report's lines and whether anything failed.
 
-    started and ended are the checkout's commit (commit()) before and after the run; a run whose
-    checkout changed in between may hold samples of two circuits, and fails.
+    started is the checkout's commit (commit()) before the run; changed lists the files the run
+    reads that differ from it at the end (changed_inputs). The decks read cells/ and benches/ as
+    they stand when each ngspice run begins, so a run whose inputs changed may hold samples of two
+    circuits, and fails.
     """
-    ended = commit() if ended is None else ended
-    started = ended if started is None else started
+    started = commit() if started is None else started
+    changed = changed_inputs(started) if changed is None else changed
     lines = ["# Trimmed gain under mismatch at tt (make mismatch)", "",
              f"Run ended {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')}, started on commit {started}: "
              f"`{command}` (exit status {status}). Figures at tt (27 C, 0.6 V) on the netlists of "
              f"signoff/soma.toml, {samples} fixed-seed mismatch samples, each trimmed by benches/trim.py.", ""]
     failed = status != 0
-    if started != ended:
+    if "uncommitted" in started:
+        lines += ["The checkout had uncommitted changes when the run started.", ""]
+    if changed:
         failed = True
-        lines += [f"**The checkout changed during the run**: it started on commit {started} and ended on "
-                  f"{ended}, and the decks read cells/ as they stood when each ngspice run began, so the "
-                  "samples need not share one circuit. This run does not count.", ""]
+        lines += [f"**The run's inputs changed while it went**: {', '.join(changed)} differ from commit "
+                  f"{started.split()[0]}, so the samples need not share one circuit. This run does not count.", ""]
     folders, nominal = sample_folders(out)
     rows, gains, problems = [], [], []
     if nominal:

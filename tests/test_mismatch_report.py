@@ -70,11 +70,11 @@ def test_nothing_measured_is_a_failure(tmp_path):
     assert failed and "No sample gave a trimmed gain." in lines
 
 
-def test_a_checkout_that_changed_during_the_run_fails(tmp_path):
+def test_a_run_whose_inputs_changed_fails(tmp_path):
     out, log = sim_folder(tmp_path, {1: GOOD.format(c=17, g=4.97), 2: GOOD.format(c=18, g=5.03)})
-    same, failed_same = report(out, log, 0, 2, "cmd", started="abc123", ended="abc123")
+    same, failed_same = report(out, log, 0, 2, "cmd", started="abc123", changed=[])
     assert not failed_same
     assert "started on commit abc123" in same[2]
-    moved, failed_moved = report(out, log, 0, 2, "cmd", started="abc123", ended="def456")
+    moved, failed_moved = report(out, log, 0, 2, "cmd", started="abc123", changed=["cells/soma.spice"])
     assert failed_moved
-    assert any("started on commit abc123 and ended on def456" in ln for ln in moved)
+    assert any("cells/soma.spice differ from commit abc123" in ln for ln in moved)
