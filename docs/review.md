@@ -23,20 +23,22 @@ line says so and gives what was run there.
 ## Review of the first landing (L1..L7) and of plan version 3 (V1..V5)
 
 One line per finding of the design review's sections "Review of the first landing" and "Review of
-plan version 3". Figures are schematic, from `signoff run signoff/soma.toml` of 2026-12-24 20:30 on
-the circuits of commit 678aa25 (its report), unless the line names another run.
+plan version 3". Figures are from `signoff run signoff/soma.toml` of 2026-12-25 01:23 on commit
+01c1bb0 (its report; the integrator core extracted in every soma bench, the other blocks
+schematic; the ota, comparator and one-shot block benches on their schematics), unless the line
+names another run.
 
 | finding | check | figure | holds? |
 |---|---|---|---|
-| L1 IN does not settle in phi2 | integrator bench `int_t0loop_us`; rows dead_time, inl, tempco, supply | T0_loop 0.70 us tt, 0.82 slow, 0.56 fast; T0 2.03 us tt; INL 1.50 % tt | no: the faster composite OTA (tau2 0.51 us, T0_loop 0.49 us at tt, runs/ota.md) was taken out for the fast corner; the first landing's OTA is back |
-| L2 no body-bias difference, no pseudo-resistors | ota bench: each well's voltage, `ota_a0_db_min_hi`; row startup | drain-side and source-side wells 0.34 and 0.27 V at tt (BN1A, BN2A); A0 34.8 dB over OUT 0.2..0.32 V | no: the composite OTA with pseudo-resistor wells and 0.2 V between its wells was built, measured (runs/ota.md) and taken out (design notes) |
-| L3 Cf 0.74 pF, not 1 pF | the netlist; untrimmed gain inside the trim window | 0.74 pF of MIM; with 1 pF: -17.8 % untrimmed at tt (composite OTA), the trim out of range at slow | no (pending cf_1pf) |
-| L4 comparator delay and offset mixed | comparator bench: two ramp slopes, offset at 0/70 C and 0.55/0.65 V | delay 0.615 us tt; offset -0.01 mV tt, moves 0.01 / 0.44 mV at tt; 3-sigma 8.58 mV (30 seeds) | partly: the measurement holds and the offset rows hold at tt and slow; the delay misses 0.15 us (runs/cmp_delay.md) and the moves miss at fast |
-| L5 trim over four periods | trim bench; tests/test_trim.py | eight periods at 1 nA and 8 nA, predict and verify: two or three codes a trim; gain 4.99..5.02 at every corner, trim_mim met | yes |
-| L6 no neuron row at slow | rates from SPIKE; counter_misses its own row at tt and fast | counter 0 at tt and fast; the slow corner's runs now go past the flop, but its operating point fails (pending slow_op) | partly: the flop no longer stops them; the slow operating point does |
-| L7 CI time | `.ci/run` on a clean clone, wall and CPU time | CI on a clean clone of 678aa25: 1836 s wall, 238 core-minutes (user plus sys) | partly: under 45 minutes of wall time; over the 200 core-minutes |
-| V1 OTA speed budget at slow | ota bench at slow; rows inl, dead_time at slow | gm 1.12 uS, tau2 2.41 us at slow (composite OTA: 1.55 uS, 1.19 us) | no |
-| V2 trim_mim scales the nominal MIM | trim bench (its comment says why) | trim_mim met at every corner: 4.968..5.023 kHz/nA | yes |
-| V3 phi1 against the switch budgets | integrator bench: R_sh, R_ref at slow; IN at the end of phi1 at 0.55/0.65 V | R_sh 23.2, R_ref 25.5 kOhm at slow (budget 8); phi1 0.214 us at slow | no: a 3x wider S_sh needs a 3x larger booster capacitor, not done |
-| V4 phase margin with a faster loop | stability at slow; R_int | 86.9 deg at slow, 83.1 tt, 94.7 fast; R_int 786 kOhm at slow (budget 250) | the margin holds on the restored (slower) loop; R_int misses |
+| L1 IN does not settle in phi2 | integrator bench `int_t0loop_us` (core extracted); rows dead_time, inl, tempco, supply | T0_loop 0.70 us tt, 0.85 slow, 0.54 fast; T0 2.00 us tt, 4.36 slow; INL 1.47 % tt, 3.44 slow | no: the faster composite OTA (tau2 0.51 us, T0_loop 0.49 us at tt, runs/ota.md) was taken out for the fast corner; the first landing's OTA stays, and its gain below OUT 0.2 V sets the slow corner's dead time (design notes) |
+| L2 no body-bias difference, no pseudo-resistors | ota bench: each well's voltage, `ota_a0_db_min_hi` | A0 35.5 dB over OUT 0.2..0.32 V at tt, 12.5 at fast | no: the composite OTA with pseudo-resistor wells and 0.2 V between its wells was built, measured (runs/ota.md) and taken out (design notes) |
+| L3 Cf 0.74 pF, not 1 pF | the netlist; untrimmed gain inside the trim window | 0.74 pF of MIM; untrimmed 4.70 kHz/nA tt, 4.24 slow, 5.24 fast, all trimmed to 4.97..5.00 | no (pending cf_1pf) |
+| L4 comparator delay and offset mixed | comparator bench: two ramp slopes, offset at 0/70 C and 0.55/0.65 V | delay 0.615 us tt; offset -0.01 mV tt, moves 0.01 / 0.44 mV tt, 2.25 / 1.91 mV fast; 3-sigma 8.58 mV (30 seeds) | partly: the measurement holds and the offset rows hold at tt and slow; the delay misses 0.15 us and the moves miss at fast, each after three recorded attempts (runs/cmp_delay.md) |
+| L5 trim over four periods | trim bench; tests/test_trim.py | eight periods at 1 nA and 8 nA, predict and verify, two or three codes a trim; gain 4.97..5.00 at every corner, trim_mim met, 30 mismatch samples in runs/mismatch.md | yes |
+| L6 no neuron row at slow | rates from SPIKE; counter_misses its own row at tt and fast; the slow operating point | function 13.9 % at slow; every rate row measured at slow (the fixture now holds OUT and CO with IN for the operating point: design notes, "the slow corner's operating point") | yes: measured; dead_time, inl, lowend_hot, tempco and supply miss at slow (pending) |
+| L7 CI time | `.ci/run` on a clean clone, wall and CPU time | whole soma sign-off 23.6 min wall, 168 core-minutes (shared trims, shorter rate runs, two-finger array); CI: see the README | see the README's run times |
+| V1 OTA speed budget at slow | ota bench at slow; rows inl, dead_time at slow | gm 1.20 uS, tau2 2.12 us at slow (composite OTA: 1.55 uS, 1.19 us) | no |
+| V2 trim_mim scales the nominal MIM | trim bench (its comment says why) | trim_mim met at every corner: 4.967..5.029 kHz/nA | yes |
+| V3 phi1 against the switch budgets | integrator bench (core extracted): R_sh, R_ref at slow; IN at the end of phi1 | R_sh 4.21, R_ref 4.94 kOhm at slow (S_sh and S_ref as LVT, runs/switches.md); phi1 0.20 us at slow | yes |
+| V4 phase margin with a faster loop | stability at slow; R_int | 86.3 deg at slow, 83.1 tt, 96.8 fast; R_int 787 kOhm at slow (budget 250; three wider S_int moved the rate, runs/switches.md) | the margin holds on this loop; R_int misses |
 | V5 no spike width lets the flop count at slow | counter row at tt and fast, soma.toml and README say why | 0 missed toggles at tt and fast | yes |
