@@ -151,6 +151,15 @@ def vbar(layer, x, y1, y2, h=.4):  # a vertical wire centred on x
     return box(layer, x - h / 2, min(y1, y2), x + h / 2, max(y1, y2))
 
 
+def tap_rows(ta, ya, tb, yb, n):  # two rows of well taps in columns 0..3, each row joined in met2
+    for c in range(4):
+        for t, y in ((ta, ya), (tb, yb)):
+            tap(XC[c] + t[0], y - .225, XC[c] + t[1], y + .225, n)
+            v1(XC[c] + sum(t) / 2, y)
+    for t, y in ((ta, ya), (tb, yb)):
+        hbar("m2", XC[0] + sum(t) / 2, XC[3] + sum(t) / 2, y)
+
+
 def cx(b):
     return (b[0] + b[2]) / 2
 
@@ -281,15 +290,9 @@ box("nwell", XBL, NW_PF[0], XE + .5, NW_PF[1])
 tap(XBL + .3, Y_PBTAP - .225, XE, Y_PBTAP + .225, True)
 tap(XBL + .3, Y_BP1TAP - .225, XE, Y_BP1TAP + .225, True)
 for c in range(4):
-    x = XC[c]
-    box("nwell", x + NW2[0], NW_PF[0], x + NW2[1], NW_PF[1])
-    box("nwell", x + NW1[0], NW_PF[0], x + NW1[1], NW_PF[1])
-    tap(x + TP2[0], Y_PBTAP - .225, x + TP2[1], Y_PBTAP + .225, True)
-    tap(x + TP1[0], Y_BP1TAP - .225, x + TP1[1], Y_BP1TAP + .225, True)
-    v1(x + sum(TP2) / 2, Y_PBTAP)
-    v1(x + sum(TP1) / 2, Y_BP1TAP)
-hbar("m2", XC[0] + sum(TP2) / 2, XC[3] + sum(TP2) / 2, Y_PBTAP)          # BP2A
-hbar("m2", XC[0] + sum(TP1) / 2, XC[3] + sum(TP1) / 2, Y_BP1TAP)         # BP1A
+    box("nwell", XC[c] + NW2[0], NW_PF[0], XC[c] + NW2[1], NW_PF[1])
+    box("nwell", XC[c] + NW1[0], NW_PF[0], XC[c] + NW1[1], NW_PF[1])
+tap_rows(TP2, Y_PBTAP, TP1, Y_BP1TAP, True)                             # BP2A, BP1A
 X_TD = {}
 for name, t in tails.items():  # the tails' drains come down in met3 to the SP tracks (SPA, SPB)
     X_TD[name] = cx(t["D"])
@@ -358,14 +361,7 @@ for y in (cy(rt), cy(rb)):
     v1(X_VDDL, y)
 vbar("m2", X_VDDL, Y_VDD - .775, DNW_BOT, .6)                      # VDD line on the left
 label("m2", "VDD", X_VDDL, Y_VDD - .775)
-for c in range(4):      # p-taps: BN1A in the top row, BN2A in the bottom row, joined in met2
-    x = XC[c]
-    tap(x + TN1[0], Y_BN1TAP - .225, x + TN1[1], Y_BN1TAP + .225, False)
-    tap(x + TN2[0], Y_NBTAP - .225, x + TN2[1], Y_NBTAP + .225, False)
-    v1(x + sum(TN1) / 2, Y_BN1TAP)
-    v1(x + sum(TN2) / 2, Y_NBTAP)
-hbar("m2", XC[0] + sum(TN1) / 2, XC[3] + sum(TN1) / 2, Y_BN1TAP)        # BN1A
-hbar("m2", XC[0] + sum(TN2) / 2, XC[3] + sum(TN2) / 2, Y_NBTAP)         # BN2A
+tap_rows(TN1, Y_BN1TAP, TN2, Y_NBTAP, False)     # p-taps: BN1A top row, BN2A bottom row
 # the p-wells' feeds (XFN1A, XFN2A: pfet LVT on PB from VDD) in the ring's left side
 feeder(DNW_X[0] + 3.0, Y_BN1TAP, True, True, "PB", XC[0] + sum(TN1) / 2, X_VDDL)
 feeder(DNW_X[0] + 3.0, Y_NBTAP, False, True, "PB", XC[0] + sum(TN2) / 2, X_VDDL)
