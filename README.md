@@ -133,7 +133,7 @@ Run times on this machine (8 cores): the whole `signoff run signoff/soma.toml` o
 `time` prints it), with nothing else running. The command benches of one run share one production
 trim per corner and MIM or mismatch setting (benches/somarun.py: keyed on the inputs, computed
 once under a lock), and a trim measures two or three codes (eight periods at 1 nA and 8 nA, the two
-currents side by side). CI_TIME_LINE
+currents side by side).
 
 ## Layout of the repository
 
