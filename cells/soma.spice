@@ -13,7 +13,7 @@ Xint IN OUT CO VREF GSH GFB GREF INT INTB PB NB VDD VSS integrator
 * on IN before S_sh cuts off; what IN keeps follows VDD through the boosted level. MN6's long L slows
 * the last part of the fall, down through S_sh's cut-off (runs/drift.md, round 2: supply drift at tt
 * 1.584 -> 0.926 %, schematic)
-Xbsh FB GSH VDD VSS booster wpd=0.42 wn6=0.42
+Xbsh SH GSH VDD VSS booster wpd=0.42 wn6=0.42 ln6=4 wp0=0.42 lp0=0.5
 Xbfb FB GFB VDD VSS booster
 Xbref REF GREF VDD VSS booster
 Xthr VREF VTHR T0 T1 T2 T3 T4 VSS threshold

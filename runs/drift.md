@@ -268,3 +268,107 @@ is W=0.42 L=4, a W/L 11x smaller than at L=0.35) would need either the one-shot'
 slow or a turn-off whose slowness does not grow 4x from tt to ss 0 C. Not run with L: supply bench
 at slow and fast, tempco at tt and fast, neuron, deadtime, block benches (they use the default
 booster edge, unchanged), the extracted-core supply run.
+
+## Round 3 (fast corner, 70 C)
+Row tempco (trimmed gain movement over 0..70 C, at most 3 %) at fast (ff, 0.6 V for the gains,
+res and cap low): 4.274 % in the sign-off run of 01c1bb0 (integrator core extracted): 4.9782 /
+4.9685 / 4.7658 kHz/nA at 0 / 27 / 70 C, code 22. The gain is flat from 0 to 27 C and falls 4 %
+from 27 to 70 C. Every figure below is a schematic figure (the cells as the --schematic runs
+assemble them: build/lvs/ cinv, ota and integrator, the other cells from cells/) at the fast
+corner's models, 0.6 V, code 22, unless it says otherwise.
+
+### Analysis (own decks, not a signoff run)
+Decks: the corner's sign-off header (ff, res and cap low) with `.temp 27` or `.temp 70` and
+`.param vdd=0.6` after it, the schematic cells, benches/fixture.spice, code 22, 1 nA (4 periods)
+and 8 nA (5 periods), at most two runs at once, one thread each; saved IN, OUT, CO, FIRE, SH, FB,
+REF, INT, GSH, GFB, GREF, VTHR, VREF, SPIKE. Periods are the mean of the last four; Q and T0 from
+T = Q/I + T0 at 1 and 8 nA; g is the chord (f(8 nA) - f(1 nA))/7 nA, as the bench takes it.
+
+| cells as committed (01c1bb0's schematic) | 27 C | 70 C |
+|---|---|---|
+| period 1 nA / 8 nA (us) | 184.944 / 24.4089 | 196.115 / 25.4891 |
+| Q (fC) | 183.47 | 195.00 (+6.3 %) |
+| T0 (us) | 1.475 | 1.114 (-0.361) |
+| g (kHz/nA) | 5.0802 | 4.8762 (-4.02 %; bench -4.08 %) |
+
+Levels through the last reset at 1 nA (IN - VREF in mV; 8 nA reads within 1 mV of these):
+
+| point of the reset | 27 C | 70 C |
+|---|---|---|
+| FIRE - 10 ns (end of the ramp) | +4.89 | +4.58 |
+| SH's fall (S_int already open) | -0.87 | -0.69 |
+| SH's fall + 50 ns (S_sh open, GSH at 0) | -3.29 | -5.43 |
+| FB's fall - 10 ns (end of phi2) | -7.16 | -12.62 |
+| FB's fall + 20 ns (S_fb open: IN floats from here) | -8.02 | -13.76 |
+| CO - VREF at FIRE (mV) | -209.53 | -210.94 |
+| comparator's crossing (CO = VTHR) to FIRE, 1 nA / 8 nA (ns) | 506 / 375 | 2004 / 546 |
+| IN's rise over the ramp, 1 nA (mV) | 4.7 | 9.6 |
+
+Reading. Q rises by 11.5 fC and T0 falls by 0.36 us from 27 to 70 C; the Q move alone gives about
+-5.6 % of g, the T0 move about +1.5 %. Once S_fb opens, IN floats, and the charge a spike costs is
+Cf times Cf's voltage change plus IN's capacitance to ground times IN's change, both counted from
+FB's fall to FIRE. The level IN floats from is 5.7 mV lower at 70 C; with Cf (0.745 pF of MIM plus
+the OTA's Miller part) and about 1.5 pF from IN to ground (Csyn 0.2 pF and the OTA's input; the
+value that makes the 27 and 70 C slopes give the same Cf), that is about 12.9 fC, nearly all of
+the 11.5 fC. The comparator fires 1.4 mV further down at 70 C (its offset moves at ff 70 C,
+docs/design-notes.md, about +1 fC); IN at FIRE is 0.3 mV lower (-0.5 fC). The 5.7 mV come from
+three steps of the reset: S_sh's opening (-2.4 mV at 27 C, -4.7 mV at 70 C: -2.3 mV), the drift of IN
+in phi2 while the OTA in unity feedback pulls it towards its trip (-3.9 / -7.2 mV: -3.3 mV; trip
+-9.2 mV at fast in the ota bench, settling with tau2 1.05 us, so 0.3 us of phi2 leaves IN wherever
+the partial settling towards a temperature-dependent trip has got to), and S_fb's opening (-0.9 /
+-1.1 mV). So the cause is that phi2 hands the ramp a start level set by the OTA's trip and partial
+settling, both of which move with temperature at ff (the trip at 70 C is the OTA's poor headroom at
+fast, runs/ota.md), plus S_sh's opening charge onto IN, which grows at 70 C. The one-shot's timing
+moves little (FIRE to INT's rise 499 -> 510 ns at 1 nA); its 707 nA of idle leakage at ff 70 C
+does not show in IN's levels.
+
+### Attempt 1 (fast corner, not to land): S_sh stays closed through phi2
+Change: cells/soma.spice, S_sh's booster takes FB instead of SH as its input (`Xbsh FB GSH ...`,
+its slow edge kept): S_sh and S_ref hold IN and CO at VREF until FB falls, so the OTA's trip no
+longer sets the level IN floats from (IN then starts at VREF plus the switches' opening charges;
+OUT is held near VREF through S_fb, S_sh and S_ref in phi2). Commit on wip-fast, reverted by
+attempt 2's commit (the input stays FB there, the edge does not).
+Own decks as above: Q 181.30 -> 183.87 fC (+1.4 %), T0 1.696 -> 1.613 us, g 5.0840 -> 5.0377
+kHz/nA from 27 to 70 C: -0.91 % (against -4.02 %). Rejected: with the slow edge, GSH is still at
+0.78 V (27 C) and 0.13 V (70 C) when INT rises, so S_sh is not open when S_int closes (a phase
+order the plan forbids). No signoff run.
+
+### Attempt 2 (fast corner, not to land): attempt 1 with the booster's default (fast) edge
+Change: cells/soma.spice, `Xbsh FB GSH VDD VSS booster` (default edge), so GSH is at 5 mV
+20 ns after FB's fall. Commit on wip-fast (the cells change stays in that commit; the branch is
+not to be merged as it is). Why: the phase order of attempt 1 with the same start level of IN;
+the slow edge was made for S_sh's opening against SH's timing (rounds 1 and 2), where S_ref took
+the charge back through S_sh; here S_sh opens with S_fb.
+Own decks: IN at FB's fall - 10 ns -0.10 / -0.26 mV (27 / 70 C), at FB's fall + 20 ns -5.73 /
+-6.23 mV; Q 182.67 -> 186.77 fC (+2.2 %), T0 1.641 -> 1.582 us, g 5.0617 -> 4.9724 kHz/nA: -1.76 %.
+What is left: the comparator's offset at 70 C (CO at FIRE 1.4 mV lower, the crossing to FIRE
+497 -> 2051 ns at 1 nA), S_fb's and S_sh's opening charges (0.5 mV more at 70 C), and IN's larger
+rise over the ramp. T0 at 27 C rose from 1.475 to 1.641 us (the loop settles OUT after S_int
+closes instead of in phi2), so the dead_time row would lose about 0.17 us.
+Command: `signoff sim signoff/soma.toml tempco --corner fast --schematic` (schematic, fast):
+4.9726 / 4.9688 / 4.8564 kHz/nA at 0 / 27 / 70 C, code 23, drift_pct 2.338: row tempco met at
+fast on the schematic (3 %).
+
+### Attempt 3 (fast corner, not to land): attempt 2 with round 1's slower edge
+Change: cells/soma.spice, `Xbsh FB GSH VDD VSS booster wpd=0.42 wn6=0.42` (round 1's attempt-1
+edge; GSH at 0.25 V 20 ns after FB's fall at 27 C and at 1 mV when INT rises, so the phase order
+holds). Why: attempt 1's slow edge gave -0.91 % against attempt 2's -1.76 %; the question was
+whether a slower edge that still opens S_sh before S_int closes keeps that.
+Own decks: Q 182.00 -> 186.07 fC (+2.2 %), T0 1.644 -> 1.588 us, g 5.0783 -> 4.9884 kHz/nA:
+-1.77 %, the same as attempt 2. So attempt 1's better figure came from S_sh still conducting when
+S_int closes (the phase-order fault itself), not from the edge. No signoff run (no gain over
+attempt 2). Commit on wip-fast; cells/soma.spice is restored to 01c1bb0's (68cb62e's) text in the
+commit that adds this record, so the branch's cells are as on main.
+
+### Summary of round 3
+Cause: at ff and 70 C the reset hands the ramp a start level of IN that is 5.7 mV lower than at
+27 C, set in phi2 by the OTA's unity-feedback settling towards a trip that moves with temperature
+at fast, plus a larger S_sh opening charge; with about 2.2 pF on IN (Cf and IN to ground) that is
++6.3 % of Q, partly offset by a 0.36 us shorter T0. Best: attempt 2 (S_sh closed through phi2 on
+FB's booster, default edge), 2.338 % on the tempco bench at fast (schematic), against 4.98 % for
+the cells as on main in the same bench (`signoff sim signoff/soma.toml tempco --corner fast
+--schematic` on 68cb62e's cells, run after attempt 3: 5.01 / 4.9839 / 4.7619 kHz/nA at 0 / 27 /
+70 C, code 23; the sign-off run's 4.274 % had the core extracted). Not run for it: tt
+and slow corners of any row, the supply bench at fast (the same cause should enter there through
+the trip's supply move, not checked), deadtime (T0 at 27 C, fast, rose 0.17 us in the own decks),
+the one-shot bench (SH now drives only INT's timing; S_sh's booster loads FB), layout.
