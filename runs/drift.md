@@ -372,3 +372,12 @@ the cells as on main in the same bench (`signoff sim signoff/soma.toml tempco --
 and slow corners of any row, the supply bench at fast (the same cause should enter there through
 the trip's supply move, not checked), deadtime (T0 at 27 C, fast, rose 0.17 us in the own decks),
 the one-shot bench (SH now drives only INT's timing; S_sh's booster loads FB), layout.
+- Attempt 2 on the supply bench at fast (cells/soma.spice of attempt 2's commit checked out for the
+  run and restored): `signoff sim signoff/soma.toml supply --corner fast --schematic`: 4.9394 /
+  4.8564 / 4.7742 kHz/nA at 0.55 / 0.60 / 0.65 V and 70 C, code 23, drift_pct 3.403, against
+  1.805 % in the sign-off run of 01c1bb0 (core extracted; no schematic figure on main's cells taken
+  here). Attempt 2 trades the tempco row for the supply row: S_sh now opens with the fast edge at
+  FB's fall, so its channel charge, which follows the boosted level and so VDD, lands on IN with
+  S_fb open and nothing to take it back (the mechanism of rounds 1 and 2). Not to land as it is; a
+  reset that keeps IN held through phi2 needs an S_sh opening whose charge does not follow VDD
+  (the bias-limited turn-off named in round 2) before it can serve both rows. Not tried here.
