@@ -344,3 +344,12 @@ S_sh's cut-off: 0.926 % at tt, tempco at slow 2.73 % (schematic). Open: the slow
 11 ns after INT rises (scratch deck, 8 nA, schematic), so S_sh is not fully open when S_fb opens
 there (signoff/pending, ssh_turnoff). A turn-off whose slope does not follow the corner (a
 bias-limited pull-down) is the fix not yet built.
+
+## soma: the trimmed gain falls 4 % from 27 to 70 C at the fast corner
+Taken apart from whole-soma runs at ff (runs/drift.md round 3, schematic): the charge per spike
+rises 6.3 % (183.5 to 195.0 fC) and the dead time falls 1.48 to 1.11 us. IN starts each ramp 5.7 mV
+lower at 70 C: phi2 (0.3 us) stops partway while the OTA in unity feedback pulls IN toward its trip
+(-9.2 mV at fast, tau2 1.05 us), and S_sh's opening charge grows. Holding IN with S_sh through
+phi2 (its booster on FB) met tempco at fast (2.34 %) but S_sh's opening charge, which follows VDD,
+then lands on a floating IN: supply at fast 3.40 %. Not kept; both rows want an S_sh opening whose
+charge does not follow VDD (ssh_turnoff).
