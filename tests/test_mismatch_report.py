@@ -38,7 +38,7 @@ def test_spread_known_answer():
 
 def test_report_lists_samples_and_spread(tmp_path):
     out, log = sim_folder(tmp_path, {1: GOOD.format(c=17, g=4.97), 2: GOOD.format(c=18, g=5.03)})
-    lines, failed = report(out, log, 0, 2, "signoff sim ...")
+    lines, failed = report(out, log, 0, 2, "signoff sim ...", started="abc123", changed=[])
     text = "\n".join(lines)
     assert not failed
     assert "| 1 | 17 | 4.83 | 4.97 | 2 |" in text and "| 2 | 18 | 4.83 | 5.03 | 2 |" in text
@@ -53,7 +53,7 @@ def test_report_names_every_failure(tmp_path):
                                      2: "trim search failed: gain at code 19 failed\n",
                                      3: GOOD.format(c=17, g="nan"),
                                      4: None})
-    lines, failed = report(out, log, 1, 5, "signoff sim ...")
+    lines, failed = report(out, log, 1, 5, "signoff sim ...", started="abc123", changed=[])
     text = "\n".join(lines)
     assert failed
     assert "sample 2: log lacks figure(s) code" in text and "trim search failed" in text
@@ -66,7 +66,7 @@ def test_report_names_every_failure(tmp_path):
 
 def test_nothing_measured_is_a_failure(tmp_path):
     out, log = sim_folder(tmp_path, {})
-    lines, failed = report(out, str(tmp_path / "no.log"), 0, 2, "signoff sim ...")
+    lines, failed = report(out, str(tmp_path / "no.log"), 0, 2, "signoff sim ...", started="abc123", changed=[])
     assert failed and "No sample gave a trimmed gain." in lines
 
 
