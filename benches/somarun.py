@@ -142,6 +142,21 @@ def run_side_by_side(jobs, parallel=PARALLEL, poll=0.2):
     return logs
 
 
+def _without_title(text):
+    """The text's lines less the first when it is a comment (signoff names the bench or corner there)."""
+    lines = text.splitlines()
+    return lines[1:] if lines and lines[0].lstrip().startswith("*") else lines
+
+
+def _key_text(path):
+    """A file's text for the trim's key; a file that cannot be read stops the bench."""
+    try:
+        with open(path, encoding="utf-8") as f:
+            return f.read()
+    except OSError as err:
+        raise SystemExit(f"the trim's key needs {path}: {err}") from None
+
+
 def header_for_trim(text):
     """The header's text less the lines that the trim overrides or that do not change its result.
 
@@ -151,20 +166,14 @@ def header_for_trim(text):
     (ngspice 45 with ngbehavior=hsa). Everything else (models, seed, MC switches, vref, mim ...)
     stays, so that two headers differing in any of it give two keys.
     """
-    lines = text.splitlines()
-    if lines and lines[0].lstrip().startswith("*"):
-        lines = lines[1:]
-    keep = [ln for ln in lines if not re.fullmatch(r"\s*\.temp\s+\S+\s*", ln, re.I)
+    keep = [ln for ln in _without_title(text) if not re.fullmatch(r"\s*\.temp\s+\S+\s*", ln, re.I)
             and not re.fullmatch(r"\s*\.param\s+vdd\s*=\s*\S+\s*", ln, re.I)]
     return "\n".join(keep) + "\n"
 
 
 def netlist_for_trim(text):
     """The netlist's text less its first line when that is a comment (signoff names the bench there)."""
-    lines = text.splitlines()
-    if lines and lines[0].lstrip().startswith("*"):
-        lines = lines[1:]
-    return "\n".join(lines) + "\n"
+    return "\n".join(_without_title(text)) + "\n"
 
 
 def included_files(path, root=ROOT, seen=None):
@@ -178,11 +187,7 @@ def included_files(path, root=ROOT, seen=None):
     name = os.path.relpath(full, root)
     if name in [n for n, _ in seen]:
         return seen
-    try:
-        with open(full, encoding="utf-8") as f:
-            text = f.read()
-    except OSError as err:
-        raise SystemExit(f"the trim's key needs {full}: {err}") from None
+    text = _key_text(full)
     seen.append((name, text))
     for line in text.splitlines():
         got = re.match(r"\s*\.inc(?:lude)?\s+(\S+)", line, re.I)
@@ -205,12 +210,7 @@ def trim_inputs(header_text, netlist_text, mim, vref, default_code, root=ROOT):
     out = [("header", header_for_trim(header_text)), ("netlist", netlist_for_trim(netlist_text)),
            ("settings", settings)]
     out += included_files(os.path.join("benches", "fixture.spice"), root)
-    for name in TRIM_CODE:
-        try:
-            with open(os.path.join(root, name), encoding="utf-8") as f:
-                out.append((name, f.read()))
-        except OSError as err:
-            raise SystemExit(f"the trim's key needs {name}: {err}") from None
+    out += [(name, _key_text(os.path.join(root, name))) for name in TRIM_CODE]
     return out
 
 
@@ -465,14 +465,8 @@ class Corner:
 
     def trim_key(self, default_code):
         """The key of this corner's trim (trim_inputs): from the header's and netlist's text."""
-        texts = []
-        for path in (self.header, self.netlist):
-            try:
-                with open(path, encoding="utf-8") as f:
-                    texts.append(f.read())
-            except OSError as err:
-                raise SystemExit(f"the trim's key needs {path}: {err}") from None
-        return trim_key(trim_inputs(texts[0], texts[1], self.mim, self.vref, default_code))
+        return trim_key(trim_inputs(_key_text(self.header), _key_text(self.netlist), self.mim,
+                                    self.vref, default_code))
 
     def trim(self, default_code):
         """The production trim at 27 C and 0.6 V: returns (code, gain, untrimmed gain, trace).
