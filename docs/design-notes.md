@@ -353,3 +353,12 @@ lower at 70 C: phi2 (0.3 us) stops partway while the OTA in unity feedback pulls
 phi2 (its booster on FB) met tempco at fast (2.34 %) but S_sh's opening charge, which follows VDD,
 then lands on a floating IN: supply at fast 3.40 %. Not kept; both rows want an S_sh opening whose
 charge does not follow VDD (ssh_turnoff).
+
+## make mismatch: one run mixed two circuits
+The first 30-sample run (started 00:53 on 42a4aca) went on while S_sh's booster of runs/drift.md
+round 2 was merged: the decks read cells/ as it stands when each ngspice run begins, so samples
+27..30 ran partly or wholly on the new booster. The report named the commit at its end and did not
+see it. Fix: the report takes the commit at the start and fails when any file the decks read
+differs from it at the end (git diff; unit test); the run was repeated with nothing changing
+(runs/mismatch.md). Its format tests then read the checkout's git state and failed while any
+input was modified; they now pass the start commit and the changed files in.
