@@ -133,7 +133,7 @@ Run times on this machine (8 cores): the whole `signoff run signoff/soma.toml` o
 `time` prints it), with nothing else running. The command benches of one run share one production
 trim per corner and MIM or mismatch setting (benches/somarun.py: keyed on the inputs, computed
 once under a lock), and a trim measures two or three codes (eight periods at 1 nA and 8 nA, the two
-currents side by side). The CI run (`.ci/run` on a clean clone of 68cb62e with an empty HOME, 2026-12-25, with one helper's simulations sharing the machine for part of it) took 1490 s (24.8 min) of wall time and 167 core-minutes (user plus sys, as `time` prints it): under the 45 minutes and 200 core-minutes that CI allows; unit tests 129 passed, integrator.toml SIGNOFF PASS, soma.toml SIGNOFF OPEN (29 of 56 spec items met, the rest in signoff/pending).
+currents side by side). The CI run (`.ci/run` on a clean clone of 876c95c with an empty HOME and a copy of shared/ beside it, 2026-12-25, nothing else running) took 1342 s (22.4 min) of wall time and 163 core-minutes (user plus sys, as `time` prints it): under the 45 minutes and 200 core-minutes that CI allows; unit tests 129 passed, integrator.toml SIGNOFF PASS, soma.toml SIGNOFF OPEN (29 of 56 spec items met, the rest in signoff/pending).
 
 ## Layout of the repository
 
