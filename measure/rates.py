@@ -88,8 +88,9 @@ def rate_err_pct(rates, gain_hz_per_a=5e12):
     return worst
 
 
-def inl_pct(currents, rates):
-    """Max |residual| from a least-squares line with intercept, as % of the rate at the largest current."""
+def line_residuals_pct(currents, rates):
+    """Each rate's residual from a least-squares line with intercept, as % of the rate at the
+    largest current (an array, in the order given)."""
     currents = np.asarray(currents, dtype=float)
     if currents.ndim != 1 or currents.size != len(rates):
         raise MeasureError(f"{currents.size} currents for {len(rates)} rates")
@@ -100,8 +101,12 @@ def inl_pct(currents, rates):
         raise MeasureError("INL needs at least two different currents")
     a = np.vstack([currents, np.ones_like(currents)]).T
     coef, *_ = np.linalg.lstsq(a, f, rcond=None)
-    resid = f - a @ coef
-    return float(np.max(np.abs(resid)) / f[np.argmax(currents)] * 100.0)
+    return (f - a @ coef) / f[np.argmax(currents)] * 100.0
+
+
+def inl_pct(currents, rates):
+    """Max |residual| from a least-squares line with intercept, as % of the rate at the largest current."""
+    return float(np.max(np.abs(line_residuals_pct(currents, rates))))
 
 
 def dead_time_s(f1, f10):
