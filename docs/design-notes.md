@@ -362,3 +362,15 @@ see it. Fix: the report takes the commit at the start and fails when any file th
 differs from it at the end (git diff; unit test); the run was repeated with nothing changing
 (runs/mismatch.md). Its format tests then read the checkout's git state and failed while any
 input was modified; they now pass the start commit and the changed files in.
+
+## soma: the 100 pA rate at 70 C sits 12 % above the trimmed line at the slow corner
+Taken apart from the periods at 1 and 8 nA at code 7 (runs/lowend.md; core extracted, other blocks
+schematic, ss, resistors and capacitors high): the 12.3 % is almost all the trim's own chord. At
+ss, 27 C, 0.6 V the dead time is 2.71 us (comparator 0.88, reset 0.64, the integrating loop 1.20),
+so the chord (f(8 nA) - f(1 nA))/7 nA sits 14.0 % under I/Q, while the 100 pA rate is nearly I/Q;
+Q's moves with temperature (+1.5 %) and supply (-1.4 %) cancel and leakage at 70 C takes 1.3 %.
+The row needs T0 <= 2.25 us there. Three comparator input pairs at the same 48 um2 (W/L 4/12,
+12/4, 16/3) moved T0 by +0.10 to -0.05 us: W=4 L=12 sits in moderate inversion at 35 nA a side
+and lost more gm than it saved in capacitance; W=16 L=3 gave 12.08 % at slow but took the fast
+corner's 100 pA rate 6.2 % under the line (the stretch row lowend_hot_fast, 5 %, then failed).
+None kept. Fix not built: the loop's 1.2 us is the OTA's gm against IN's capacitance, in the core.
