@@ -75,3 +75,132 @@ SPK is a pulse of the oneshot for each spike (driven into spikebuf). The spikebu
 beyond the plan's list: SPIKE rises with SPK and is stretched to about 2.5 us (tt) by a
 bias-derived timer, since the counter flop (sky130_fd_sc_hd__dfxtp_1, HVT pfets) needs its clock
 high for 0.5..0.75 us at 0 C and 0.6 V; SPIKE's rising edge is the spike's time.
+
+## Design notes by block
+
+Rationale moved here from the cells' file headers, where a reviewer needs it. Figures are
+schematic figures from the runs named with them.
+
+### ota (cells/ota.spice)
+
+- Load pair: I2 and I3 share SPB (PB source above) and return their nfet halves to VSS: with both
+  rails of both pairs starved, the net current into X and OUT would be a constant and the OTA could
+  deliver no signal current. The load source's pfet halves add no gm (common mode on a shared
+  source), so it only has to hold X up; its nfet halves take what X asks.
+- Load pair nfet halves in the substrate (VSS): without forward bias they are weaker, which lifts X
+  (the mirror node, and the level OUT balances at) from 0.25 to about 0.3 V at tt (trip offset
+  -1.2 -> +0.5 mV).
+- Tails: at tt the composites are too weak to leave the tail devices 0.1 V of headroom: they sit
+  near the edge of saturation and share the setting of the current with the composites; at ff they
+  take over and cap it. 36 units (W=144, 360 nA when saturated) leave the input pair about 150 nA
+  at tt with SPA about 0.53 V, for gm(INM) about 3.4 uS; supply about 225 nA at tt against the
+  230 nA budget (W=160 gave 230 nA). The sink equals the source so that the pair's net current is
+  nil when both hold.
+- Well bias: each well is fed a small bias-derived current and settles where its forward junction
+  current (into the stack's source-side diffusions) equals that feed, about 0.25..0.35 V of forward
+  bias (more when cold, less when hot, which is the direction needed). A well tied to a 0.3 V line
+  through a hard resistor drew about 0.2 uA from it at 70 C (ff), which starved the sink and moved
+  the trip by 50 mV; a current feed cannot. The p-well feeds (pfet_01v8_lvt on PB, W=0.84 L=4,
+  0.105 of a PB unit, about 1 nA) settle a 0.5 pF well in about 0.2 ms; the six fed wells cost
+  6 nA in all.
+- Edge dummies: gate, drain and source on the array's source rail (off, no current); the load
+  pair's nfet array (in the substrate) has its own pair.
+- Well diodes: the junction lies between the p-well and the deep n-well (at VDD). The kit's level-3
+  diode models give ngspice 45 no operating point when neither terminal is ground (a p-well held
+  0.3 V below VDD drifts above VDD or never converges), so each junction is returned to VSS
+  instead: VDD and VSS are the same AC ground, and at tt the reverse bias is the same 0.3 V.
+
+### cinv (cells/cinv.spice)
+
+- Self-cascode stacks: the drain-side device is twice as strong as the source-side one, so the
+  source-side device takes about Ut ln 3 of Vds and the drain-side device screens the output from it
+  (higher output resistance with short channels).
+- pfets, L=0.15: pfet_01v8 at |Vgs| 0.3 V conducts only at minimum L (L=0.18 already lost half the
+  current and collapsed X in the OTA at tt). W=64: with SP about 0.53 V at tt (tail near its edge)
+  the composite carries about 30 nA per cinv; the pfet is the cheap side (0.15 um long).
+- Fingers: every device is two fingers of W/2 (nf=2); pfet fingers of 32 um sit in the kit's widest
+  pfet_01v8 bin (W >= 7 um), as one finger of 64 would. Diffusions (0.29 um strips between gates,
+  each strip's area and perimeter as for one finger): a device of nf=2 has its drain in the one
+  strip between its gates, ad = 0.29*W/2, pd = 2*(W/2 + 0.29), and its source in the two outer
+  strips, as = 0.29*W, ps = 4*(W/2 + 0.29). MP1a and MP1b are one diffusion of four gates
+  (PM Y PM Y PM): each takes its Y strip and one and a half PM strips (the middle one is shared).
+- nfets, L=0.35: nfet_01v8 current per um of W is nearly flat in L from 0.35 to 2 (reverse
+  short-channel effect), so the shortest L outside the halo's steep region gives the most current
+  per gate area: in the OTA at tt, L=0.35 gave gm 3.5 uS, L=0.5 3.4 uS, L=0.25 2.9 uS, and L=0.35
+  cuts the gate load on X and INM (the OTA's mirror pole and input capacitance) by 30 % against
+  0.5. W=80: about 30 nA per cinv at tt with 0.29 V of gate drive and about 0.3 V of well bias.
+
+### integrator (cells/integrator.spice)
+
+- T-switches: the LVT pfet on the boosted gate is on at gate 0 and off at 2*VDD; it turns on only
+  after the nfets are off and off before they turn on.
+- Switch devices: at the slow corner (ss, 0 C) with the gate at the booster's 0.99 V and the source
+  at VREF, an nfet_01v8 W=10 L=0.35 is near threshold (about 11.6 kOhm a device); an LVT one
+  carries about 7x the current (1.6 kOhm at 1.0 V) and moves far less with the gate level. Off
+  (gate VSS, source at VREF or CO) its leakage with 3 mV across is the same junction floor as the
+  nfet_01v8's (1.4 pA at fast, W=10). Single-device figures, schematic. L=0.35 for both: the LVT
+  nfet is stronger at L=0.35 than at 0.15 at ss 0 C, and the nfet_01v8's resistance per um is the
+  same at L=0.35, 0.5 and 1 um there and twice as high at L=0.15..0.25.
+- Cf: the integrating capacitance is the MIM plus the OTA's own IN-OUT capacitance (the Miller
+  overlap of the I4 inverters' drain-side devices: four 250 fF units gave 1.10..1.13 pF from the
+  ramp slopes at 1 and 10 nA, tt). The ramp ends at the OTA's trip at low OUT (about 9 mV above
+  VREF), and the dead time (about 1.75 us) pulls the 10 nA rate about 8 % below the 100 pA one;
+  0.74 pF of MIM puts the untrimmed rates at 100 pA and 10 nA about equally above and below
+  5.00 kHz/nA at the default code (0.82 pF gave -4.6 % at 100 pA and -11.5 % at 10 nA).
+  9.62 x 9.62 um: 2 fF/um2 x 9.62^2 = 185 fF each. Top plate (c0, the low-parasitic plate) on IN,
+  the charge node; the bottom plate's substrate load falls on CO, a driven node.
+- S_sh: R_sh <= 8 kOhm at slow (phi1 spans five time constants). W=10 L=0.35 LVT: 3.8 kOhm the
+  pair at the booster's 0.99 V (slow), against 23.2 kOhm as nfet_01v8 of the same size
+  (integrator bench, schematic, runs/switches.md). Its opening charge lands while S_fb holds IN.
+  Its T shunt holds MSH at VREF against nA-level leakage while open.
+- S_fb: IN-side device at the least W, L=0.35 (W=1 gave -1.56 fC at tt and moved 0.8 fC over
+  0.55..0.65 V; the charge scales with W): its channel is about 1.2 fF x overdrive, half of it to
+  IN; the OUT-side device W=4 keeps the series resistance near the IN-side device's alone.
+- S_ref: two W=8 L=0.35 LVT in series: 4.4 kOhm at the booster's 0.99 V (slow; 25.5 kOhm as
+  nfet_01v8). No shunt: its far end is VREF and what it leaks lands on CO, which the loop drives
+  while integrating.
+- S_int: at slow (0.55 V, ss, 0 C) both halves are weak in the middle of the range, and with bodies
+  at the rails each also carries up to 0.25 V of reverse body bias: W=8/16 gave 14 MOhm at CO
+  0.25 V. So both sit in wells tied to CO (the nfet in an isolated p-well over deep n-well, the
+  pfet in an n-well of its own): zero body bias, about 5x the current; W=24 (nfet) and W=48 (pfet)
+  at L=0.35 (the LVT pfet's shortest L; the LVT nfet is stronger at L=0.35 than at 0.15 at ss 0 C)
+  then give about 0.8 MOhm at the worst point. Its charge lands on CO and OUT, which the loop
+  rewrites. Its p-well diode is returned to VSS for the same reason as the OTA's (the kit's
+  level-3 diodes give no operating point with neither terminal at ground; same AC ground).
+
+### spikebuf (cells/spikebuf.spice)
+
+- The kit's flop has HVT pfets; at 0.6 V and 0 C (tt) it needs its clock high for 0.5..0.75 us to
+  toggle, longer than SPK (about 0.45 us), so Y is stretched. The timer (one PB unit into about
+  65 fF) gives 2.55 us at tt (spikebuf bench); it runs only while Y is high and is held empty
+  while Y is low. Its capacitor was planned as C*Vtrip/10 nA = 2 us.
+- Every node is driven by a static gate, so no node is held by a weak device (the leakage trap of
+  the one-shot's A node).
+- LVT nfets at L=0.35 (about 360 nA/um at the slow corner, against about 60 nA/um at L=0.15);
+  pfets at L=0.5 (idle leakage about 0.1 nA/um at tt against 1.4 nA/um at L=0.35).
+- Detector: DN falls as TC reaches the nfet's Vgs at 10 nA, a bias-derived level.
+
+### threshold (cells/threshold.spice)
+
+- One instance per leg or segment: each res_xhigh_po is a behavioural subcircuit, and an instance
+  per strip doubled every soma transient's run time (design review, L7).
+- Lengths: the kit's model is R = rs*(l - 0.0592)/w_e + 2*R_head, with w_e = 0.2712 um for
+  w = 0.35 and R_head = 112 Ohm at each end (0.04 % of a strip). For k units,
+  l = 0.0592 + 35.9408*k + 0.0304*(k - 1): the last term (2*R_head over rs/w_e, in um) puts the
+  k - 1 heads that one instance lacks against k strips into its body, so R(k) = k*R(36 um) at tt.
+  At the resistor corners rs moves +-15 % and R_head +-12.5 %: every R(k)/k moves by the same 2e-5
+  (computed from the model), so the ratios, and VTHR, hold to 1e-5 at every resistor corner.
+- Current from VREF: 29 nA at code 31 with the low resistor corner (-15 %) is within the 30 nA
+  budget. The kit's res_xhigh_po carries no temperature coefficient in ngspice; only the ratio
+  matters here.
+- Order of the lower leg keeps each switch's source low: the highest, T4's, sits at most 15 u of
+  string above VSS (73 mV), so every gate sees at least VDD - 73 mV of drive.
+- Switches: L = 2 is the best on/off ratio of L = 0.8..8 (at L = 0.8 the off current at ff 70 C
+  is 1.9x higher for 8 % less on-resistance); each is four fingers of W = 7. On-resistance at
+  ss 0 C, VDD 0.55 V: 3.7 kOhm with the source at VSS, 13 kOhm at 65 mV (T4's worst). Off: about
+  4 pA/um at ff 70 C, a conductance of about 4 nS across the segment, which matters only for the
+  16 u segment. Both move VTHR with supply and temperature; sized so that each stays at a quarter
+  of its drift share or less (simulated over all codes: 0.08 % of gain over 0.55..0.65 V at ss 0 C
+  against 0.33 %; 0.13 % over 0..70 C at ff against 1 %).
+- Hold capacitor: with the string's 3.4 MOhm Thevenin resistance a 1 fC kick moves VTHR 1 mV and
+  is gone (tau 3.4 us) long before the next crossing. Bottom plate is met3 (c1).
