@@ -1,18 +1,23 @@
+* ---------------------------------------------------------------------------------------------
+* booster.sp: booster block bench: levels, delays, supply current
+* ---------------------------------------------------------------------------------------------
 * booster block bench: boosted level, low level, delays and static supply current
 * IN from a bench source through 10 kOhm with 10 ns edges; G loaded by 10 fF (switch gates);
 * a second booster (own supply source, same value) carries the largest expected load, 20 fF.
 * IN: low to 1 us, a 0.55 us pulse (a phi2), low, then held high 5..15 us, then low to 25 us.
 * Static current: bst_idd_static_na in the resting state (IN low, 21..25 us); bst_idd_high_na while
 * held high (11..14.9 us; in use IN is high for at most 0.7 us a spike).
-vdd vdd 0 {vdd}
-vdd2 vdd2 0 {vdd}
+* ---- circuit -------------------------------------------------------------------------------------
+vdd  vdd  0   {vdd}
+vdd2 vdd2 0   {vdd}
 vin inp 0 pwl(0 0 1u 0 1.01u {vdd} 1.55u {vdd} 1.56u 0 5u 0 5.01u {vdd} 15u {vdd} 15.01u 0)
-rin inp in 10k
-rin2 inp in2 10k
-x1 in g vdd 0 booster
-cl g 0 10f
+rin  inp  in  10k
+rin2 inp  in2 10k
+x1 in  g  vdd  0 booster
+cl   g    0   10f
 x2 in2 g2 vdd2 0 booster
-cl2 g2 0 20f
+cl2  g2   0   20f
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(g) v(g2) v(in) v(vdd) i(vdd)

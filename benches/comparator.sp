@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------------------------
+* comparator.sp: comparator block bench: delay, offset and their moves
+* ---------------------------------------------------------------------------------------------
 * comparator block bench: delay and offset taken apart with two ramp slopes, their moves over
 * temperature and supply, and the supply current.
 * INN = 0.1 V (VTHR) and INP (CO) from bench sources through 10 kOhm each; OUT loads the one-shot's
@@ -12,17 +15,19 @@
 *   temperature); the moves are the offset's differences (0..70 C and 0.55..0.65 V).
 * Bias from the bias cell on its own supply source, so cmp_idd_na is the comparator alone, taken
 *   while INP sits 50 mV above INN (1..2 us).
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-ib ibias 0 {ibias}
-cib ibias 0 1p
+* ---- circuit -------------------------------------------------------------------------------------
+vdd  vdd   0   {vdd}
+vddb vddb  0   {vdd}
+ib   ibias 0   {ibias}
+cib  ibias 0   1p
 xb ibias pb nb vddb 0 bias
-vinn innp 0 0.1
-rinn innp inn 10k
+vinn innp  0   0.1
+rinn innp  inn 10k
 vinp inpp 0 pwl(0 0.15 2u 0.15 9u 0.08 10u 0.15 12u 0.15 16u 0.11 36u 0.09)
-rinp inpp inp 10k
+rinp inpp  inp 10k
 xc inp inn out pb vdd 0 comparator
-cout out 0 5f
+cout out   0   5f
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(vdd) i(vdd)

@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------------------------
+* neuron.sp: soma rates at 100 pA, 1 nA, 10 nA
+* ---------------------------------------------------------------------------------------------
 * neuron: the soma at the default trim code; rates at 100 pA, 1 nA and 10 nA (rows function_tt,
 * function) and the counter flop's misses (row counter). The SPIKE and Q waveforms go to files;
 * benches/neuron_post.py takes the rates from SPIKE's rising edges alone and counts, apart, the
@@ -5,9 +8,11 @@
 * Run lengths: 2 periods at 100 pA, 4 at 1 nA and 10 nA, from the first spike on (the first ramp,
 * from the operating point, is not a period; every period starts from a reset), with room for a
 * soma about 35 % slow (a 1 pF Cf tried this round ran 12..18 % low at tt), so that a slow
-* corner gives a figure, not a missing rate. Maximum step 0.2 us (0.05 us at 10 nA): the resets must be resolved
-* (fixture.spice).
+* corner gives a figure, not a missing rate.
+* Maximum step 0.2 us (0.05 us at 10 nA): the resets must be resolved (fixture.spice).
+* ---- circuit -------------------------------------------------------------------------------------
 .include benches/fixture.spice
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 alterparam isyn=1e-10
 reset

@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------------------------
+* ota.sp: OTA block bench: gm, capacitances, gain and trip
+* ---------------------------------------------------------------------------------------------
 * ota block bench: transconductance, input and output capacitance, tau2, gain over the output range,
 * trip, the static input move, their moves over temperature and supply, supply current, and the
 * input pair's well levels (drain-side BN1A/BP1A, source-side BN2A/BP2A).
@@ -9,27 +12,29 @@
 * OUT gives g_out and C_OUT (at 100 kHz), both at INM = the trip and OUT at each level of 0.05..0.32 V.
 * tau2 = (csyn + C_IN + Cf + C_OUT)/gm with Cf = 1 pF: the phi2 settling time constant.
 * INP is VREF through 10 kOhm; the bias cell is on its own supply so ota_idd_na is the OTA alone.
+* ---- circuit -------------------------------------------------------------------------------------
 .include cells/ota.spice
 .param vsup = {vdd}
-vddb vddb 0 {vsup}
-vdd1 vdd1 0 {vsup}
-vdd2 vdd2 0 {vsup}
-ib ibias 0 {ibias}
-cib ibias 0 1p
+vddb vddb  0   {vsup}
+vdd1 vdd1  0   {vsup}
+vdd2 vdd2  0   {vsup}
+ib   ibias 0   {ibias}
+cib  ibias 0   1p
 xb ibias pb nb vddb 0 bias
-vrs vrs 0 {vref}
-rref vrs inp 10k
-xo inp inm out pb nb vdd1 0 ota
-lfb out n1 1e9
-vsh inm n1 0
-vin2 in2 0 {vref} ac 0
+vrs  vrs   0   {vref}
+rref vrs   inp 10k
+xo  inp inm out  pb nb vdd1 0 ota
+lfb  out   n1  1e9
+vsh  inm   n1  0
+vin2  in2  0 {vref} ac 0
 vout2 out2 0 {vref} ac 0
 xo2 inp in2 out2 pb nb vdd2 0 ota
 * the synapse capacitance, as a voltage read by the control block
-vcs ncs 0 {csyn}
+vcs  ncs   0   {csyn}
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
-* ---- trip and static move at the corner's own temperature and supply
+* ---- trip and static move at the corner's own temperature and supply -----------------------------
 op
 let trip0 = v(inm) - v(inp)
 let vt = v(inm)
@@ -60,7 +65,7 @@ op
 let mv0 = (v(inm) - v(inp)) - $tripv
 set mvv = "$&mv0"
 alter vsh dc = 0
-* ---- gm, C_IN at OUT = VREF
+* ---- gm, C_IN at OUT = VREF ----------------------------------------------------------------------
 alter vin2 dc = $vtv
 set a0min = 1000
 set a0hi = 1000
@@ -97,7 +102,7 @@ foreach lv 0.3 0.05 0.1 0.15 0.2 0.25 0.32
     end
   end
 end
-* ---- the trip and the static move at 0.55 and 0.65 V, then at 0 and 70 C (corner's supply)
+* ---- the trip and the static move at 0.55 and 0.65 V, then at 0 and 70 C (corner's supply) -------
 foreach vs 0.55 0.65
   alter vdd1 dc = $vs
   alter vddb dc = $vs

@@ -1,7 +1,12 @@
+* ---------------------------------------------------------------------------------------------
+* power.sp: soma power at 1 nA over whole periods
+* ---------------------------------------------------------------------------------------------
 * power: the soma at tt with 1 nA; power_nw = mean(VDD*I_VDD + VREF*I_VREF) over whole
 * spike periods (row power). The bias reference current is drawn from VDD through the bias diode.
 * benches/power_post.py integrates over whole periods between spikes.
+* ---- circuit -------------------------------------------------------------------------------------
 .include benches/fixture.spice
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 alterparam isyn=1e-9
 reset

@@ -1,19 +1,24 @@
+* ---------------------------------------------------------------------------------------------
+* spikebuf.sp: spikebuf block bench: edges and stretched width
+* ---------------------------------------------------------------------------------------------
 * spikebuf block bench: edges into the counter flop's clock, and the stretched pulse's width
 * A from a bench source through 10 kOhm with 10 ns edges, high 0.75 us (SPK's length at slow);
 * Y loads a sky130_fd_sc_hd__dfxtp_1 clock (wired as a toggle flop, as in the soma benches) plus
 * 20 fF. PB from the bias cell on its own supply source, so sb_idd_na is the buffer's own current.
 * sb_width_us: Y high at VDD/2 (the timer's stretch, row sb_width).
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-ib ibias 0 {ibias}
-cib ibias 0 1p
+* ---- circuit -------------------------------------------------------------------------------------
+vdd  vdd   0 {vdd}
+vddb vddb  0 {vdd}
+ib   ibias 0 {ibias}
+cib  ibias 0 1p
 xbias ibias pb nb vddb 0 bias
 va ap 0 pwl(0 0 1u 0 1.01u {vdd} 1.76u {vdd} 1.77u 0)
-ra ap a 10k
-xb a y pb vdd 0 spikebuf
-cy y 0 20f
+ra   ap    a 10k
+xb    a     y  pb vdd  0 spikebuf
+cy   y     0 20f
 xff y d 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 xffi q 0 0 vdd vdd d sky130_fd_sc_hd__inv_1
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(y) v(vdd) v(q) i(vdd)

@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------------------------
+* stability.sp: phase margin of the OTA loops (row stability)
+* ---------------------------------------------------------------------------------------------
 * stability: least phase margin of the OTA loop (row stability): phi2 unity feedback through S_fb
 * with CO held at VREF, and the integrating loop through S_int and Cf, with OUT at 0.3 V and at
 * 0.05 V (the low end of the trim range). The loop is broken at the OTA's inverting input, a gate:
@@ -12,31 +15,33 @@
 * In the integrating loop no switch closes IN at DC: a 1 GOhm bench resistor from OUT to IN gives
 * the DC path (its pole, about 160 Hz with Cf, lies far below the crossover), and a bench current
 * into IN sets OUT = trip - I*1 GOhm (0 for OUT near 0.3 V, 0.25 nA for OUT near 0.05 V).
+* ---- circuit -------------------------------------------------------------------------------------
 .include cells/ota.spice
 .include cells/integrator.spice
 .param gsh=0 gfb=0 gref=0 gint=0 ibench=0 rdc=1e15 av=1 ai=0
-Vdd vdd 0 {vdd}
-Vref vref_s 0 {vref}
-Rvref vref_s vref 10k
-Ibias ibias 0 {ibias}
-Cibias ibias 0 1p
-Xbias ibias pb nb vdd 0 bias
+Vdd    vdd    0    {vdd}
+Vref   vref_s 0    {vref}
+Rvref  vref_s vref 10k
+Ibias  ibias  0    {ibias}
+Cibias ibias  0    1p
+Xbias ibias pb  nb vdd 0  bias
 * switch gates held at their levels for the loop being measured (boosted gates at 2*VDD)
-Vgsh gsh 0 {gsh*2*vdd}
-Vgfb gfb 0 {gfb*2*vdd}
-Vgref gref 0 {gref*2*vdd}
-Vint int 0 {gint*vdd}
+Vgsh   gsh    0    {gsh*2*vdd}
+Vgfb   gfb    0    {gfb*2*vdd}
+Vgref  gref   0    {gref*2*vdd}
+Vint   int    0    {gint*vdd}
 Vintb intb 0 {(1-gint)*vdd}
 Xota vref inm out pb nb vdd 0 ota
 Xnet in out co vref gsh gfb gref int intb vdd 0 intnet
-Vbrk inm in dc 0 ac {av}
-Ibrk 0 inm dc 0 ac {ai}
-Csyn in 0 {csyn}
-Ibench 0 in {ibench}
-Rdc out in {rdc}
+Vbrk  inm   in  dc 0   ac {av}
+Ibrk  0     inm dc 0   ac {ai}
+Csyn   in     0    {csyn}
+Ibench 0      in   {ibench}
+Rdc    out    in   {rdc}
 * the comparator on CO, with VTHR at its default level, is CO's load
-Vthr vthr 0 0.1
+Vthr   vthr   0    0.1
 Xcmp co vthr fire pb vdd 0 comparator
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 * loop 1: phi2, S_fb and S_ref closed, OUT at the trip
 alterparam gfb=1

@@ -1,26 +1,31 @@
+* ---------------------------------------------------------------------------------------------
+* threshold.sp: threshold block bench: VTHR at every trim code
+* ---------------------------------------------------------------------------------------------
 * threshold block bench: VTHR at every trim code, DC (one operating point a code)
 * VREF = {vref} through 10 kOhm as in the soma's benches; T pins from sources through 10 kOhm,
 * high = {vdd}. Prints vthr_c00 .. vthr_c31 (V), thr_iref_na (largest current drawn from VREF over
 * the codes, nA), thr_step_min_mv and thr_step_max_mv (VTHR(c) - VTHR(c+1), mV; a negative
 * minimum means a non-monotonic step). The trim reads VTHR(code) from this same DC run at its corner.
-VDD vdd 0 {vdd}
-VREFS vrefs 0 {vref}
-RREF vrefs VREF 10k
-VT0 t0s 0 0
-VT1 t1s 0 0
-VT2 t2s 0 0
-VT3 t3s 0 0
-VT4 t4s 0 0
-RT0 t0s T0 10k
-RT1 t1s T1 10k
-RT2 t2s T2 10k
-RT3 t3s T3 10k
-RT4 t4s T4 10k
+* ---- circuit -------------------------------------------------------------------------------------
+VDD   vdd   0    {vdd}
+VREFS vrefs 0    {vref}
+RREF  vrefs VREF 10k
+VT0   t0s   0    0
+VT1   t1s   0    0
+VT2   t2s   0    0
+VT3   t3s   0    0
+VT4   t4s   0    0
+RT0   t0s   T0   10k
+RT1   t1s   T1   10k
+RT2   t2s   T2   10k
+RT3   t3s   T3   10k
+RT4   t4s   T4   10k
 Xthr VREF VTHR T0 T1 T2 T3 T4 0 threshold
 * The kit's res_xhigh_po turns negative above about 250 V across a strip (its voltage-coefficient term),
 * and a plain Newton start can land on that false solution (seen: VTHR = 3 kV at ss 0 C, 0.55 V, code 24).
 * noopiter starts every operating point with gmin stepping, which keeps the nodes near their rails.
 .options noopiter
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
 * each op makes a plot of its own; the tables live in the const plot, which every plot sees
