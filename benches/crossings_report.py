@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ---------------------------------------------------------------------------------------------
+# crossings_report.py: record of the block benches at the crossings
+# ---------------------------------------------------------------------------------------------
 """Record of the block benches at the corners' crossings (make crossings).
 
 Reads the figures that `signoff sim runs/crossings.toml BENCH --corner C1,C2,C3,C4` printed

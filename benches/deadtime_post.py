@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# deadtime_post.py: post script of the dead-time bench
+# ---------------------------------------------------------------------------------------------
 """Post script of benches/deadtime.sp: T0 = (10/f(10 nA) - 1/f(1 nA))/9 from three periods each,
 rates from SPIKE's rising edges."""
 import os

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# linearity.py: command bench: INL after the trim
+# ---------------------------------------------------------------------------------------------
 """linearity: trim, then rates at 100 pA, 300 pA, 1 nA, 3 nA, 10 nA at the trimmed code (row inl).
 
 INL is the largest residual from a least-squares line with intercept, as % of the 10 nA rate. The

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# lowend.py: command bench: the 100 pA error when hot
+# ---------------------------------------------------------------------------------------------
 """lowend: trim at 27 C and 0.6 V, then the rate at 100 pA at the row's temperature (70 C) and
 the corner's supply (rows lowend_hot, lowend_hot_fast); err_pct = |f(100 pA)/(g_trim*100 pA) - 1|."""
 from somarun import Corner, default_code

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# mismatch_report.py: report of the mismatch samples' trimmed gain
+# ---------------------------------------------------------------------------------------------
 """Report of `make mismatch`: the trimmed gain of each fixed-seed mismatch sample at tt.
 
 Reads the folder of `signoff sim signoff/soma.toml trim --corner tt --samples N` (each sample's

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# neuron_post.py: post script of the neuron bench
+# ---------------------------------------------------------------------------------------------
 """Post script of benches/neuron.sp: rates at 100 pA, 1 nA, 10 nA, the untrimmed rate error, and
 the counter flop's misses.
 

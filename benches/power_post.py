@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# power_post.py: post script of the power bench
+# ---------------------------------------------------------------------------------------------
 """Post script of benches/power.sp: mean supply plus reference power over whole spike periods."""
 import os
 import sys

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# rate_post.py: post script of the rate bench
+# ---------------------------------------------------------------------------------------------
 """Post script of benches/rate.sp: the spike rate at 1 nA over four periods from the first spike
 on, from SPIKE's rising edges."""
 import os

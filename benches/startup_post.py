@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# startup_post.py: post script of the start-up bench
+# ---------------------------------------------------------------------------------------------
 """Post script of benches/startup.sp: time from the supply ramp to periods within 1% of an
 op-started run, from SPIKE's rising edges."""
 import os

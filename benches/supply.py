@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# supply.py: command bench: trimmed gain over supply
+# ---------------------------------------------------------------------------------------------
 """supply: trim at 0.6 V (and 27 C), then g_trim at 0.55, 0.6 and 0.65 V at that code and the
 corner's temperature (row supply); drift_pct = (max - min)/g(0.6 V).
 

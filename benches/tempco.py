@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# tempco.py: command bench: trimmed gain over temperature
+# ---------------------------------------------------------------------------------------------
 """tempco: trim at 27 C and 0.6 V, then g_trim at 0 and 70 C at that code (row tempco);
 drift_pct = (max - min)/g(27 C), g(27 C) being the trim's own gain at that code.
 

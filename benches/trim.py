@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# trim.py: command bench: the production trim
+# ---------------------------------------------------------------------------------------------
 """trim: the production trim at 27 C and 0.6 V (rows gain, gain_mismatch, trim_mim).
 
 Rates over eight periods at 1 nA and 8 nA at the default code give the untrimmed gain; the

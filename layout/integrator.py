@@ -1,22 +1,30 @@
-# integrator.py: the drawn integrator core (ota + intnet, cells/integrator.spice) in klayout.db.
-# Run: $PYTHON_EXE layout/integrator.py [out.gds [out.png]]  (or `make layout`).
-# Devices are drawn as plain shapes on the kit's layers (the kit's KLayout PCells do not load here).
-# Floor plan, top to bottom: the tails (PB sources) in a VDD n-well; the OTA's pfet halves, in each
-# column MP2 (source side) in its BP2 n-well beside MP1 (drain side) in its BP1 n-well for the input
-# pair (fed wells, A), both in one VDD n-well for the load pair (B); a channel of horizontal met2
-# tracks; the input pair's nfets, in each column MN1 in a BN1A p-well beside MN2a, MN2b in a BN2A
-# p-well, over a deep n-well with its VDD ring, the load pair's nfets in the substrate beside them;
-# the NB sink; S_int's transmission gate. Every cinv device is two fingers (pfets 32 um, nfets 40 um,
-# poly vertical). The eight cinv halves stand in columns I1a I4a I4b I1b | I2a I3a I3b I2b (ABBA for
-# each pair). The wells' current feeds (XFN*, XFP*) sit beside their taps at the array ends. Cf (2x2 MIM) sits above the channel on the right,
-# the switch row below it. The schematic's shorted edge dummies (XDM* of the OTA) are not drawn.
-# Wires: met1 inside devices, met2 horizontal (tracks, channel), met3 vertical (column lines);
-# PB (met4) and NB (met3) come down spines at the left edge and reach the far end in met4.
+# ---------------------------------------------------------------------------------------------
+# integrator.py: GDS of the drawn integrator core
+# ---------------------------------------------------------------------------------------------
+"""The drawn integrator core (ota + intnet, cells/integrator.spice) in klayout.db.
+
+Run: $PYTHON_EXE layout/integrator.py [out.gds [out.png]]  (or `make layout`).
+Devices are drawn as plain shapes on the kit's layers (the kit's KLayout PCells do not load here).
+Floor plan, top to bottom: the tails (PB sources) in a VDD n-well; the OTA's pfet halves, in each
+column MP2 (source side) in its BP2 n-well beside MP1 (drain side) in its BP1 n-well for the input
+pair (fed wells, A), both in one VDD n-well for the load pair (B); a channel of horizontal met2
+tracks; the input pair's nfets, in each column MN1 in a BN1A p-well beside MN2a, MN2b in a BN2A
+p-well, over a deep n-well with its VDD ring, the load pair's nfets in the substrate beside them;
+the NB sink; S_int's transmission gate. Every cinv device is two fingers (pfets 32 um, nfets 40 um,
+poly vertical). The eight cinv halves stand in columns I1a I4a I4b I1b | I2a I3a I3b I2b (ABBA for
+each pair). The wells' current feeds (XFN*, XFP*) sit beside their taps at the array ends.
+Cf (2x2 MIM) sits above the channel on the right, the switch row below it. The schematic's shorted
+edge dummies (XDM* of the OTA) are not drawn.
+Wires: met1 inside devices, met2 horizontal (tracks, channel), met3 vertical (column lines);
+PB (met4) and NB (met3) come down spines at the left edge and reach the far end in met4.
+"""
 import sys
 import klayout.db as db
 
-LY = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
-          li=(67, 20), mcon=(67, 44), m1=(68, 20), via=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
+LY = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66,
+44),
+          li=(67, 20), mcon=(67, 44), m1=(68, 20), via=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70,
+20),
           via3=(70, 44), m4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20),
           lvtn=(125, 44))
 LABEL = dict(m1=(68, 5), m2=(69, 5), m3=(70, 5), m4=(71, 5))
@@ -168,7 +176,7 @@ def cy(b):
     return (b[1] + b[3]) / 2
 
 
-# ---------------------------------------------------------------- OTA: eight cinv halves in columns
+# ---- OTA: eight cinv halves in columns -----------------------------------------------------------
 # Every cinv device is drawn as two fingers (MP1a and MP1b as one diffusion of four), poly vertical:
 # pfet fingers 32 um (the kit's widest pfet_01v8 bin, as the schematic's W=64), nfet fingers 40 um.
 # In each column the two stack devices of a side stand next to each other in their own wells:
@@ -267,7 +275,8 @@ def feeder(x0, ytie, top_tie, p, bias, tie_x, rail_x):
     return gy
 
 
-# ---- VDD n-well with the tails (XMSA: input pair source, 4 x 36 = 144; XMSB: load pair source, 24)
+# ---- VDD n-well with the tails -------------------------------------------------------------------
+# XMSA: input pair source, 4 x 36 = 144; XMSB: load pair source, 24
 box("nwell", XL + 2.0, NW_VDD[0], XE + .5, NW_VDD[1])
 tap(XL + 2.5, Y_VDD - 1.0, XE, Y_VDD - .55, True)
 for x in row(400, 1.0, XE - XL - 3.0, XL + 2.6):
@@ -283,8 +292,9 @@ for name, x0, w, nf in (("XMSA", XC[0] + 2.5, 36, 4), ("XMSB", XC[4] + 2.5, 24, 
 Y_PBS = cy(tails["XMSA"]["G"])
 label("m4", "PB", X_PB, Y_PBS)
 
-# ---- pfet n-wells: input pair (columns 0-3) BP2A around each MP2 and BP1A around each MP1, fed
-# wells; load pair (columns 4-7) one n-well on VDD. Taps: BP2 in the top row, BP1 in the bottom row;
+# ---- pfet n-wells --------------------------------------------------------------------------------
+# input pair (columns 0-3) BP2A around each MP2 and BP1A around each MP1, fed wells; load pair
+# (columns 4-7) one n-well on VDD. Taps: BP2 in the top row, BP1 in the bottom row;
 # each row's tap pieces joined by a met2 line
 box("nwell", XBL, NW_PF[0], XE + .5, NW_PF[1])
 tap(XBL + .3, Y_PBTAP - .225, XE, Y_PBTAP + .225, True)
@@ -334,7 +344,8 @@ for y, top_tie in ((Y_PBTAP, True), (Y_BP1TAP, False)):
 vbar("m3", XE + 1.0, Y_BP1TAP, Y_VDD - .775)
 v2(XE + 1.0, Y_VDD - .775)
 
-# ---- channel: horizontal met2 tracks (VREF IN X OUT through the OTA; CO MSH MFB MRF on the right)
+# ---- channel: horizontal met2 tracks -------------------------------------------------------------
+# VREF IN X OUT through the OTA; CO MSH MFB MRF on the right
 X_SW = XE + 24.0                        # start of the switch region
 X_I1 = XC[4] + 57.5 + 2.7 + 24.0          # S_int's nfet (its diffusion's right end): CO and OUT reach its lines
 TR_X = dict(VREF=(XC[0] + .5, X_SW + 16.0), IN=(XC[1] + .5, X_SW + 8.0), X=(XC[0] + 2.2, XE),
@@ -345,7 +356,8 @@ for n in TRACKS:
     hbar("m2", TR_X[n][0], TR_X[n][1], Y_TR[n], .34)
     label("m2", n, TR_X[n][1] - .5, Y_TR[n]) if n in ("VREF", "IN", "OUT", "CO") else None
 
-# ---- deep n-well of the input pair, its VDD ring and the p-wells (BN1A | BN2A in each column)
+# ---- deep n-well of the input pair, its VDD ring and the p-wells ---------------------------------
+# BN1A | BN2A in each column
 box("dnwell", DNW_X[0], DNW_BOT, DNW_X[1], DNW_TOP)
 box("nwell", DNW_X[0] - .5, DNW_TOP - 1.5, DNW_X[1] + .5, DNW_TOP + .5)
 box("nwell", DNW_X[0] - .5, DNW_BOT - .5, DNW_X[1] + .5, DNW_BOT + 1.5)
@@ -398,7 +410,8 @@ for c, inst in enumerate(ORDER):
     vbar("m3", gx(LN["SN"]), TN[0], Y_SNA if c < 4 else Y_VSS)
     v2(gx(LN["SN"]), Y_SNA if c < 4 else Y_VSS)
 
-# ---- NB sink (XMKA, 4 x 36 = 144) under the deep n-well, on its side
+# ---- NB sink -------------------------------------------------------------------------------------
+# XMKA, 4 x 36 = 144, under the deep n-well, on its side
 mk = mos(XC[0] + 2.8, Y_SINK, 36, 2, 4, False, lvt=True, inner="D", side=True)
 hbar("m2", XC[0], max(XC[3] + P, cx(mk["D"]) + .2), Y_SNA)          # SNA
 vbar("m2", cx(mk["D"]), mk["D"][3], Y_SNA)                          # drain to SNA
@@ -416,11 +429,12 @@ for x in row(400, 1.0, X_SW + 26.0 - XL - 3.0, XL + 2.6):
     box("m1", x - .13, Y_VSS, x + .13, Y_VSSTAP)
     v1(x, Y_VSS)
 label("m2", "VSS", XL + 3.0, Y_VSS)
-# ================================================================ intnet: Cf, switches, S_int
+# ---- intnet: Cf, switches, S_int -----------------------------------------------------------------
 X_VDDR = XE + 17.5                      # VDD line (met3) down the right side of the OTA
 v2(X_VDDR, Y_VDD - .775)
 
-# ---- Cf: four cap_mim_m3_1 units of 9.62 um in 2x2, bottom plates (met3) on CO, tops (met4) on IN
+# ---- Cf: four cap_mim_m3_1 units -----------------------------------------------------------------
+# 9.62 um in 2x2, bottom plates (met3) on CO, tops (met4) on IN
 U, UP = 9.62, 10.82
 X_CAP, Y_CAP = X_SW, Y_TR["VREF"] + 2.0
 box("m3", X_CAP - .3, Y_CAP - .3, X_CAP + UP + U + .3, Y_CAP + UP + U + .3)
@@ -442,8 +456,9 @@ v3(X_CAP - 2.0, Y_CAP + U / 2)                                     # top plates 
 vbar("m3", X_CAP - 2.0, Y_CAP + U / 2, Y_TR["IN"])
 v2(X_CAP - 2.0, Y_TR["IN"])
 
-# ---- switch row under the channel: nfets in the substrate, the T-switches' pfet shunts in a VDD
-# n-well at its left; each strip goes up to its net's track, each gate down to its gate track
+# ---- switch row under the channel ----------------------------------------------------------------
+# nfets in the substrate, the T-switches' pfet shunts in a VDD n-well at its left; each strip goes
+# up to its net's track, each gate down to its gate track
 Y_ST = Y_TR["MRF"] - 1.0                # top of the switch row's diffusion
 Y_G = dict(GSH=Y_ST - 11.4, GFB=Y_ST - 12.2, GREF=Y_ST - 13.0)
 Y_SWTAP = Y_ST - 14.2
@@ -480,8 +495,9 @@ hbar("m1", X_VDDR, cx(st), cy(st), .3)
 v12(X_VDDR, cy(st))
 hbar("m2", XE + 19.5, X_SW, Y_TR["VREF"], .34)                    # VREF for the pfet shunts
 
-# ---- S_int: pfet LVT (W=48) in an n-well on CO, nfet LVT (W=24) in a p-well on CO over a deep
-# n-well with its VDD ring; both on their sides under the load pair; INT, INTB on their gate bars
+# ---- S_int ---------------------------------------------------------------------------------------
+# pfet LVT (W=48) in an n-well on CO, nfet LVT (W=24) in a p-well on CO over a deep n-well with
+# its VDD ring; both on their sides under the load pair; INT, INTB on their gate bars
 Y_I2 = Y_NBTAP - 2.9
 i2 = mos(XC[4] + 2.0, Y_I2, 48, .35, 1, True, lvt=True, inner="D", side=True)   # D=CO, S=OUT
 box("nwell", XC[4] + 1.0, Y_I2 - .5, XC[4] + 2.0 + 50.5, Y_I2 + 2.23)

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# __init__.py: the sopifn measurement package
+# ---------------------------------------------------------------------------------------------
 """sopifn measurement code: ngspice output, spike rates, linearity, dead time and the trim search.
 
 Modules:

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# bench.py: spike edges, counter misses and power from waveforms
+# ---------------------------------------------------------------------------------------------
 """Reading the soma's bench waveforms: spike edges, the counter flop's misses, whole-period averages.
 
 Used by the post scripts of the neuron decks and by the command benches. The waveform files

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# errors.py: the measurement error
+# ---------------------------------------------------------------------------------------------
 """The one error every measurement raises: a figure that cannot be trusted is never a number."""
 
 

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# rates.py: spike rates and the figures built from them
+# ---------------------------------------------------------------------------------------------
 """Spike rates and the figures built from them (rate error, INL, dead time, trimmed gain, drift).
 
 Units: currents in A, rates in Hz, times in s; percentages as numbers of percent.

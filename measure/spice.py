@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# spice.py: reading ngspice wrdata files and logs
+# ---------------------------------------------------------------------------------------------
 """Reading ngspice output: wrdata waveform files and 'name = number' figures in a log."""
 import math
 import os

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# trim.py: the production trim search
+# ---------------------------------------------------------------------------------------------
 """The production trim: which threshold code brings the gain to its target, predicted and verified.
 
 Gain ~ 1/dV with dV = VREF - VTHR(code). From the gain g at the default code the search predicts

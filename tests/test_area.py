@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_area.py: tests of measure/area.py
+# ---------------------------------------------------------------------------------------------
 """Tests of measure/area.py: footprints and the soma's area estimate (tests/cases/area_cells.spice)."""
 import os
 

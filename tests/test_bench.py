@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_bench.py: tests of measure/bench.py
+# ---------------------------------------------------------------------------------------------
 """Tests of measure/bench.py: spike edges, the counter flop's misses, whole-period power, start-up."""
 import os
 

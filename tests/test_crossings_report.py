@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_crossings_report.py: tests of benches/crossings_report.py
+# ---------------------------------------------------------------------------------------------
 """Tests of benches/crossings_report.py (make crossings): rows judged by the crossing's process, a
 voided run, a figure that was not printed and a bench that did not run all count as broken."""
 import os

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_datasheet_table.py: tests of benches/datasheet_table.py
+# ---------------------------------------------------------------------------------------------
 """Tests of benches/datasheet_table.py on made-up rows (tests/cases/ds_*)."""
 import os
 import sys

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_measure.py: tests of measure/rates.py
+# ---------------------------------------------------------------------------------------------
 """Tests of measure/rates.py: edges, rates and the figures of the locked rows, with known answers.
 
 Synthetic soma law: f = I/(Q + I*T0) (Q = Cf*dV, T0 the dead time). The cases of the design
@@ -19,7 +22,7 @@ def soma(i, q, t0):
     return i / (q + i * t0)
 
 
-# ---------------------------------------------------------------- edges and rates
+# ---- edges and rates -----------------------------------------------------------------------------
 
 def triangle(dt=0.3, periods=5):
     """Triangle wave of period 2: rises 0 -> 1 over [0, 1], falls over [1, 2]. Samples at dt."""
@@ -91,7 +94,7 @@ def test_rate_err_pct_missing_rate_fails():
         rate_err_pct({})
 
 
-# ---------------------------------------------------------------- INL (R5)
+# ---- INL (R5) ------------------------------------------------------------------------------------
 
 def inl_by_hand(x, y):
     """Least squares with intercept from the normal equations, written out."""
@@ -153,7 +156,7 @@ def test_inl_needs_rates():
         inl_pct([1, 2], [1.0, 2.0])
 
 
-# ---------------------------------------------------------------- dead time (R7)
+# ---- dead time (R7) ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("t0", [0.5e-6, 1.0e-6, 1.4e-6])
 def test_r7_dead_time_from_rates_is_exact(t0):
@@ -172,7 +175,7 @@ def test_r7_missing_rate_raises(f1, f10):
         dead_time_s(f1, f10)
 
 
-# ---------------------------------------------------------------- trimmed gain and low end (R3)
+# ---- trimmed gain and low end (R3) ---------------------------------------------------------------
 
 def test_g_trim_and_units():
     f1, f8 = 5e12 * 1 * NA + 200.0, 5e12 * 8 * NA + 200.0
@@ -215,7 +218,7 @@ def test_lowend_sign_is_absolute_and_rate_needed():
         lowend_err_pct(500.0, 0.0)
 
 
-# ---------------------------------------------------------------- drift
+# ---- drift ---------------------------------------------------------------------------------------
 
 def test_drift_pct_known_answers_in_both_orders():
     vals = {0: 4.9, 27: 5.0, 70: 5.1}

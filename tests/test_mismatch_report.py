@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_mismatch_report.py: tests of benches/mismatch_report.py
+# ---------------------------------------------------------------------------------------------
 """Tests of benches/mismatch_report.py (make mismatch): each sample's figures, the spread, and every
 failure (a garbled or missing figure, a missing sample, signoff's exit status) in the report."""
 import os

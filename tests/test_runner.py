@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_runner.py: tests of benches/somarun.py's side-by-side runner
+# ---------------------------------------------------------------------------------------------
 """Tests of benches/somarun.py's side-by-side runner: at most two runs at once, logs in the order
 given, and a failed run (non-zero exit or an error line) stops the bench. Uses short Python
 commands in place of ngspice."""

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_shared_trim.py: tests of benches/somarun.py's shared trim
+# ---------------------------------------------------------------------------------------------
 """Tests of benches/somarun.py's shared trim: the key follows what the trim's result depends on
 (netlist, MIM factor, seed) and not the lines it overrides (.temp, .param vdd, the title line);
 waiters on one key get the one computed result; a result file that is garbled, incomplete or for

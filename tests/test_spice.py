@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_spice.py: tests of measure/spice.py
+# ---------------------------------------------------------------------------------------------
 """Tests of measure/spice.py: ngspice wrdata files and figures in logs; bad output must fail loudly."""
 import os
 

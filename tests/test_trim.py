@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_trim.py: tests of measure/trim.py
+# ---------------------------------------------------------------------------------------------
 """Tests of measure/trim.py (design review R6, L5, L7): the predict-and-verify trim on a nonlinear
 divider law.
 
@@ -80,7 +83,7 @@ def table_law(values):
     return f
 
 
-# ---------------------------------------------------------------- predict and verify
+# ---- predict and verify --------------------------------------------------------------------------
 
 def test_known_answer_in_two_measurements():
     # 1/dV law, raw error +15 %: dV needed = 0.198718 V * 1.15 = 0.228526 V; code 27 (R_lo 11.75 u,
@@ -197,7 +200,7 @@ def test_end_code_within_half_a_step_is_a_trim_not_an_error():
     assert abs(g - TARGET) < half_step(g, VREF - vthr[0], VREF - vthr[1])
 
 
-# ---------------------------------------------------------------- missing or garbled input fails
+# ---- missing or garbled input fails --------------------------------------------------------------
 
 def test_failing_simulation_is_a_measure_error():
     vthr = divider()
