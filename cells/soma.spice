@@ -8,12 +8,10 @@
 .subckt soma IN VREF IBIAS T0 T1 T2 T3 T4 SPIKE VDD VSS
 Xbias IBIAS PB NB VDD VSS bias
 Xint IN OUT CO VREF GSH GFB GREF INT INTB PB NB VDD VSS integrator
-* S_sh's booster turns off slowly (MPD at W=0.42, MN6 at W=0.42 L=4, INN's pull-up MP0 at W=0.42 L=0.5):
-* a slower gate fall lets S_ref take back, through S_sh, more of the charge that S_int and S_sh put
-* on IN before S_sh cuts off; what IN keeps follows VDD through the boosted level. MN6's long L slows
-* the last part of the fall, down through S_sh's cut-off (runs/drift.md, round 2: supply drift at tt
-* 1.584 -> 0.926 %, schematic)
-Xbsh SH GSH VDD VSS booster wpd=0.42 wn6=0.42 ln6=4 wp0=0.42 lp0=0.5
+* S_sh's booster turns off at a bias-set slope (boostsh: B falls at a mirrored 200 nA), so
+* S_sh's cut-off and the charge it leaves on IN follow neither VDD nor the corner, and S_sh is
+* open well before FB falls at every corner (runs/supply_slow.md, attempt 2)
+Xbsh SH GSH PB VDD VSS boostsh
 Xbfb FB GFB VDD VSS booster
 Xbref REF GREF VDD VSS booster
 Xthr VREF VTHR T0 T1 T2 T3 T4 VSS threshold

@@ -38,6 +38,7 @@ written without unit suffixes.
 | ota | INP INM OUT PB NB VDD VSS |
 | integrator | IN OUT CO VREF GSH GFB GREF INT INTB PB NB VDD VSS |
 | booster | IN G VDD VSS |
+| boostsh | IN G PB VDD VSS (S_sh's booster: the booster with a bias-limited turn-off) |
 | comparator | INP INN OUT PB VDD VSS (OUT high while INP < INN) |
 | oneshot | FIRE SH FB REF INT INTB SPK VREF PB NB VDD VSS |
 | threshold | VREF VTHR T0 T1 T2 T3 T4 VSS (T4 is the MSB; a high bit shorts its segment) |
