@@ -7,6 +7,9 @@
 * IN: low to 1 us, a 0.55 us pulse (a phi2), low, then held high 5..15 us, then low to 25 us.
 * Static current: bst_idd_static_na in the resting state (IN low, 21..25 us); bst_idd_high_na while
 * held high (11..14.9 us; in use IN is high for at most 0.7 us a spike).
+* S_sh's booster (boostsh, third instance, own supply source, 10 fF): its sink's gate NS comes from
+* the bias cell (on a supply source of its own), as in the soma; bsh_* figures as bst_*, and
+* bsh_cut_ns / bsh_off_ns: IN falling to G at 0.75 V (S_sh's cut-off) and at 0.1 V.
 * ---- circuit -------------------------------------------------------------------------------------
 vdd  vdd  0   {vdd}
 vdd2 vdd2 0   {vdd}
@@ -17,10 +20,18 @@ x1 in  g  vdd  0 booster
 cl   g    0   10f
 x2 in2 g2 vdd2 0 booster
 cl2  g2   0   20f
+vdd3 vdd3 0   {vdd}
+vddb vddb 0   {vdd}
+ib   ibias 0  {ibias}
+cib  ibias 0  1p
+xb ibias pb nb ns vddb 0 bias
+rin3 inp  in3 10k
+x3 in3 g3 ns vdd3 0 boostsh
+cl3  g3   0   10f
 * ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(g) v(g2) v(in) v(vdd) i(vdd)
+save v(g) v(g2) v(g3) v(in) v(in3) v(vdd) i(vdd) i(vdd3)
 tran 1n 25u
 meas tran vg_hi min v(g) from=1.45u to=1.55u
 meas tran vg2_hi min v(g2) from=1.45u to=1.55u
@@ -37,6 +48,17 @@ meas tran t_g_f0 when v(g)='0.5*vddv' fall=1
 let bst_ton_ns = (t_g_r - t_in_r)*1e9
 let bst_toff_ns = (t_g_f - t_in_f)*1e9
 let bst_toff_half_ns = (t_g_f0 - t_in_f)*1e9
+meas tran vg3_hi min v(g3) from=1.45u to=1.55u
+meas tran vg3_lo max v(g3) from=24u to=25u
+meas tran iq3_lo avg i(vdd3) from=21u to=25u
+meas tran t3_in_f when v(in3)='0.5*vddv' fall=1
+meas tran t3_cut when v(g3)=0.75 fall=1
+meas tran t3_off when v(g3)=0.1 fall=1
+let bsh_high_ratio = vg3_hi/vddv
+let bsh_low_mv = vg3_lo*1e3
+let bsh_idd_static_na = -iq3_lo*1e9
+let bsh_cut_ns = (t3_cut - t3_in_f)*1e9
+let bsh_off_ns = (t3_off - t3_in_f)*1e9
 let bst_high_ratio = vg_hi/vddv
 let bst_high_ratio_20ff = vg2_hi/vddv
 let bst_high_ratio_10us = vg_hi2/vddv
@@ -52,5 +74,10 @@ echo "bst_idd_high_na = $&bst_idd_high_na"
 echo "bst_ton_ns = $&bst_ton_ns"
 echo "bst_toff_ns = $&bst_toff_ns"
 echo "bst_toff_half_ns = $&bst_toff_half_ns"
+echo "bsh_high_ratio = $&bsh_high_ratio"
+echo "bsh_low_mv = $&bsh_low_mv"
+echo "bsh_idd_static_na = $&bsh_idd_static_na"
+echo "bsh_cut_ns = $&bsh_cut_ns"
+echo "bsh_off_ns = $&bsh_off_ns"
 .endc
 .end

@@ -20,7 +20,7 @@ vdd  vdd   0   {vdd}
 vddb vddb  0   {vdd}
 ib   ibias 0   {ibias}
 cib  ibias 0   1p
-xb ibias pb nb vddb 0 bias
+xb ibias pb nb ns vddb 0 bias
 vinn innp  0   0.1
 rinn innp  inn 10k
 vinp inpp 0 pwl(0 0.15 2u 0.15 9u 0.08 10u 0.15 12u 0.15 16u 0.11 36u 0.09)

@@ -27,7 +27,7 @@
 vdd vdd 0 {vdd}
 ib ibias 0 {ibias}
 cib ibias 0 1p
-xb ibias pb nb vdd 0 bias
+xb ibias pb nb ns vdd 0 bias
 vrefs vrs 0 {vref}
 rref vrs vref 10k
 isyn 0 in pwl(0 0 300n 0 400n 2n 3100n 2n 3105n 12n 3200n 12n 3205n 2n)
@@ -42,7 +42,8 @@ rfb fbs fb 10k
 rrf rfs rf 10k
 rit its int 10k
 rib ibs intb 10k
-xbsh sh gsh vdd 0 booster
+* S_sh's booster as in the soma: boostsh, its sink on the bias cell's NS
+xbsh sh gsh ns vdd 0 boostsh
 xbfb fb gfb vdd 0 booster
 xbrf rf gref vdd 0 booster
 x1 in out co vref gsh gfb gref int intb pb nb vdd 0 integrator
@@ -70,10 +71,10 @@ rfb4 fbs3 fb4 10k
 rrf4 rfs3 rf4 10k
 rit4 its3 int4 10k
 rib4 ibs3 intb4 10k
-xbsh3 sh3 gsh3 vdd 0 booster
+xbsh3 sh3 gsh3 ns vdd 0 boostsh
 xbfb3 fb3 gfb3 vdd 0 booster
 xbrf3 rf3 gref3 vdd 0 booster
-xbsh4 sh4 gsh4 vdd 0 booster
+xbsh4 sh4 gsh4 ns vdd 0 boostsh
 xbfb4 fb4 gfb4 vdd 0 booster
 xbrf4 rf4 gref4 vdd 0 booster
 x3 in3 out3 co3 vref gsh3 gfb3 gref3 int3 intb3 pb nb vdd 0 integrator

@@ -20,11 +20,12 @@ vref vref_s 0 {vref}
 rref vref_s vref 10k
 ib ibias 0 {ibias}
 cib ibias 0 1p
-xb ibias pb nb vddb 0 bias
+xb ibias pb nb ns vddb 0 bias
 vf firep 0 pwl(0 0 2u 0 2.01u {vsup} 2.3u {vsup} 2.31u 0)
 rf firep fire 10k
 xo fire sh fb ref int intb spk vref pb nb vdd 0 oneshot
-xbsh sh gsh vdd 0 booster
+* S_sh's booster as in the soma: boostsh, its sink on the bias cell's NS
+xbsh sh gsh ns vdd 0 boostsh
 xbfb fb gfb vdd 0 booster
 xbrf ref gref vdd 0 booster
 * the switches' gates as the integrator has them (cells/integrator.spice), drains and sources on

@@ -20,7 +20,7 @@ vdd1 vdd1  0   {vsup}
 vdd2 vdd2  0   {vsup}
 ib   ibias 0   {ibias}
 cib  ibias 0   1p
-xb ibias pb nb vddb 0 bias
+xb ibias pb nb ns vddb 0 bias
 vrs  vrs   0   {vref}
 rref vrs   inp 10k
 xo  inp inm out  pb nb vdd1 0 ota

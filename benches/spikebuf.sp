@@ -11,7 +11,7 @@ vdd  vdd   0 {vdd}
 vddb vddb  0 {vdd}
 ib   ibias 0 {ibias}
 cib  ibias 0 1p
-xbias ibias pb nb vddb 0 bias
+xbias ibias pb nb ns vddb 0 bias
 va ap 0 pwl(0 0 1u 0 1.01u {vdd} 1.76u {vdd} 1.77u 0)
 ra   ap    a 10k
 xb    a     y  pb vdd  0 spikebuf

@@ -24,7 +24,7 @@ Vref   vref_s 0    {vref}
 Rvref  vref_s vref 10k
 Ibias  ibias  0    {ibias}
 Cibias ibias  0    1p
-Xbias ibias pb  nb vdd 0  bias
+Xbias ibias pb  nb ns vdd 0  bias
 * switch gates held at their levels for the loop being measured (boosted gates at 2*VDD)
 Vgsh   gsh    0    {gsh*2*vdd}
 Vgfb   gfb    0    {gfb*2*vdd}

@@ -17,7 +17,7 @@ from somarun import Corner, default_code
 def comparator_offset_mv(corner):
     """INP - INN where the comparator's output crosses VDD/2, INN = 0.1 V, INP swept down."""
     body = ["vdd vdd 0 {vdd}", "ib ibias 0 {ibias}", "cib ibias 0 1p",
-            "xbias ibias pb nb vdd 0 bias", "vinn inn 0 0.1", "vinp inp 0 0.2",
+            "xbias ibias pb nb ns vdd 0 bias", "vinn inn 0 0.1", "vinp inp 0 0.2",
             "xcmp inp inn out pb vdd 0 comparator"]
     control = ["dc vinp 0.2 0.0 -0.0002", "meas dc vsw when v(out)={vdd/2} cross=1",
                'echo "cmp_sw = $&vsw"']

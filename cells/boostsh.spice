@@ -3,7 +3,7 @@
 * Turn-on is the booster's. Turn-off: IN falls, INN rises (MP6 off, MN6 on) and B falls at the
 * current of one sink MSK; T and G follow B through CB. Once B is low, INB = NOR(IN, B) rises,
 * MPS cuts G from T and MNP takes G the rest of the way (by then S_sh is cut off at ss and tt).
-* The sink is a local mirror of a PB unit (10 nA, follows IBIAS), so G's slope through S_sh's
+* The sink mirrors the bias block's NS line (10 nA from IBIAS), so G's slope through S_sh's
 * cut-off is set by the bias and the load, not by VDD or the corner (the booster's MPD and long MN6 follow both:
 * S_sh's cut-off came 4x later at ss, 0 C, 0.55 V than at tt, after FB's fall; runs/supply_slow.md).
 * Slope: MSK sinks about 200 nA into about 65 fF seen at B (G's load in series with CB), about
@@ -12,7 +12,7 @@
 * with S_sh's gates, schematic; runs/supply_slow.md). A faster sink (300 nA) moved the trimmed gain
 * over supply at tt from 0.84 to 1.08 %.
 * Junctions and leakage: as the booster (MPS and MPC in an n-well tied to T).
-.subckt boostsh IN G PB VDD VSS
+.subckt boostsh IN G NS VDD VSS
 * --- INN = NOT IN, drives MP6 and MN6
 * nfet W=4 L=0.35: its fall starts B's rise; about 1.4 uA at the slow corner
 XMN0 INN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,13 +32,9 @@ XMN2 INB B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd
 XMP6 B INN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * MN6 W=2 L=0.35: switch into the sink; carries about 0.7 uA at slow, so the sink sets B's fall
 XMN6 B INN B_S VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- sink: a PB unit into a local diode, mirrored 20:1 (same L, so the ratio is the widths')
-* PB unit W=4 L=2: 10 nA, the sink's reference; the cell's only static current
-XMREF NL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* diode W=2 L=0.5: L=0.5 as the sink, short enough that the sink's gate stays small
-XMNL NL NL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sink W=40 L=0.5: 20x the diode, about 200 nA: B's slope (see the header)
-XMSK B_S NL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* --- sink: mirrors the bias block's NS diode (W=2 L=0.5, 10 nA) 20:1, same L
+* sink W=40 L=0.5: about 200 nA: B's slope (see the header)
+XMSK B_S NS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * --- boost capacitor: 13 x 13 um MIM, about 350 fF (as the booster)
 XCB T B sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * --- MPS: T -> G pass pfet, gate INB, well at T. W=1 L=1 as the booster's
@@ -50,10 +46,9 @@ XMPC T G VDD T sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 p
 XMNP G INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- n-well of MPS/MPC, tied to T: junction to the p-substrate, about 3 x 4 um
 XDNW VSS T sky130_fd_pr__model__parasitic__diode_ps2dn area=12 perim=14
-* --- wire loads (0.1 fF/um): T 10 um, B 10 um, G 30 um to the switch, B_S 10 um, NL 5 um
+* --- wire loads (0.1 fF/um): T 10 um, B 10 um, G 30 um to the switch, B_S 10 um
 Cw_t T VSS 1f
 Cw_b B VSS 1f
 Cw_g G VSS 3f
 Cw_s B_S VSS 1f
-Cw_nl NL VSS 0.5f
 .ends boostsh

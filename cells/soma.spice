@@ -6,12 +6,12 @@
 .include cells/ota.spice
 .include cells/integrator.spice
 .subckt soma IN VREF IBIAS T0 T1 T2 T3 T4 SPIKE VDD VSS
-Xbias IBIAS PB NB VDD VSS bias
+Xbias IBIAS PB NB NS VDD VSS bias
 Xint IN OUT CO VREF GSH GFB GREF INT INTB PB NB VDD VSS integrator
 * S_sh's booster turns off at a bias-set slope (boostsh: B falls at a mirrored 200 nA), so
 * S_sh's cut-off and the charge it leaves on IN follow neither VDD nor the corner, and S_sh is
 * open well before FB falls at every corner (runs/supply_slow.md, attempt 2)
-Xbsh SH GSH PB VDD VSS boostsh
+Xbsh SH GSH NS VDD VSS boostsh
 Xbfb FB GFB VDD VSS booster
 Xbref REF GREF VDD VSS booster
 Xthr VREF VTHR T0 T1 T2 T3 T4 VSS threshold

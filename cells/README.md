@@ -27,6 +27,7 @@ written without unit suffixes.
 | VREF | 0.3 V reference, fed by the bench through 10 kOhm: only the divider draws DC from it |
 | PB | gate line of pfet_01v8_lvt current sources with source at VDD. The bias block's diode is one PB unit: pfet_01v8_lvt W=4 L=2 carrying IBIAS = 10 nA. A consumer's source of k x 10 nA is W=4k L=2 (or k units) |
 | NB | gate line of nfet_01v8_lvt current sinks with source at VSS. One NB unit: nfet_01v8_lvt W=4 L=2 carrying 10 nA |
+| NS | gate line of S_sh's booster sink alone (boostsh): a diode nfet_01v8_lvt W=2 L=0.5 at 10 nA in the bias block, apart from NB so that the sink's switching never kicks the OTA's tails |
 | logic | VSS..VDD; a switch control is active high (high = switch closed) |
 | GSH, GFB, GREF | boosted gates from the boosters: about 2*VDD when closed, VSS when open |
 
@@ -38,12 +39,12 @@ written without unit suffixes.
 | ota | INP INM OUT PB NB VDD VSS |
 | integrator | IN OUT CO VREF GSH GFB GREF INT INTB PB NB VDD VSS |
 | booster | IN G VDD VSS |
-| boostsh | IN G PB VDD VSS (S_sh's booster: the booster with a bias-limited turn-off) |
+| boostsh | IN G NS VDD VSS (S_sh's booster: the booster with a bias-limited turn-off) |
 | comparator | INP INN OUT PB VDD VSS (OUT high while INP < INN) |
 | oneshot | FIRE SH FB REF INT INTB SPK VREF PB NB VDD VSS |
 | threshold | VREF VTHR T0 T1 T2 T3 T4 VSS (T4 is the MSB; a high bit shorts its segment) |
 | spikebuf | A Y PB VDD VSS |
-| bias | IBIAS PB NB VDD VSS |
+| bias | IBIAS PB NB NS VDD VSS |
 | soma | IN VREF IBIAS T0 T1 T2 T3 T4 SPIKE VDD VSS (the top; included by the decks) |
 
 The oneshot has a VREF port beyond the plan's list, meant for a trip referred to VREF; this cut

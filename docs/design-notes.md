@@ -374,3 +374,18 @@ The row needs T0 <= 2.25 us there. Three comparator input pairs at the same 48 u
 and lost more gm than it saved in capacitance; W=16 L=3 gave 12.08 % at slow but took the fast
 corner's 100 pA rate 6.2 % under the line (the stretch row lowend_hot_fast, 5 %, then failed).
 None kept. Fix not built: the loop's 1.2 us is the OTA's gm against IN's capacitance, in the core.
+
+## booster of S_sh: its turn-off came four times later at the slow corner
+The slow turn-off that met supply at tt (MPD and INN's pull-up at W=0.42, MN6 at L=4) was slow
+through devices driven by VDD, so its slowness grew about 4x from tt to ss, 0 C, 0.55 V: there GSH
+was still at 0.83 V when FB fell, S_sh held IN at VREF through phi2 at just the supply where the
+OTA's balance level is lowest, and the trimmed gain moved 4.71 % over supply at slow
+(runs/supply_slow.md; core extracted, other blocks schematic). Fix: a booster of its own for S_sh,
+boostsh, whose plate B falls at a bias-set 200 nA (a 20:1 mirror), so G's slope through S_sh's
+cut-off follows neither VDD nor the corner: GSH reaches 0.1 V 42 ns before FB falls at slow 0.55 V;
+supply 2.614 % at slow (from 4.708), 0.794 % at tt, 1.736 % at fast. A 300 nA sink made the edge at
+tt twice as fast and took supply at tt to 1.078 %; not kept. The sink's 10 nA reference, first a PB
+unit inside boostsh, moved to the bias block as its own line NS, where the bias budget (30 nA with
+the reference) has room and the one-shot's 20 nA does not; the oneshot and integrator benches now
+drive S_sh through boostsh as the soma does (before, they used the plain booster at its default
+sizes, unlike the soma).
