@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: neuron test unit signoff pending mismatch crossings crossings-sim clean layout
+.PHONY: neuron test unit signoff pending mismatch crossings crossings-sim clean layout model sweep
 
 # the soma at tt with 1 nA in: prints the spike rate
 neuron: layout
@@ -12,10 +12,10 @@ neuron: layout
 # unit tests of the measurement code, then every signoff configuration
 test: unit signoff
 
-unit:
+unit: model
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # the drawn integrator core: GDS, a picture for docs/, and the schematic that LVS compares, which
@@ -31,6 +31,26 @@ build/gds/integrator.gds: layout/integrator.py
 build/lvs/%.spice: cells/%.spice
 	mkdir -p build/lvs
 	grep -v -e '^Cw_' -e 'sky130_fd_pr__model__parasitic__diode_' $< > $@
+
+# the soma's Verilog-A model, compiled from source (benches/model.py loads it into ngspice)
+model: build/model/soma.osdi
+
+build/model/soma.osdi: model/soma.va
+	mkdir -p build/model
+	openvaf model/soma.va -o $@
+
+# the model's 25-point sweep at tt, slow and fast beside the transistors' 5 points at the trimmed
+# code (signoff's model and linearity benches), recorded in runs/sweep.md, failures too, and drawn
+# as docs/rate_vs_current.png
+SWEEP_OUT ?= build/sweep
+SWEEP_CMD = signoff sim signoff/soma.toml model linearity --corner tt,slow,fast --samples 0 -j 1 --out $(SWEEP_OUT)
+sweep: layout model
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install matplotlib
+	@mkdir -p build runs; set -o pipefail; \
+	$(SWEEP_CMD) 2>&1 | tee build/sweep.log; status=$$?; \
+	python3 benches/sweep.py --out $(SWEEP_OUT) --log build/sweep.log --status $$status \
+	  --command "$(SWEEP_CMD)" --png docs/rate_vs_current.png > runs/sweep.md; rep=$$?; \
+	echo "wrote runs/sweep.md"; [ $$status -eq 0 ] && [ $$rep -eq 0 ]
 
 pending:
 	@cat signoff/pending

@@ -13,7 +13,10 @@
 * back through S_int, so the OUT-side charge does not count) against the step from a known 1 fC
 * (ISYN + 10 nA for 100 ns at 3.10 us) in the same state (IN floating, CO held by S_ref, OUT tied
 * to CO through S_int); the 2 nA background slope (3.25..3.40 us) is taken out of both steps. Ramp start: CO fitted over 9.0..11.9 us,
-* extrapolated back to INT's rise, minus VREF.
+* extrapolated back to INT's rise, minus VREF. The same fit gives the ramp's capacitance,
+* int_cf_ramp_pf = 2 nA / CO's slope, and Cf from the charge balance on IN over the same window,
+* int_cf_pf = (2 nA - C_IN,eff * IN's slope) / -CO's slope: IN still settles there (it falls about
+* 0.2 mV at tt), which steepens CO's slope (benches/model.py).
 * T0_loop (instances x3 at 1 nA and x4 at 10 nA, their own boosters, one reset with the plan's
 * phases: phi1 0.15 us from 0.5 us, phi2 0.35 us to FB's fall at 1.0 us, REF 1.03, INT 1.06 us):
 * the I-dependent charge that phi2 leaves for the next ramp, as time: residue(I) = IN's integrating
@@ -135,6 +138,12 @@ while run lt 3
     meas tran c2 find v(co) at=11.9u
     meas tran vr0 find v(vref) at=5.2u
     let co0 = c1 - (c2 - c1) / 2.9u * (9u - 5.295u)
+    meas tran i1 find v(in) at=9u
+    meas tran i2 find v(in) at=11.9u
+    let cfr = 2n / ((c1 - c2) / 2.9u) * 1e12
+    set cframp = "$&cfr"
+    let cfc = (2n - ctot * (i2 - i1) / 2.9u) / ((c1 - c2) / 2.9u) * 1e12
+    set cfcharge = "$&cfc"
     let rs = (co0 - vr0) * 1000
     set rampstart = "$&rs"
     meas tran gshmax max v(gsh) from=4.55u to=4.64u
@@ -214,5 +223,7 @@ echo "int_rsh_kohm = $rshk"
 echo "int_rref_kohm = $rrefk"
 echo "int_rint_kohm_max = $rmax"
 echo "int_leak_in_pa = $leak"
+echo "int_cf_ramp_pf = $cframp"
+echo "int_cf_pf = $cfcharge"
 .endc
 .end
