@@ -90,6 +90,9 @@ def derive(figs, csyn, vthr):
     for name in ("tcmp", "tfire_int"):
         if not p[name] > 0:
             raise MeasureError(f"{name} is {p[name]:g} s; a delay must be positive")
+    if not p["tfire_int"] + p["t0loop"] > 0:
+        raise MeasureError(f"the reset's hold, tfire_int + t0loop = "
+                           f"{(p['tfire_int'] + p['t0loop']) * 1e6:g} us, must be positive")
     if not 0 < vthr:
         raise MeasureError(f"VTHR is {vthr:g} V")
     return p

@@ -68,7 +68,7 @@ def test_derive_bad_input_fails(case):
 def test_derive_unphysical_fails():
     figs = figures("model_blocks.log")
     for name, bad in (("ota_vin_move_mv", -1), ("ota_vin_move_mv", 300), ("cmp_delay_us", -0.1),
-                      ("int_cin_pf", 0.5), ("int_cf_pf", float("nan"))):
+                      ("int_cin_pf", 0.5), ("int_cf_pf", float("nan")), ("int_t0loop_us", -0.6)):
         wrong = dict(figs, **{name: bad})
         with pytest.raises(MeasureError):
             model.derive(wrong, CSYN, VTHR)
