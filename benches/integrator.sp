@@ -13,13 +13,7 @@
 * back through S_int, so the OUT-side charge does not count) against the step from a known 1 fC
 * (ISYN + 10 nA for 100 ns at 3.10 us) in the same state (IN floating, CO held by S_ref, OUT tied
 * to CO through S_int); the 2 nA background slope (3.25..3.40 us) is taken out of both steps. Ramp start: CO fitted over 9.0..11.9 us,
-* extrapolated back to INT's rise, minus VREF. The same fit gives the ramp's capacitance,
-* int_cf_ramp_pf = 2 nA / CO's slope, and Cf from the charge balance on IN over the same window,
-* int_cf_pf = (2 nA - C_IN,eff * IN's slope) / -CO's slope: IN still settles there (it falls about
-* 0.2 mV at tt), which steepens CO's slope (benches/model.py). The T0_loop instances' ramps,
-* after the plan's phases (the one-shot's), give the ramp start at 1 nA and at 10 nA:
-* int_ramp_start_1na_mv, int_ramp_start_10na_mv, CO fitted over 6.0..11.9 us, extrapolated back
-* to INT's rise (1.06 us), minus VREF.
+* extrapolated back to INT's rise, minus VREF.
 * T0_loop (instances x3 at 1 nA and x4 at 10 nA, their own boosters, one reset with the plan's
 * phases: phi1 0.15 us from 0.5 us, phi2 0.35 us to FB's fall at 1.0 us, REF 1.03, INT 1.06 us):
 * the I-dependent charge that phi2 leaves for the next ramp, as time: residue(I) = IN's integrating
@@ -97,7 +91,7 @@ vintb2 intb2 0 0
 x2 in2 out2 co2 vrefx gsh2 gfb2 gref2 int2 intb2 pb nb vdd 0 integrator
 .control
 set num_threads=1
-save v(in) v(co) v(in3) v(in4) v(co3) v(co4) v(gsh) v(gref) v(gfb) v(vref) v(vdd) i(vin2) i(vco2)
+save v(in) v(co) v(in3) v(in4) v(gsh) v(gref) v(gfb) v(vref) v(vdd) i(vin2) i(vco2)
 let run = 0
 while run lt 3
   if run eq 1
@@ -141,21 +135,6 @@ while run lt 3
     meas tran c2 find v(co) at=11.9u
     meas tran vr0 find v(vref) at=5.2u
     let co0 = c1 - (c2 - c1) / 2.9u * (9u - 5.295u)
-    meas tran i1 find v(in) at=9u
-    meas tran i2 find v(in) at=11.9u
-    let cfr = 2n / ((c1 - c2) / 2.9u) * 1e12
-    set cframp = "$&cfr"
-    let cfc = (2n - ctot * (i2 - i1) / 2.9u) / ((c1 - c2) / 2.9u) * 1e12
-    set cfcharge = "$&cfc"
-    meas tran s3a find v(co3) at=6u
-    meas tran s3b find v(co3) at=11.9u
-    meas tran s4a find v(co4) at=6u
-    meas tran s4b find v(co4) at=11.9u
-    meas tran vr3 find v(vref) at=11.9u
-    let st3 = (s3a - (s3b - s3a) / 5.9u * (6u - 1.06u) - vr3) * 1000
-    let st4 = (s4a - (s4b - s4a) / 5.9u * (6u - 1.06u) - vr3) * 1000
-    set start3 = "$&st3"
-    set start4 = "$&st4"
     let rs = (co0 - vr0) * 1000
     set rampstart = "$&rs"
     meas tran gshmax max v(gsh) from=4.55u to=4.64u
@@ -235,9 +214,5 @@ echo "int_rsh_kohm = $rshk"
 echo "int_rref_kohm = $rrefk"
 echo "int_rint_kohm_max = $rmax"
 echo "int_leak_in_pa = $leak"
-echo "int_cf_ramp_pf = $cframp"
-echo "int_cf_pf = $cfcharge"
-echo "int_ramp_start_1na_mv = $start3"
-echo "int_ramp_start_10na_mv = $start4"
 .endc
 .end

@@ -1,9 +1,9 @@
 """model: the Verilog-A model of the soma against the transistors (row model_match), and the
 model's 25-point linearity sweep (stretch row inl25).
 
-At this corner it runs the block benches itself (benches/integrator.sp, comparator.sp,
-oneshot.sp, each on this corner's header and netlist, as signoff runs a deck; the divider's VTHR
-from Corner.vthr_table), derives the model's parameters from their figures (derive, printed as
+At this corner it runs the block benches itself (benches/int_reset.sp, the integrator reset by
+the real one-shot and boosters, and benches/comparator.sp, each on this corner's header and
+netlist, as signoff runs a deck; the divider's VTHR from Corner.vthr_table), derives the model's parameters from their figures (derive, printed as
 model_NAME = value), and runs the compiled model (build/model/soma.osdi, `make model`):
 - at 1 nA at the default code, against the transistor soma's rate at 1 nA at the default code,
   at the corner's own temperature and supply: rate_model_hz, rate_tran_hz, rate_err_pct;
@@ -29,21 +29,18 @@ from measure.rates import inl_pct, rate_hz
 from measure.spice import parse_figures
 
 OSDI = os.path.join(ROOT, "build", "model", "soma.osdi")
-# the integrator bench's synapse current on its fitted ramp (benches/integrator.sp, 9.0..11.9 us)
-INT_RAMP_CURRENT = 2e-9
+# the synapse currents of the int_reset bench's two copies (benches/int_reset.sp)
+IR_CURRENTS = (1e-9, 1e-8)
 # the sweep: 25 currents, 100 pA to 10 nA, log-spaced
 SWEEP = [float(c) for c in np.logspace(-10, -8, 25)]
-# the ota bench's OUT span for its static input move: VREF (0.3 V) down to 0.1 V (benches/ota.sp)
-OTA_SPAN = 0.2
 # periods of a model rate, after one skipped (the first ramp starts from the operating point)
 MODEL_PERIODS = 4
 
 # figures of the block benches that the model takes (bench: names)
 NEEDS = {
-    "integrator": ("int_cf_pf", "int_cin_pf", "int_ramp_start_mv", "int_t0loop_us"),
-    "ota": ("ota_vin_move_mv",),
+    "int_reset": ("ir_fire_int_us", "ir_vext_1na_mv", "ir_vext_10na_mv", "ir_cf_eff_pf",
+                  "ir_cf_eff_10na_pf"),
     "comparator": ("cmp_delay_us", "cmp_offset_mv"),
-    "oneshot": ("os_fire_int_us",),
 }
 
 
@@ -57,50 +54,67 @@ def _finite(name, x):
     return x
 
 
-def derive(figs, csyn, vthr):
-    """The model's parameters (SI units) from the block benches' figures.
-
-    figs: {name: value} as the benches print them (pF, mV, us, plain gain); csyn the bench's
-    synapse capacitance (F); vthr the threshold at the code of the run (V).
-    cf from the integrator's charge balance on IN, ctot the capacitance at IN with CO held; a0
-    the OTA's gain over the ramp, from its static input move between OUT at the ramp's start
-    (VREF) and at VTHR: a0 = (VREF - VTHR)/move, the ota bench taking OUT = 0.1 V (its move at
-    another VTHR is taken as that slope). Raises MeasureError on a missing, garbled or
-    unphysical figure.
-    """
+def ramp_charges(figs, vref, vthr):
+    """{current: Q} in C: the ramp's charge from INT's rise to the comparator's trip at each of
+    int_reset's currents, Q(I) = Cf_eff(I) * (VREF + V_ext(I) - VTHR - V_off)."""
     need = [n for names in NEEDS.values() for n in names]
     missing = [n for n in need if n not in figs]
     if missing:
         raise MeasureError(f"the model needs block figure(s) {', '.join(missing)}")
     f = {n: _finite(n, figs[n]) for n in need}
-    csyn, vthr = _finite("csyn", csyn), _finite("vthr", vthr)
-    cf = f["int_cf_pf"] * 1e-12
-    ctot = f["int_cin_pf"] * 1e-12
-    move = f["ota_vin_move_mv"] * 1e-3
-    if not 0 < move < OTA_SPAN:
-        raise MeasureError(f"the OTA's static input move is {move * 1e3:g} mV: it must be positive "
-                           f"and below the {OTA_SPAN:g} V span of OUT")
-    a0 = OTA_SPAN / move
-    if not 0 < cf < ctot - csyn:
-        raise MeasureError(f"Cf {cf:g} F does not fit within ctot {ctot:g} F less csyn {csyn:g} F")
-    p = {"cf": cf, "ctot": ctot, "csyn": csyn, "a0": a0,
-         "vstart": f["int_ramp_start_mv"] * 1e-3, "t0loop": f["int_t0loop_us"] * 1e-6,
+    vref, vthr = _finite("vref", vref), _finite("vthr", vthr)
+    out = {}
+    for current, cfn, vn in zip(IR_CURRENTS, ("ir_cf_eff_pf", "ir_cf_eff_10na_pf"),
+                                ("ir_vext_1na_mv", "ir_vext_10na_mv")):
+        cf = f[cfn] * 1e-12
+        if not 0 < cf < 1e-10:
+            raise MeasureError(f"{cfn} = {f[cfn]:g} pF: the ramp's capacitance must be positive "
+                               f"and below 100 pF (a fall of CO at 1 nA)")
+        q = cf * (vref + f[vn] * 1e-3 - vthr - f["cmp_offset_mv"] * 1e-3)
+        if not q > 0:
+            raise MeasureError(f"the ramp's charge at {current:g} A is {q:g} C: its start lies "
+                               f"below the threshold")
+        out[current] = q
+    return out
+
+
+def derive(figs, csyn, vthr, vref):
+    """The model's parameters (SI units) from the block benches' figures.
+
+    figs: {name: value} as the benches print them (pF, mV, us); csyn the bench's synapse
+    capacitance (F); vthr the threshold at the code of the run (V); vref the bench's VREF (V).
+    int_reset gives, at 1 nA and 10 nA, the ramp's capacitance Cf_eff(I) and its start V_ext(I)
+    (a line over the ramp's last 50 mV before the threshold, back to INT's rise) and FIRE to INT;
+    the comparator bench its delay and offset. The ramp's charge Q(I) = Cf_eff(I)*(VREF + V_ext(I)
+    - VTHR - V_off) is taken as a line in I: t0loop = (Q(10 nA) - Q(1 nA))/9 nA, and the model's
+    start at zero current vstart = V_ext(1 nA) - 1 nA*t0loop/cf, cf = Cf_eff(1 nA), so that the
+    law f = I/(Q + I*T0) holds both of int_reset's ramps. Raises MeasureError on a missing,
+    garbled or unphysical figure.
+    """
+    q = ramp_charges(figs, vref, vthr)
+    csyn = _finite("csyn", csyn)
+    f = {n: _finite(n, figs[n]) for names in NEEDS.values() for n in names}
+    if not 0 < vthr < vref:
+        raise MeasureError(f"VTHR is {vthr:g} V, VREF {vref:g} V")
+    cf = f["ir_cf_eff_pf"] * 1e-12
+    i1, i2 = IR_CURRENTS
+    t0loop = (q[i2] - q[i1]) / (i2 - i1)
+    p = {"cf": cf, "csyn": csyn,
+         "vstart": f["ir_vext_1na_mv"] * 1e-3 - i1 * t0loop / cf, "t0loop": t0loop,
          "vthr": vthr, "voff": f["cmp_offset_mv"] * 1e-3, "tcmp": f["cmp_delay_us"] * 1e-6,
-         "tfire_int": f["os_fire_int_us"] * 1e-6}
+         "tfire_int": f["ir_fire_int_us"] * 1e-6}
     for name in ("tcmp", "tfire_int"):
         if not p[name] > 0:
             raise MeasureError(f"{name} is {p[name]:g} s; a delay must be positive")
     if not p["tfire_int"] + p["t0loop"] > 0:
         raise MeasureError(f"the reset's hold, tfire_int + t0loop = "
                            f"{(p['tfire_int'] + p['t0loop']) * 1e6:g} us, must be positive")
-    if not 0 < vthr:
-        raise MeasureError(f"VTHR is {vthr:g} V")
     return p
 
 
 def law(p, vref):
     """(Q in C, T0 in s) of the rate law f = I/(Q + I*T0) that the model reproduces."""
-    q = (p["cf"] + p["ctot"] / p["a0"]) * (vref + p["vstart"] - p["vthr"] - p["voff"])
+    q = p["cf"] * (vref + p["vstart"] - p["vthr"] - p["voff"])
     t0 = p["tcmp"] + p["tfire_int"] + p["t0loop"]
     if not q > 0:
         raise MeasureError(f"the ramp's charge Q is {q:g} C: the start lies below the threshold")
@@ -212,7 +226,7 @@ def main():
     corner = Corner()
     code0 = default_code()
     # block benches and the transistor rate at 1 nA (default code), side by side
-    blocks = ("oneshot", "integrator", "comparator", "ota")
+    blocks = ("int_reset", "comparator")
     decks = [(block_deck(corner, b), b) for b in blocks]
     decks.append((corner.rate_deck(code0, 1e-9, PERIODS[1e-9]), f"c{code0}_1000pa"))
     got = corner.run_many(decks)
@@ -235,12 +249,13 @@ def main():
     except (KeyError, ValueError):
         raise SystemExit("SIGNOFF_CSYN is not set or not a number: run this bench through signoff") from None
     try:
-        p0 = derive(figs, csyn, vthr[code0])
-        p1 = derive(figs, csyn, vthr[code])
+        p0 = derive(figs, csyn, vthr[code0], corner.vref)
+        p1 = derive(figs, csyn, vthr[code], corner.vref)
         q, t0 = law(p0, corner.vref)
+        q1 = ramp_charges(figs, corner.vref, vthr[code0])[IR_CURRENTS[0]]
     except MeasureError as err:
         raise SystemExit(f"model parameters: {err}") from None
-    units = {"cf": ("pf", 1e12), "ctot": ("pf", 1e12), "csyn": ("pf", 1e12), "a0": ("", 1),
+    units = {"cf": ("pf", 1e12), "csyn": ("pf", 1e12),
              "vstart": ("mv", 1e3), "t0loop": ("us", 1e6), "vthr": ("mv", 1e3),
              "voff": ("mv", 1e3), "tcmp": ("us", 1e6), "tfire_int": ("us", 1e6)}
     for name, value in p0.items():
@@ -249,6 +264,9 @@ def main():
     print(f"model_vthr_trim_mv = {p1['vthr'] * 1e3:.6g}")
     print(f"model_q_fc = {q * 1e15:.6g}")
     print(f"model_t0_us = {t0 * 1e6:.6g}")
+    # the brief's pair at 1 nA: Q there and T0 = tcmp + tfire_int (the same period at 1 nA)
+    print(f"model_q_1na_fc = {q1 * 1e15:.6g}")
+    print(f"model_t0_1na_us = {(p0['tcmp'] + p0['tfire_int']) * 1e6:.6g}")
     rate_model = model_rates(corner, p0, [1e-9], "model_1na")[1e-9]
     print(f"rate_law_hz = {law_rate(p0, corner.vref, 1e-9):.6g}")
     print(f"rate_model_hz = {rate_model:.6g}")

@@ -3,27 +3,29 @@
 // Rate law that it reproduces (f in Hz, I the synapse current into IN):
 //
 //     f = I / (Q + I*T0)
-//     Q  = cf_ramp * (VREF + vstart - vthr - voff)      cf_ramp = cf + ctot/a0
+//     Q  = cf * (VREF + vstart - vthr - voff)
 //     T0 = tcmp + tfire_int + t0loop
 //
-// Parameters, each a figure of a block bench at the same corner (benches/model.py derives them):
-//   cf        Cf of the integrator, from the charge balance on IN on its ramp (integrator)
-//   ctot      capacitance at IN with CO held: Cf, the OTA input, the synapse's (integrator)
-//   a0        the OTA's gain while integrating: (VREF - 0.1 V) over the static input move at OUT = 0.1 V (ota)
-//   vstart    ramp start: CO at INT's rise, extrapolated back from the ramp, minus VREF (integrator);
-//             it holds the I-independent part of phi2's residue and S_fb's opening charge
-//   t0loop    the I-dependent part of phi2's residue, as time (integrator)
+// Parameters, each from figures of a block bench at the same corner (benches/model.py derives them):
+//   cf        the ramp's capacitance, 1 nA over CO's slope, the slope fitted over the last 50 mV of
+//             the ramp before a 0.1 V threshold (int_reset: the integrator reset by the real one-shot
+//             and boosters, the comparator's input on CO; ir_cf_eff_pf)
+//   vstart    the ramp's start at zero current, minus VREF: the line fitted at 1 nA, extrapolated
+//             back to INT's rise (ir_vext_1na_mv), less the I-dependent part (1 nA * t0loop / cf)
+//   t0loop    the I-dependent part of the ramp's charge, as time: (Q(10 nA) - Q(1 nA)) / 9 nA, each
+//             Q = that current's ramp capacitance * (its start - vthr - voff) (int_reset); it holds
+//             what the end of the reset leaves on IN and CO that grows with the current
 //   vthr      the threshold, VTHR of the divider at the chosen code (threshold)
 //   voff      comparator offset, positive = fires early while CO is above VTHR (comparator)
 //   tcmp      comparator delay (comparator)
-//   tfire_int FIRE rising to INT rising: the whole reset as the integrator sees it (oneshot)
+//   tfire_int FIRE rising to INT rising at 1 nA: the reset as the integrator sees it (int_reset)
 //   csyn      is the bench's, outside the model (IN's port carries it)
 //
 // Every element is continuous (ddt, tanh, conductances, capacitors); no events, timers or delays.
 // Blocks:
-//   integrator  Cf from IN to CO; the OTA (transconductance gm, gain a0) drives CO from IN; the
-//               OTA's input capacitance cin = ctot - cf - csyn sits on IN. While integrating, IN
-//               moves by CO's swing over a0, which is the finite gain's share of the charge.
+//   integrator  Cf from IN to CO; the OTA (transconductance gm, gain a0, both model settings) drives
+//               CO from IN. The capacitor is cf less the finite gain's share (cfi below), so that CO
+//               falls at I/cf with the bench's csyn on IN.
 //   comparator  CO through a first-order lag of time constant tcmp (a ramp arrives tcmp late),
 //               then a tanh of width vs about vthr + voff: state FIRE, 0..1.
 //   one-shot    a smooth set-reset latch RST: set by FIRE while the timer is at rest, cleared when
@@ -46,25 +48,25 @@ module soma(IN, SPIKE, VREF, VDD, VSS, CO, FIRE, RST);
 
     // block figures
     parameter real cf = 0.9e-12 from (0:inf);
-    parameter real ctot = 2.0e-12 from (0:inf);
     parameter real csyn = 0.2e-12 from [0:inf);
-    parameter real a0 = 300 from (1:inf);
     parameter real vstart = 0.0 from (-0.1:0.1);
-    parameter real t0loop = 0.0 from (-1e-6:1e-6);
+    parameter real t0loop = 0.0 from (-5e-6:5e-6);
     parameter real vthr = 0.1 from (0:0.3);
     parameter real voff = 0.0 from (-0.05:0.05);
     parameter real tcmp = 0.15e-6 from (0:10e-6);
     parameter real tfire_int = 0.55e-6 from (0:10e-6);
-    // model settings (not figures): OTA transconductance (high, so that the I/gm step of IN after
+    // model settings (not figures): OTA gain (high: the ramp's capacitance is the figure cf),
+    // OTA transconductance (high, so that the I/gm step of IN after
     // a reset is negligible and the I-dependent residue is t0loop's alone), switch conductance,
     // the comparator's tanh width, the latch's time constant, the timer's fall
+    parameter real a0 = 1e4 from (1:inf);
     parameter real gm = 100e-6 from (0:inf);
     parameter real gsw = 1e-4 from (0:inf);
     parameter real vs = 0.1e-3 from (0:inf);
     parameter real tl = 2e-9 from (0:inf);
     parameter real trearm = 100e-9 from (0:inf);
 
-    real cin, vtrip, thold, x, r, rs, d, armed, set, ror, wdot;
+    real cfi, vtrip, thold, x, r, rs, d, armed, set, ror, wdot;
 
     analog function real sig;   // smooth step: 0 below -width, 1 above +width
         input u, width;
@@ -73,13 +75,13 @@ module soma(IN, SPIKE, VREF, VDD, VSS, CO, FIRE, RST);
     endfunction
 
     analog begin
-        cin = max(ctot - cf - csyn, 0.0);
+        // CO's slope is I / (cfi*(1 + 1/a0) + csyn/a0): cfi makes it I / cf
+        cfi = (cf - csyn / a0) / (1.0 + 1.0 / a0);
         vtrip = vstart * (1.0 + 1.0 / a0);
         thold = tfire_int + t0loop;
 
         // ---- integrator: charge on Cf and on IN, the OTA driving CO
-        I(IN, CO) <+ ddt(cf * V(IN, CO));
-        I(IN, VSS) <+ ddt(cin * V(IN, VSS));
+        I(IN, CO) <+ ddt(cfi * V(IN, CO));
         I(CO, VSS) <+ gm * (V(IN, VREF) - vtrip) + gm / a0 * V(CO, VREF);
 
         // ---- comparator: lag tcmp, then a tanh about vthr + voff (FIRE high as CO falls through it)
