@@ -5,7 +5,7 @@ model model/soma.va compiled by `make model`). Transistor rate: schematic blocks
 integrator core extracted (C only), default code 19, 1 nA, 4 periods. Model: parameters from the
 block benches at the same corner only; the transistor rate is never used to set one.
 
-## Attempt 1 (committed): ramp start from the integrator bench's reset C
+## Attempt 1 (replaced by attempt 3): ramp start from the integrator bench's reset C
 
 Parameters at tt (model bench, schematic block benches): cf 0.877 pF (charge balance on IN over
 the integrator bench's 9.0..11.9 us ramp at 2 nA), ctot 1.744 pF, a0 56.9 (0.2 V over the ota
