@@ -12,6 +12,9 @@
 * Maximum step 0.2 us (0.05 us at 10 nA): the resets must be resolved (fixture.spice).
 * ---- circuit -------------------------------------------------------------------------------------
 .include benches/fixture.spice
+* Gear integration: with the trapezoidal rule the counter flop's latches once flipped together in
+* one time step with the clock held high (fast corner, 1 nA, second spike: a numerical toggle)
+.options method=gear
 * ---- measurement ---------------------------------------------------------------------------------
 .control
 alterparam isyn=1e-10
