@@ -206,3 +206,72 @@ schematic figures from the runs named with them.
   against 0.33 %; 0.13 % over 0..70 C at ff against 1 %).
 - Hold capacitor: with the string's 3.4 MOhm Thevenin resistance a 1 fC kick moves VTHR 1 mV and
   is gone (tau 3.4 us) long before the next crossing. Bottom plate is met3 (c1).
+
+### booster (cells/booster.spice)
+
+- Edges: at the slow corner (ss, 0 C, 0.55 V) an LVT nfet at L=0.15 carries only about 60 nA/um at
+  Vgs = VDD, at L=0.35 about 360 nA/um (its threshold falls with L there), against about 1 uA/um
+  for the LVT pfet; so the nfets are L=0.35 and the turn-off edge is helped by a pfet (MPD, gate
+  IN), which pulls B from VDD to about |Vtp| at once: T and G drop by that much, which opens the
+  switch. INB = NOR(IN, B) rises only once B is low, so T is never drained through MNP.
+- Junctions: MPS and MPC sit in one n-well tied to T, the highest node of the cell (T >= VDD in
+  operation), so no p+/n-well junction is forward-biased above VDD; MNP's drain (n+ in the
+  p-substrate at VSS) is reverse-biased by up to 2*VDD. Largest device voltage 2*VDD = 1.3 V < 1.8 V.
+- Leakage: the pfets that are off while idle or while boosted are long (MPS, MPC L=1; MP6, MPD
+  L=0.5): an LVT pfet at L=0.35 leaks about 1.4 nA/um at tt. MPD's L=0.5 limits its leakage while
+  IN is high; MPC's L=1 keeps the leakage back to VDD while boosted near 1 nA at fast; MPS's L=1
+  cuts the idle leakage T -> G -> MNP.
+- MPS W=1 L=1: at |Vgs| = 2*VDD it still carries microamps, so G follows T.
+- MPC W=0.5 L=1: only refills G's share of charge (about 70 mV on T) within about 1 us at slow,
+  between spikes; a small gate on G, which loads the boost.
+- MNP W=1 L=0.5: L=0.5 against drain-induced leakage with its drain at 2*VDD while IN is high, and
+  the strongest LVT nfet length at slow; takes 20 fF from VDD to VSS in about 50 ns at slow. The
+  switch is already open when it starts.
+- CB, 13 x 13 um MIM, about 350 fF: G's load (10 fF gate, 3 fF wire, about 8 fF of MPC gate and
+  MNP/MPS drains) and T's parasitics (about 15 fF) take 10 % of it, so G >= 1.8*VDD at cap low
+  (-11 %). T is on the top plate (c0, low parasitic).
+- Turn-off parameters: wp0 and lp0 (MP0's W and L), wpd (MPD's W), wn6 and ln6 (MN6's W and L) set
+  how fast the turn-off edge is; the defaults are the fast edge. S_sh's booster is boostsh, with a
+  bias-limited turn-off of its own.
+
+### boostsh (cells/boostsh.spice)
+
+- Why a sink: the sink mirrors the bias block's NS line (10 nA from IBIAS), so G's slope through
+  S_sh's cut-off is set by the bias and the load, not by VDD or the corner. The booster's MPD and
+  long MN6 follow both: S_sh's cut-off came 4x later at ss, 0 C, 0.55 V than at tt, after FB's
+  fall (runs/supply_slow.md). In the soma, B falls at the mirrored 200 nA, so S_sh's cut-off and
+  the charge it leaves on IN follow neither VDD nor the corner, and S_sh is open well before FB
+  falls at every corner (runs/supply_slow.md, attempt 2).
+- Slope: MSK sinks about 200 nA into about 65 fF seen at B (G's load in series with CB), about
+  3 mV/ns at B and 2.7 mV/ns at G; G is at 0.75 V (S_sh's cut-off) 33..95 ns and at 0.1 V
+  37..224 ns after IN falls over tt, ss 0 C and ff 70 C at 0.55..0.65 V, against phi2 of 0.3 us
+  (booster alone with S_sh's gates, schematic; runs/supply_slow.md). A faster sink (300 nA) moved
+  the trimmed gain over supply at tt from 0.84 to 1.08 %.
+- INB's series pfets are W=2, twice the booster's, because this rise ends G's fall (30 ns less at
+  ss 0 C 0.55 V). MN6 W=2 carries about 0.7 uA at slow, so the sink, not MN6, sets B's fall.
+
+### comparator (cells/comparator.spice)
+
+- Clamp: XMC (drain S, gate H, source X) keeps X from falling far below G while INP is above INN,
+  so at the crossing X starts near its trip instead of slewing up from VSS (the slewing was most
+  of the delay). XMR is its twin on G (drain H, gate H, source G): at X = G the two carry the same
+  current, so the clamp adds no offset. H is fed by one PB unit and sits near VDD (that unit is
+  then starved, so the clamp's level is not bias-defined: it holds X about 0.1 V below G at tt).
+- Stage 2: XM5 (gate X) against XP5, whose gate P5 comes from a replica: XR5 (a copy of XM5 with its
+  gate on G) into the pfet diode XP5D. XM5 and XP5 carry the same current exactly when X = G, so
+  stage 2 trips at stage 1's balance at every corner, not at a threshold of its own.
+- Headroom: inputs 0.05..0.15 V on a 0.55 V rail; the pair's n-well is tied to PB (VDD less one
+  unit's |Vgs|), which forward-biases it at slow and tracks the pfet threshold.
+- nfets in the substrate (body VSS): with their p-well tied to G (the earlier dynamic-threshold
+  mirror), the well's source junctions, forward-biased by G (0.3 V), drew from G alone and moved
+  the offset by +1.9 mV (tt) and +2.8 mV (slow) from 0 to 70 C.
+- Fingers: a device drawn with nf=2 falls in another model bin (finger width); XN1 with nf=2
+  against XN2 with nf=1 gave a systematic offset of about +11 mV at tt.
+- Budget: tail 70 nA, clamp 1 unit (partly), replica a few nA: about 75 nA at tt while INP is above
+  INN.
+
+### soma (cells/soma.spice)
+
+- The integrator core is the one drawn block: the sign-off decks simulate its extracted netlist
+  (capacitance only) in place of cells/integrator.spice unless run with --schematic; every other
+  block is simulated from its schematic with its estimated wire loads (Cw_*).
