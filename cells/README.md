@@ -275,3 +275,50 @@ schematic figures from the runs named with them.
 - The integrator core is the one drawn block: the sign-off decks simulate its extracted netlist
   (capacitance only) in place of cells/integrator.spice unless run with --schematic; every other
   block is simulated from its schematic with its estimated wire loads (Cw_*).
+
+### oneshot (cells/oneshot_gen.py, which writes cells/oneshot.spice)
+
+- Timing: a duration is C*dV/I with I the bias current, C a MIM and dV a PTAT step, so VDD does
+  not enter, and the step's rise with temperature offsets the MIM's corner. Every output is one
+  gate from the event that ends its phase, since each gate delay at the slow corner (10..30 ns)
+  moves about 2x over 0.55..0.65 V. SH falls after INT (a larger load). Power-up: a state with AN
+  low runs the timers to the clear, so an operating point lands in the integrate state.
+- Memory node AN: the set (two nfets W=8 L=0.35, about 1 uA at the slow corner) works against
+  about 150 fF on AN (the timers' switch gates). MPH, one PB unit, is the DC path that holds AN
+  high while idle (10 nA only while AN is low). The low keeper's four NB units (about 40 nA) beat
+  MPH's 10 nA.
+- Start level: MR, a diode of W=8 L=2 fed by four PB units in series (about 2.4 nA, as one source
+  of L=8: the timers' idle current). T2 shares T1's diode: a second diode and its 2.4 nA feed would
+  only pay for a copy.
+- Zeroing switch: a transmission gate; the nfet alone, with its gate 0.2 V above the node at the
+  slow corner, left the node 0.1 V high 15 us after a sequence. The two gates' opposite steps at
+  the start cancel on the timing node.
+- Source switch: a quarter of the present W dropped 3..4.6 mV at 0.55 V against 0.8..1.4 mV at
+  0.65 V (ss, 0 C), each mV about 3 % of the sources' current: most of phi1 + phi2's supply move.
+  Idle leakage at tt about 0.022 nA per um of W (about 1.4 nA for T1's W=64, 0.5 nA for T2's
+  W=24). The node behind it is held at VSS while idle, so the sources are off and no leakage
+  reaches the timing node.
+- T2's sources, W=8 L=4 on PB (about 6.6 nA): at L=4 the current moves 1.7 %/0.1 V of VDD against
+  3.1 % for a PB unit (tt, drain at 0.3 V); a series pair did as well, but its middle node,
+  floating while idle, made a sequence 8 % shorter when it followed another within 15 us.
+- Detector MD (W=2 L=2, MR's length): at the start it carries MR's current density; it trips when
+  it carries the PB unit of its load, about 17x that density, i.e. when the node has risen
+  n*Ut*ln(17) above the start. The step is PTAT: over the corners it moves against the MIM's
+  capacitance (high at the cold slow corner, low at the hot fast one), so C*dV/I changes little;
+  VDD enters neither the start nor the trip. L=2 for a small drain-induced shift (its drain sits
+  at VDD). MD's source is at VSS: it draws W_MD/W_MR of MR's current while idle (0.6 nA), since a
+  source switch left a state on its source that shortened a sequence that followed another within
+  15 us by 8 %. T2's second detector (W=1.5) trips n*Ut*ln(2/1.5) later on the same ramp.
+- Detector second stage: the load is cut once the detector trips, so DN snaps low; a pfet
+  (W=2 L=0.5) against a NB-derived sink trips as DN falls one pfet Vsg below VDD, a swing that does
+  not scale with VDD, so the latency after the trip does not either. The sink (W=8 L=0.5 on NB,
+  about 80 nA) is twice the pfet's leakage at ff 70 C; the pfet (0.8 uA at the slow corner) lifts
+  the output in a few ns.
+- Delay chain (REF's fall to the clear): gate delays that scale over corners and VDD about as the
+  boosters' own turn-off does (INT must rise after GREF has fallen: about 16 ns after REF at tt,
+  7 at fast, 90 at the slow corner).
+- Outputs: SH's series pfets W=4 L=0.5 (about 0.8 uA at the slow corner) charge a booster input
+  (about 45 fF) in about 15 ns; its nfet on T1_E (W=2) is weaker than INT's pull-down, so S_int
+  opens before S_sh. INT's series nfets are W=12 against SH's single W=2, since INT drives S_int's
+  nfet gates (W=24, about 80 fF) and INTB's inverter; INT rises with CLRN's fall, without waiting
+  for AN's large swing.
