@@ -1,9 +1,13 @@
+* ---------------------------------------------------------------------------------------------
+* fixture.spice: the soma with its bench around it
+* ---------------------------------------------------------------------------------------------
 * fixture: the soma with the bench around it (plan, Benches and rows). Included by the
 * neuron decks and by the command benches, so that every row sees the same bench.
 * Parameters: {vdd} {vref} {ibias} {csyn} come from the corner; isyn (synapse current),
 * code (trim code, 0..31) and ramp0 are set here and changed with alterparam. ramp0 = 1 holds
 * the supply, reference and bias at their values from t = 0; ramp0 = 0 ramps all three from
 * zero over 10 us (the start-up bench).
+* ---- circuit -------------------------------------------------------------------------------------
 .include cells/soma.spice
 * the divider's res_xhigh_po has a false operating point of kilovolts: gmin stepping first.
 * Transients: a Newton iteration that fails at a reset edge leaves its last iterate as the start

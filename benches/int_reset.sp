@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------------------------
+* int_reset.sp: integrator core reset by the real one-shot
+* ---------------------------------------------------------------------------------------------
 * int_reset block bench: the integrator core reset by the real one-shot and its three boosters, for the model
 * Two copies of the soma's reset path, one at 1 nA (suffix 1) and one at 10 nA (suffix 2), each with
 * its own bias cell (bench current {ibias} with 1 pF on the line, as benches/fixture.spice), its own VREF
@@ -26,13 +29,14 @@
 * A line through the ramp's end crosses the threshold where the ramp does, which is what the rate
 * follows. At 10 nA the ramp is about 18 us long and the window (about 15..20 us after INT's rise)
 * lies after the loop's recovery at tt and slow. runs/model.md (attempt 3) has the waveforms.
+* ---- circuit -------------------------------------------------------------------------------------
 .include cells/ota.spice
 .include cells/integrator.spice
 .param t_fire = 3u
 vdd vdd 0 {vdd}
 vf fire_s 0 pwl(0 0 {t_fire} 0 {t_fire+10n} {vdd} {t_fire+300n} {vdd} {t_fire+310n} 0)
 vthr vthr_s 0 0.1
-* ---- copy 1: 1 nA
+* ---- copy 1: 1 nA --------------------------------------------------------------------------------
 ib1 ibias1 0 {ibias}
 cib1 ibias1 0 1p
 xb1 ibias1 pb1 nb1 ns1 vdd 0 bias
@@ -44,27 +48,27 @@ x1 in1 out1 co1 vref1 gsh1 gfb1 gref1 int1 intb1 pb1 nb1 vdd 0 integrator
 rf1 fire_s fire1 10k
 xos1 fire1 sh1 fb1 ref1 int1 intb1 spk1 vref1 pb1 nb1 vdd 0 oneshot
 xbsh1 sh1 gsh1 ns1 vdd 0 boostsh
-xbfb1 fb1 gfb1 vdd 0 booster
+xbfb1 fb1  gfb1  vdd 0 booster
 xbrf1 ref1 gref1 vdd 0 booster
 xsb1 spk1 spike1 pb1 vdd 0 spikebuf
 cspike1 spike1 0 20f
 rthr1 vthr_s vthr1 10k
 xc1 co1 vthr1 cmpo1 pb1 vdd 0 comparator
-cw_co1 co1 0 5f
+cw_co1   co1   0 5f
 cw_vthr1 vthr1 0 4f
 cw_cmpo1 cmpo1 0 3f
 cw_fire1 fire1 0 3f
-cw_sh1 sh1 0 3f
-cw_fb1 fb1 0 3f
-cw_ref1 ref1 0 3f
-cw_gsh1 gsh1 0 2f
-cw_gfb1 gfb1 0 2f
+cw_sh1   sh1   0 3f
+cw_fb1   fb1   0 3f
+cw_ref1  ref1  0 3f
+cw_gsh1  gsh1  0 2f
+cw_gfb1  gfb1  0 2f
 cw_gref1 gref1 0 2f
-cw_int1 int1 0 4f
+cw_int1  int1  0 4f
 cw_intb1 intb1 0 4f
-cw_spk1 spk1 0 3f
+cw_spk1  spk1  0 3f
 cw_vref1 vref1 0 10f
-* ---- copy 2: 10 nA
+* ---- copy 2: 10 nA -------------------------------------------------------------------------------
 ib2 ibias2 0 {ibias}
 cib2 ibias2 0 1p
 xb2 ibias2 pb2 nb2 ns2 vdd 0 bias
@@ -76,28 +80,29 @@ x2 in2 out2 co2 vref2 gsh2 gfb2 gref2 int2 intb2 pb2 nb2 vdd 0 integrator
 rf2 fire_s fire2 10k
 xos2 fire2 sh2 fb2 ref2 int2 intb2 spk2 vref2 pb2 nb2 vdd 0 oneshot
 xbsh2 sh2 gsh2 ns2 vdd 0 boostsh
-xbfb2 fb2 gfb2 vdd 0 booster
+xbfb2 fb2  gfb2  vdd 0 booster
 xbrf2 ref2 gref2 vdd 0 booster
 xsb2 spk2 spike2 pb2 vdd 0 spikebuf
 cspike2 spike2 0 20f
 rthr2 vthr_s vthr2 10k
 xc2 co2 vthr2 cmpo2 pb2 vdd 0 comparator
-cw_co2 co2 0 5f
+cw_co2   co2   0 5f
 cw_vthr2 vthr2 0 4f
 cw_cmpo2 cmpo2 0 3f
 cw_fire2 fire2 0 3f
-cw_sh2 sh2 0 3f
-cw_fb2 fb2 0 3f
-cw_ref2 ref2 0 3f
-cw_gsh2 gsh2 0 2f
-cw_gfb2 gfb2 0 2f
+cw_sh2   sh2   0 3f
+cw_fb2   fb2   0 3f
+cw_ref2  ref2  0 3f
+cw_gsh2  gsh2  0 2f
+cw_gfb2  gfb2  0 2f
 cw_gref2 gref2 0 2f
-cw_int2 int2 0 4f
+cw_int2  int2  0 4f
 cw_intb2 intb2 0 4f
-cw_spk2 spk2 0 3f
+cw_spk2  spk2  0 3f
 cw_vref2 vref2 0 10f
 .ic v(in1)={vref} v(co1)=0.1 v(out1)=0.1 v(in2)={vref} v(co2)=0.1 v(out2)=0.1
 .options noopiter trtol=1 reltol=1e-4
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(in1) v(co1) v(out1) v(gsh1) v(gfb1) v(gref1) v(int1) v(fire1) v(vref1)

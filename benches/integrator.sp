@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------------------------
+* integrator.sp: integrator block bench: reset charge, ramp start, switches
+* ---------------------------------------------------------------------------------------------
 * integrator block bench: full reset sequences with the boosters, injected charge, ramp start,
 * switch resistances at the boosters' own levels, leakage into IN.
 * Drive (the oneshot's sequence: REF rises with SH): SH, FB, REF logic pulses (10 ns edges,
@@ -22,6 +25,7 @@
 * IN measured below (int_cin_pf). tau2 itself is the ota bench's (ota_tau2_us): a fit to IN in phi2
 * here reads the switches' kicks, not the small-signal settling.
 * IN at the end of phi1 (reset A, SH falling at 0.655 us) minus VREF, at 0.55 and 0.65 V.
+* ---- circuit -------------------------------------------------------------------------------------
 .include cells/ota.spice
 .include cells/integrator.spice
 vdd vdd 0 {vdd}
@@ -37,21 +41,21 @@ vfb fbs 0 pwl(0 0 500n 0 510n {vdd} 1230n {vdd} 1240n 0 2000n 0 2010n {vdd} 2730
 vrf rfs 0 pwl(0 0 500n 0 510n {vdd} 1260n {vdd} 1270n 0 2000n 0 2010n {vdd} 3430n {vdd} 3440n 0 4500n 0 4510n {vdd} 5260n {vdd} 5270n 0)
 vit its 0 pwl(0 {vdd} 650n {vdd} 660n 0 1290n 0 1300n {vdd} 2150n {vdd} 2160n 0 2600n 0 2610n {vdd} 4650n {vdd} 4660n 0 5290n 0 5300n {vdd})
 vib ibs 0 pwl(0 0 650n 0 660n {vdd} 1290n {vdd} 1300n 0 2150n 0 2160n {vdd} 2600n {vdd} 2610n 0 4650n 0 4660n {vdd} 5290n {vdd} 5300n 0)
-rsh shs sh 10k
-rfb fbs fb 10k
-rrf rfs rf 10k
-rit its int 10k
+rsh shs sh   10k
+rfb fbs fb   10k
+rrf rfs rf   10k
+rit its int  10k
 rib ibs intb 10k
 * S_sh's booster as in the soma: boostsh, its sink on the bias cell's NS
 xbsh sh gsh ns vdd 0 boostsh
-xbfb fb gfb vdd 0 booster
+xbfb fb gfb  vdd 0 booster
 xbrf rf gref vdd 0 booster
 x1 in out co vref gsh gfb gref int intb pb nb vdd 0 integrator
 * IN of each instance is held at VREF for the operating point: with every switch open it has no
 * DC path, and an IN left to float put the OTA at a rail there, so the pseudo-resistor wells (ms to
 * settle) started the run at the wrong levels and IN sat 5 mV low in phi2.
 .ic v(in)={vref} v(in3)={vref} v(in4)={vref}
-* ---- T0_loop instances: 1 nA (x3) and 10 nA (x4), synapse from 0.3 us
+* ---- T0_loop instances: 1 nA (x3) and 10 nA (x4), synapse from 0.3 us ----------------------------
 isyn3 0 in3 pwl(0 0 300n 0 350n 1n)
 csyn3 in3 0 {csyn}
 isyn4 0 in4 pwl(0 0 300n 0 350n 10n)
@@ -61,35 +65,36 @@ vfb3 fbs3 0 pwl(0 0 500n 0 510n {vdd} 995n {vdd} 1005n 0)
 vrf3 rfs3 0 pwl(0 0 500n 0 510n {vdd} 1025n {vdd} 1035n 0)
 vit3 its3 0 pwl(0 {vdd} 640n {vdd} 650n 0 1055n 0 1065n {vdd})
 vib3 ibs3 0 pwl(0 0 640n 0 650n {vdd} 1055n {vdd} 1065n 0)
-rsh3 shs3 sh3 10k
-rfb3 fbs3 fb3 10k
-rrf3 rfs3 rf3 10k
-rit3 its3 int3 10k
+rsh3 shs3 sh3   10k
+rfb3 fbs3 fb3   10k
+rrf3 rfs3 rf3   10k
+rit3 its3 int3  10k
 rib3 ibs3 intb3 10k
-rsh4 shs3 sh4 10k
-rfb4 fbs3 fb4 10k
-rrf4 rfs3 rf4 10k
-rit4 its3 int4 10k
+rsh4 shs3 sh4   10k
+rfb4 fbs3 fb4   10k
+rrf4 rfs3 rf4   10k
+rit4 its3 int4  10k
 rib4 ibs3 intb4 10k
 xbsh3 sh3 gsh3 ns vdd 0 boostsh
-xbfb3 fb3 gfb3 vdd 0 booster
+xbfb3 fb3 gfb3  vdd 0 booster
 xbrf3 rf3 gref3 vdd 0 booster
 xbsh4 sh4 gsh4 ns vdd 0 boostsh
-xbfb4 fb4 gfb4 vdd 0 booster
+xbfb4 fb4 gfb4  vdd 0 booster
 xbrf4 rf4 gref4 vdd 0 booster
 x3 in3 out3 co3 vref gsh3 gfb3 gref3 int3 intb3 pb nb vdd 0 integrator
 x4 in4 out4 co4 vref gsh4 gfb4 gref4 int4 intb4 pb nb vdd 0 integrator
 * second instance, driven by sources, for the switch resistances and the leakage into IN
-vrefx vrefx 0 {vref}
-vin2 in2 0 {vref}
-vco2 co2 0 0.05
-vout2 out2 0 0.05
-vgsh2 gsh2 0 0
-vgfb2 gfb2 0 0
-vgrf2 gref2 0 0
-vint2 int2 0 {vdd}
+vrefx  vrefx 0 {vref}
+vin2   in2   0 {vref}
+vco2   co2   0 0.05
+vout2  out2  0 0.05
+vgsh2  gsh2  0 0
+vgfb2  gfb2  0 0
+vgrf2  gref2 0 0
+vint2  int2  0 {vdd}
 vintb2 intb2 0 0
 x2 in2 out2 co2 vrefx gsh2 gfb2 gref2 int2 intb2 pb nb vdd 0 integrator
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(in) v(co) v(in3) v(in4) v(gsh) v(gref) v(gfb) v(vref) v(vdd) i(vin2) i(vco2)

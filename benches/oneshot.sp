@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------------------------
+* oneshot.sp: one-shot block bench: phases, current, supply move
+* ---------------------------------------------------------------------------------------------
 * oneshot block bench: phase lengths, gap, supply current, and the move of phi1+phi2 over supply
 * FIRE from a pulse source through 10 kOhm with 10 ns edges, high 0.3 us (the comparator's OUT is high
 * until the ramp is reset, during phi2). SH, FB, REF each drive a booster, whose G drives its switch's
@@ -13,9 +16,10 @@
 * os_gref_int_ns: INT rising - GREF falling below 0.35 V (S_ref open at its VREF side): INT must rise
 * after REF's booster has opened S_ref, so a negative figure is a fault of the sequence.
 * The run is repeated at 0.55 V and 0.65 V (alterparam) for the supply move.
+* ---- circuit -------------------------------------------------------------------------------------
 .param vsup = {vdd}
-vdd vdd 0 {vsup}
-vddb vddb 0 {vsup}
+vdd  vdd    0 {vsup}
+vddb vddb   0 {vsup}
 vref vref_s 0 {vref}
 rref vref_s vref 10k
 ib ibias 0 {ibias}
@@ -26,28 +30,29 @@ rf firep fire 10k
 xo fire sh fb ref int intb spk vref pb nb vdd 0 oneshot
 * S_sh's booster as in the soma: boostsh, its sink on the bias cell's NS
 xbsh sh gsh ns vdd 0 boostsh
-xbfb fb gfb vdd 0 booster
+xbfb fb  gfb  vdd 0 booster
 xbrf ref gref vdd 0 booster
 * the switches' gates as the integrator has them (cells/integrator.spice), drains and sources on
 * VREF, where S_sh, S_fb, S_ref and S_int sit at the start of a reset
-xlsh1 vref gsh vref 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsh2 vref gsh vref 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlsht vref gsh vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlfb1 vref gfb vref 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlfb2 vref gfb vref 0 sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfbt vref gfb vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlrf1 vref gref vref 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlrf2 vref gref vref 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlint vref int vref vref sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xlintb vref intb vref vref sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xlsh1  vref gsh  vref 0    sky130_fd_pr__nfet_01v8_lvt w=10   l=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
+xlsh2  vref gsh  vref 0    sky130_fd_pr__nfet_01v8_lvt w=10   l=0.35 ad=2.9    as=2.9    pd=20.58 ps=20.58
+xlsht  vref gsh  vref vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xlfb1  vref gfb  vref 0    sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xlfb2  vref gfb  vref 0    sky130_fd_pr__nfet_01v8     w=4    l=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xlfbt  vref gfb  vref vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xlrf1  vref gref vref 0    sky130_fd_pr__nfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58
+xlrf2  vref gref vref 0    sky130_fd_pr__nfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58
+xlint  vref int  vref vref sky130_fd_pr__nfet_01v8_lvt w=24   l=0.35 ad=6.96   as=6.96   pd=48.58 ps=48.58
+xlintb vref intb vref vref sky130_fd_pr__pfet_01v8_lvt w=48   l=0.35 ad=13.92  as=13.92  pd=96.58 ps=96.58
 * wire loads of the undrawn routes to the core (cells/soma.spice)
-cgsh gsh 0 2f
-cgfb gfb 0 2f
-cgrf gref 0 2f
-cint int 0 4f
+cgsh  gsh  0 2f
+cgfb  gfb  0 2f
+cgrf  gref 0 2f
+cint  int  0 4f
 cintb intb 0 4f
 xsb spk spike pb vdd 0 spikebuf
 cspike spike 0 20f
+* ---- measurement ---------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(fire) v(sh) v(fb) v(ref) v(int) v(gref) v(vdd) i(vdd)
