@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# Makefile: build, test and sign-off targets of sopifn
+# ---------------------------------------------------------------------------------------------
 # sopifn: integrate-and-fire soma. Needs ngspice, the SKY130 kit in $PDK_ROOT, python3 with
 # numpy and pytest, and the sign-off tool `signoff`.
 SHELL := /bin/bash
@@ -5,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: neuron test unit signoff pending mismatch crossings crossings-sim clean layout model sweep
 
+# ---- simulation and tests ------------------------------------------------------------------------
 # the soma at tt with 1 nA in: prints the spike rate
 neuron: layout
 	signoff sim signoff/soma.toml rate --corner tt
@@ -18,6 +22,7 @@ unit: model
 signoff: layout model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+# ---- layout of the drawn core --------------------------------------------------------------------
 # the drawn integrator core: GDS, a picture for docs/, and the schematic that LVS compares, which
 # is cells/ without the estimated parasitics (the Cw_* wire loads and the kit's parasitic well
 # diodes): the extraction stands for the wires, and no extractor draws a well junction as a device
@@ -32,6 +37,7 @@ build/lvs/%.spice: cells/%.spice
 	mkdir -p build/lvs
 	grep -v -e '^Cw_' -e 'sky130_fd_pr__model__parasitic__diode_' $< > $@
 
+# ---- Verilog-A model and its sweep ---------------------------------------------------------------
 # the soma's Verilog-A model, compiled from source (benches/model.py loads it into ngspice)
 model: build/model/soma.osdi
 
@@ -52,6 +58,7 @@ sweep: layout model
 	  --command "$(SWEEP_CMD)" --png docs/rate_vs_current.png > runs/sweep.md; rep=$$?; \
 	echo "wrote runs/sweep.md"; [ $$status -eq 0 ] && [ $$rep -eq 0 ]
 
+# ---- sign-off status, mismatch and crossings records ---------------------------------------------
 pending:
 	@cat signoff/pending
 
@@ -91,5 +98,6 @@ crossings: crossings-sim
 	  --benches "$(XBENCHES)" > $(CROSSINGS_MD); rep=$$?; echo "wrote $(CROSSINGS_MD)"; \
 	  [ $$rep -eq 0 ] || echo "crossings: some cases break (see $(CROSSINGS_MD))"; exit $$rep
 
+# ---- housekeeping --------------------------------------------------------------------------------
 clean:
 	rm -rf build

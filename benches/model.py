@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# model.py: the Verilog-A model against the transistors
+# ---------------------------------------------------------------------------------------------
 """model: the Verilog-A model of the soma against the transistors (row model_match), and the
 model's 25-point linearity sweep (stretch row inl25).
 
@@ -135,7 +138,7 @@ def err_pct(model, tran):
     return abs(m / t - 1.0) * 100.0
 
 
-# ---- the block decks, as signoff runs a deck
+# ---- the block decks, as signoff runs a deck -----------------------------------------------------
 def _subckts(text):
     return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
 
@@ -178,7 +181,7 @@ def block_deck(corner, bench):
     return "\n".join(head + body) + "\n"
 
 
-# ---- the model's decks
+# ---- the model's decks ---------------------------------------------------------------------------
 def model_deck(corner, p, currents, periods=MODEL_PERIODS):
     """One ngspice deck that runs the model at each current in turn (spike_K.txt for point K)."""
     params = " ".join(f"{k}={v:.10g}" for k, v in p.items())

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# somarun.py: simulation runner of the soma's command benches
+# ---------------------------------------------------------------------------------------------
 """Simulation runner of the soma's command benches (trim, linearity, lowend, tempco, supply).
 
 Each deck includes the corner's $SIGNOFF_HEADER (models, temperature, seed, parameters) and

@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# sweep.py: the record of make sweep
+# ---------------------------------------------------------------------------------------------
 """The record of `make sweep`: the model's 25-point sweep beside the transistors' 5 points.
 
 Reads the logs of `signoff sim signoff/soma.toml model linearity --corner tt,slow,fast` in

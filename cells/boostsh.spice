@@ -46,6 +46,6 @@ XDNW VSS T sky130_fd_pr__model__parasitic__diode_ps2dn area=12 perim=14
 * ---- wire loads (0.1 fF/um): T 10 um, B 10 um, G 30 um, B_S 10 um --------------------------------
 Cw_t T   VSS 1f
 Cw_b B   VSS 1f
-Cw_g G VSS 3f
+Cw_g G   VSS 3f
 Cw_s B_S VSS 1f
 .ends boostsh

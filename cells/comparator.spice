@@ -53,7 +53,7 @@ XM12 OUT Y2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145
 * the kit's ps2dn diode as the well junction's estimate, as in the booster
 XDNWP VSS PB sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44
 * ---- wire loads (0.1 fF/um): X 5 um (drawn tight), Y 5 um, OUT 30 um to the one-shot -------------
-Cw_x X VSS 0.5f
-Cw_y Y VSS 0.5f
+Cw_x   X   VSS 0.5f
+Cw_y   Y   VSS 0.5f
 Cw_out OUT VSS 3f
 .ends comparator

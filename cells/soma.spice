@@ -23,7 +23,7 @@ Xcmp  CO VTHR FIRE PB VDD VSS comparator
 Xos   FIRE SH FB REF INT INTB SPK VREF PB NB VDD VSS oneshot
 Xbuf  SPK SPIKE PB VDD VSS spikebuf
 * ---- wire loads between blocks (routes estimated from the floorplan sketch) ----------------------
-Cw_co CO VSS 5f
+Cw_co   CO   VSS 5f
 Cw_vthr VTHR VSS 4f
 Cw_fire FIRE VSS 3f
 Cw_sh   SH   VSS 3f

@@ -1,3 +1,6 @@
+// --------------------------------------------------------------------------------------------
+// soma.va: behavioural model of the soma, for OpenVAF
+// --------------------------------------------------------------------------------------------
 // soma: behavioural model of the integrate-and-fire soma, for OpenVAF (compiled by `make model`).
 //
 // Rate law that it reproduces (f in Hz, I the synapse current into IN):
@@ -38,6 +41,7 @@
 //   spike       SPIKE = VDD * rs.
 // The OTA's trip is placed where the reset leaves IN (at CO's start, so Cf starts empty):
 // vtrip = vstart*(1 + 1/a0) above VREF.
+// ---- module and ports ---------------------------------------------------------------------------
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -46,6 +50,7 @@ module soma(IN, SPIKE, VREF, VDD, VSS, CO, FIRE, RST);
     electrical IN, SPIKE, VREF, VDD, VSS, CO, FIRE, RST;
     electrical vf, w;
 
+    // ---- parameters -----------------------------------------------------------------------------
     // block figures
     parameter real cf = 0.9e-12 from (0:inf);
     parameter real csyn = 0.2e-12 from [0:inf);
@@ -66,6 +71,7 @@ module soma(IN, SPIKE, VREF, VDD, VSS, CO, FIRE, RST);
     parameter real tl = 2e-9 from (0:inf);
     parameter real trearm = 100e-9 from (0:inf);
 
+    // ---- state and helper -----------------------------------------------------------------------
     real cfi, vtrip, thold, x, r, rs, d, armed, set, ror, wdot;
 
     analog function real sig;   // smooth step: 0 below -width, 1 above +width
@@ -74,6 +80,7 @@ module soma(IN, SPIKE, VREF, VDD, VSS, CO, FIRE, RST);
         sig = 0.5 * (1.0 + tanh(u / width));
     endfunction
 
+    // ---- behaviour ------------------------------------------------------------------------------
     analog begin
         // CO's slope is I / (cfi*(1 + 1/a0) + csyn/a0): cfi makes it I / cf
         cfi = (cf - csyn / a0) / (1.0 + 1.0 / a0);
