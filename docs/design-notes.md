@@ -389,3 +389,21 @@ unit inside boostsh, moved to the bias block as its own line NS, where the bias 
 the reference) has room and the one-shot's 20 nA does not; the oneshot and integrator benches now
 drive S_sh through boostsh as the soma does (before, they used the plain booster at its default
 sizes, unlike the soma).
+
+## neuron bench: the counter flop toggled twice on one spike at the fast corner
+Sign-off run of 598eacb: counter_misses 1 at fast (1 nA, second spike). In a scratch rerun of the
+deck (schematic, ff, 70 C, 0.65 V) Q toggled on SPIKE's rise and again 1.7 us later with SPIKE
+still high: the master and slave nodes of the kit's sky130_fd_sc_hd__dfxtp_1 (a_466_413#,
+a_634_159#, a_891_413#) all changed in one 51 ns time step while both latches were held by their
+clocked keepers, which no current in the circuit drives: a numerical flip of the trapezoidal rule.
+Fix: the neuron bench integrates with Gear (.options method=gear); with it, and with a 0.1 us
+maximum step instead, the same run toggles once per spike. Counter misses 0 at tt and fast, and
+function_tt 6.74 % (6.75 % before), same netlists.
+
+## comparator: the 3-sigma offset moved past 10 mV with no change to the comparator
+Adding the NS branch to the bias cell (two devices that every comparator sample instantiates)
+changed which fixed-seed draws fall on the comparator: 3 sigma of 30 samples went from 8.58 mV
+to 9.40 mV about a mean of -0.80 mV, -10.20 mV at its low end (limit 10). Cause: no margin against
+the sampling spread of a 30-sample sigma (about 13 %). Three attempts on the pair and the mirror
+(runs/cmp_offset.md) either moved samples out of the bench's second ramp or, with the mirror at
+W=6 (8.05 mV), took the systematic offset at fast to -3.003 mV against its 3 mV row. Not fixed.
