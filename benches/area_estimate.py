@@ -18,7 +18,7 @@ sys.path.insert(0, ROOT)
 from measure.area import estimate, footprint, read_cells  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
-BLOCKS = ("integrator", "threshold", "oneshot", "comparator", "booster", "spikebuf", "bias")
+BLOCKS = ("integrator", "threshold", "oneshot", "comparator", "booster", "boostsh", "spikebuf", "bias")
 
 
 def main(argv):
@@ -33,7 +33,7 @@ def main(argv):
         for b in BLOCKS:
             fp = footprint(b, cells)
             how = f"{drawn:.0f} (drawn)" if b == "integrator" else f"{fp * factor:.0f} (estimate)"
-            print(f"| {b}{' (default sizes; the soma has three)' if b == 'booster' else ''} | {fp:.0f} | {how} |")
+            print(f"| {b}{' (two in the soma)' if b == 'booster' else ''} | {fp:.0f} | {how} |")
     except (MeasureError, OSError, ValueError) as err:
         raise SystemExit(f"area estimate: {err}") from None
     print(f"area_factor = {factor:.3f}")

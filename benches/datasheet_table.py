@@ -8,7 +8,7 @@ figures of one sign-off run at tt, slow and fast, as a Markdown table for docs/d
 
 VALUES_CSV is spec/values.csv of the run (columns row, where, value, unit, netlist; `where` is
 the corner, then any conditions). A row with several values at one corner (conditions, samples)
-shows their range. A row of the configuration with no value in the file, or a line that cannot be
+shows their range; a mismatch row (samples) is judged at tt alone. A row of the configuration with no value in the file, or a line that cannot be
 read, stops the script: the table never shows a blank for a row that was not run.
 """
 import csv
@@ -36,7 +36,7 @@ def read_values(path):
     with open(path, newline="", encoding="utf-8") as f:
         for n, rec in enumerate(csv.DictReader(f), start=2):
             try:
-                where = rec["where"].split()
+                where = rec["where"].replace(",", " ").split()
                 value = float(rec["value"])
                 out.setdefault((rec["row"], where[0]), []).append((value, " ".join(where[1:])))
             except (KeyError, IndexError, ValueError, AttributeError):
@@ -58,20 +58,31 @@ def cell(values):
     return f"{vs[0]:.4g}" if len(vs) == 1 or vs[0] == vs[-1] else f"{vs[0]:.4g}..{vs[-1]:.4g}"
 
 
+def status(row, got, named):
+    """'met' when every value at the row's corners lies within its bounds, else 'missed'."""
+    lo, hi = row.get("min"), row.get("max")
+    vals = [v for c in named if got.get(c) for v, _ in got[c]]
+    ok = all((lo is None or v >= lo) and (hi is None or v <= hi) for v in vals)
+    return "met" if ok else "missed"
+
+
 def table(rows, values):
     """The Markdown lines of the table."""
-    lines = ["| row | what | limit | tt | slow | fast |", "|---|---|---|---|---|---|"]
+    lines = ["| row | what | limit | tt | slow | fast | status |", "|---|---|---|---|---|---|---|"]
     for name, row in rows:
         got = {c: values.get((name, c)) for c in CORNERS}
         if not any(got.values()):
             raise SystemExit(f"row {name} has no value in the run")
-        named = row.get("corners", CORNERS)
+        # a mismatch row (samples) is judged at the typical corner alone
+        named = row.get("corners") or (("tt",) if "samples" in row else CORNERS)
         cols = [cell(got[c]) if got[c] else ("n/a" if c not in named else "missing")
                 for c in CORNERS]
         if "missing" in cols:
             raise SystemExit(f"row {name} has no value at {CORNERS[cols.index('missing')]}")
-        what = row.get("about", "") + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {what} | {limit(row)} | " + " | ".join(cols) + " |")
+        what = row.get("about", "")
+        if row.get("stretch") and "stretch" not in what:
+            what += " (stretch)"
+        lines.append(f"| {name} | {what} | {limit(row)} | " + " | ".join(cols) + f" | {status(row, got, named)} |")
     return lines
 
 

@@ -7,3 +7,13 @@ max = 260
 unit = "nW"
 corners = ["tt"]
 about = "Power"
+
+[[spec]]
+name = "offset"
+figure = "cmp.offset_mv"
+min = -10
+max = 10
+samples = 30
+statistic = "3sigma"
+unit = "mV"
+about = "Offset"
