@@ -407,3 +407,27 @@ to 9.40 mV about a mean of -0.80 mV, -10.20 mV at its low end (limit 10). Cause:
 the sampling spread of a 30-sample sigma (about 13 %). Three attempts on the pair and the mirror
 (runs/cmp_offset.md) either moved samples out of the bench's second ramp or, with the mirror at
 W=6 (8.05 mV), took the systematic offset at fast to -3.003 mV against its 3 mV row. Not fixed.
+
+## model: the ramp start from the integrator bench missed the soma by 3.5 % (tt) to 16 % (slow)
+First cut (runs/model.md, attempts 1 and 2): Q from the integrator bench, whose reset phases come
+from sources through 10 kOhm, gave the model 3.54 % (tt), 16.0 % (slow) and 3.57 % (fast) off the
+transistor soma at 1 nA. Cause: the soma's own reset (the one-shot's INT/INTB edges and the
+boosters' turn-off) kicks IN about 15 mV and CO about 20 mV below VREF at INT's rise, which that
+bench lacks (CO's ramp extrapolates to VREF + 13.4 mV in the soma at tt, +8.1 mV in the bench),
+and at slow its fit windows fell inside the loop's recovery (tau2 2.1 us). Fix: a block bench of
+the core reset by the real one-shot and boosters (benches/int_reset.sp) and a fit over the ramp's
+last 50 mV before the threshold, where the ramp crosses as the rate sees it (the slope still moves
+with OUT after the recovery: 0.946 pF over 15..40 us, 0.920 pF at the end, tt): model_match
+0.20 % (tt), 0.03 % (slow), 0.68 % (fast).
+
+## model: continuous elements that stalled, rang or skipped a spike
+In the model's first runs (model/soma.va, scratch decks): a reset conductance proportional to the
+latch state leaked the whole 1 nA at a latch of 5e-5 and stalled the ramp at the threshold; a timer
+driven by the latch held both at a stable middle state; the trapezoidal rule rang on the latch's
+edges; a 100 pA run stepped over a whole reset. Fixes: the switches close through a steep step of
+the latch; the timer holds between its charging and discharging levels; the model decks use Gear;
+a step bound near the threshold and during the reset. Later, in `make sweep` at tt (trimmed code
+15, 383 pA), one FIRE in eight ended with the latch half set and CO lifted 20 mV with no spike: the
+switches' step sat at the latch's own regeneration point (0.5), so S_ref released the comparator
+while the latch was still deciding. Fix: the step at 0.75; all 25 points then give periods equal
+to 0.06 % (scratch rerun of the sweep's deck).
