@@ -59,11 +59,13 @@ def cell(values):
 
 
 def status(row, got, named):
-    """'met' when every value at the row's corners lies within its bounds, else 'missed'."""
+    """'met' when every value at the row's corners lies within its bounds, else 'missed'; a stretch
+    row (printed, gating nothing) says so."""
     lo, hi = row.get("min"), row.get("max")
     vals = [v for c in named if got.get(c) for v, _ in got[c]]
     ok = all((lo is None or v >= lo) and (hi is None or v <= hi) for v in vals)
-    return "met" if ok else "missed"
+    word = "met" if ok else "missed"
+    return f"{word} (stretch)" if row.get("stretch") else word
 
 
 def table(rows, values):

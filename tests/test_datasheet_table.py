@@ -34,6 +34,7 @@ def test_status_takes_the_worst_value_in_either_order():
     assert dt.status(row, {"tt": [(-10.2, ""), (8.6, "")]}, ("tt",)) == "missed"
     assert dt.status(row, {"tt": [(8.6, ""), (-10.2, "")]}, ("tt",)) == "missed"
     assert dt.status(row, {"tt": [(8.6, ""), (-9.9, "")]}, ("tt",)) == "met"
+    assert dt.status({"max": 1, "stretch": True}, {"tt": [(2.0, "")]}, ("tt",)) == "missed (stretch)"
     # a value at a corner the row does not name is not judged
     assert dt.status({"max": 5}, {"tt": [(1.0, "")], "fast": [(9.0, "")]}, ("tt",)) == "met"
 

@@ -42,7 +42,7 @@ spike buffer), long enough to clock the counter's flop at 0 C.
 
 ## Results
 
-Figures from the sign-off run RUNREF, read from its report; the core's own figures from
+Figures from the sign-off run of `.ci/run` on a clean clone of 560d1a9 (2026-12-25 05:40, with an empty HOME and a copy of shared/ beside it), read from its report; the core's own figures from
 `signoff run signoff/integrator.toml` in the same CI run. In every soma bench the **integrator core
 is the drawn one, extracted** (capacitance only, in the same run); every other block is its
 schematic with estimated wire loads. signoff's tables label all of them "schematic", since the
@@ -54,8 +54,8 @@ each unmet row's records. docs/datasheet.md holds every row.
 
 | row | limit | tt (27 C, 0.6 V) | slow (ss, 0 C, 0.55 V) | fast (ff, 70 C, 0.65 V) | status |
 |---|---|---|---|---|---|
-| function_tt | rate error <= 10 %, tt | F_TT | - | - | met |
-| function | rate error <= 20 % | F_TT | F_SLOW | F_FAST | met |
+| function_tt | rate error <= 10 %, tt | 6.74 % | - | - | met |
+| function | rate error <= 20 % | 6.74 % | 15.10 % | 5.81 % | met |
 | gain | 4.9..5.1 kHz/nA after trim | 4.992 | 4.979 | 4.974 | met |
 | gain_mismatch | 4.9..5.1 kHz/nA, 6 seeds, tt | 4.979..5.018 | - | - | met |
 | trim_mim | 4.9..5.1 kHz/nA, MIM 0.85 / 1.15 | 5.026 / 5.003 | 4.984 / 4.996 | 4.972 / 5.000 | met |
@@ -70,7 +70,7 @@ each unmet row's records. docs/datasheet.md holds every row.
 | inl25 (model, stretch) | <= 1 %, 25 points | 2.248 % | 4.721 % | 1.557 % | printed |
 | stability | phase margin >= 60 deg | 83.1 deg | 86.3 deg | 96.8 deg | met |
 | startup | <= 10 ms | 0.319 ms | 0.327 ms | 0.378 ms | met |
-| counter (own) | no missed toggle, tt and fast | 0 | - (the kit's flop needs 40 us of clock) | CNT_FAST | met |
+| counter (own) | no missed toggle, tt and fast | 0 | - (the kit's flop needs 40 us of clock) | 0 | met |
 | ota_gm, ota_gm_slow (own) | >= 4.5 uS tt, >= 3.5 uS slow | 3.42 uS | 1.20 uS | - | pending (runs/ota.md) |
 | ota_tau2, ota_tau2_slow (own) | <= 0.55 us; <= 0.7 us slow | 0.715 us | 2.12 us | 1.045 us | pending |
 | ota_cap (own) | C_IN + C_OUT <= 1.2 pF | 1.248 pF | 1.341 pF | 1.439 pF | pending |
@@ -88,11 +88,11 @@ each unmet row's records. docs/datasheet.md holds every row.
 | os_fire_int (own) | <= 0.55 us; 0.65 us slow | 0.532 us | 0.906 us | 0.488 us | pending (slow; runs/oneshot.md) |
 | os_move (own) | <= 3 % over supply | 0.96 % | 5.56 % | 0.82 % | pending (slow) |
 | os_phi1, os_phi2, os_int_first (own) | >= 0.12 us; 0.3..0.45 us; INT falls before SH | 0.151; 0.330; -0.9 ns | 0.202; -; -7.3 ns | 0.140; -; -0.7 ns | met |
-| thr_top, thr_bottom (own) | VTHR 0.148..0.152 V at code 0, 0.048..0.052 V at code 31 | THR_TT | THR_SLOW | THR_FAST | met |
+| thr_top, thr_bottom (own) | VTHR 0.148..0.152 V at code 0, 0.048..0.052 V at code 31 | 0.1499; 0.0501 V | 0.1499; 0.0503 V | 0.1498; 0.0501 V | met |
 
-Drawn core (signoff/integrator.toml, kind analog, extracted with capacitance only; CORE_RUN): zero
+Drawn core (signoff/integrator.toml, kind analog, extracted with capacitance only; same CI run): zero
 DRC errors in the kit's KLayout deck and in Magic, LVS match, 18,089 um2 (as signoff reports it),
-and its row int_qinj on the extracted core alone: CORE_QINJ (limit +-1.5 fC). Every cinv device is
+and its row int_qinj on the extracted core alone: -0.414 fC tt, -0.177 fC slow, -0.806 fC fast (limit +-1.5 fC). Every cinv device is
 drawn in two fingers (pfets 32 um, in the schematic's model bin), so the extraction holds 123
 transistors and a soma transient with it runs about 1.3 times as long as on the schematic.
 Picture: docs/integrator_layout.png.
@@ -155,12 +155,18 @@ when missing; it fails if ngspice, signoff, magic, netgen, klayout or openvaf is
 `make test` and prints signoff/pending. `make sweep` and benches/plots.py also need matplotlib
 (`make sweep` installs it from PyPI when missing); CI draws no plots.
 
-Run times on this machine (8 cores): the whole `signoff run signoff/soma.toml` of 2026-12-25 01:23
-(commit 01c1bb0) took 23 min 39 s of wall time and 168 core-minutes of CPU (user plus sys, as
-`time` prints it), with nothing else running. The command benches of one run share one production
-trim per corner and MIM or mismatch setting (benches/somarun.py: keyed on the inputs, computed
-once under a lock), and a trim measures two or three codes (eight periods at 1 nA and 8 nA, the two
-currents side by side). The CI run (`.ci/run` on a clean clone of 876c95c with an empty HOME and a copy of shared/ beside it, 2026-12-25, nothing else running) took 1342 s (22.4 min) of wall time and 163 core-minutes (user plus sys, as `time` prints it): under the 45 minutes and 200 core-minutes that CI allows; unit tests 129 passed, integrator.toml SIGNOFF PASS, soma.toml SIGNOFF OPEN (29 of 56 spec items met, the rest in signoff/pending).
+Run times on this machine (8 cores): the whole `signoff run signoff/soma.toml` of 2026-12-25 05:01
+(commit 598eacb, the same circuits) took 22 min 41 s of wall time and 160 core-minutes of CPU
+(user plus sys, as `time` prints it), with nothing else running. The command benches of one run
+share one production trim per corner and MIM or mismatch setting (benches/somarun.py: keyed on the
+inputs, computed once under a lock), and a trim measures two or three codes (eight periods at 1 nA
+and 8 nA, the two currents side by side). The CI run of 560d1a9 (`.ci/run` on a clean clone with
+an empty HOME and a copy of shared/ beside it, nothing else running) took 1284 s (21.4 min) of wall
+time and 154 core-minutes (user plus sys): under the 45 minutes and 200 core-minutes that CI
+allows. Unit tests 148 passed; integrator.toml SIGNOFF PASS; soma.toml: spec OPEN (31 of 58 items
+met, the rest in signoff/pending), and its faults check failed because two fault patches had not
+been made again after the house-style pass (mended in the next commit); the final CI run is
+quoted below.
 
 ## Layout of the repository
 
