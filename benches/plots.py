@@ -37,38 +37,39 @@ def figures(spec, bench, corner, names):
         raise SystemExit(f"plots: {path}: {err}") from None
 
 
-def main(argv):
-    spec = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "soma", "spec")
-    out = argv[2] if len(argv) > 2 else "docs"
+def draw(path, series, title, xlabel, ylabel, band, logx=False):
+    """One small plot: series [(label, x, y)] as marked lines over a grey band (the row's limits)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-
     fig, ax = plt.subplots(figsize=(4.6, 3.2), dpi=100)
+    for label, x, y in series:
+        (ax.semilogx if logx else ax.plot)(x, y, "o-", label=label)
+    ax.axhspan(*band, color="0.9", zorder=0)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(argv):
+    spec = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "soma", "spec")
+    out = argv[2] if len(argv) > 2 else "docs"
+    gains, rates = [], []
     for c in CORNERS:
         names = [f"gain_{t}c_khz_per_na" for t in TEMPS]
         got = figures(spec, "tempco", c, names)
-        ax.plot(TEMPS, [got[n] for n in names], "o-", label=c)
-    ax.axhspan(4.9, 5.1, color="0.9", zorder=0)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("trimmed gain (kHz/nA)")
-    ax.set_title("Gain over temperature, trim at 27 C", fontsize=9)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "gain_vs_temp.png"))
-
-    fig, ax = plt.subplots(figsize=(4.6, 3.2), dpi=100)
-    for c in CORNERS:
+        gains.append((c, TEMPS, [got[n] for n in names]))
         names = [f"rate_{p * 1e12:.0f}pa_hz" for p in POINTS]
         got = figures(spec, "linearity", c, names)
-        ax.semilogx(np.array(POINTS) * 1e9, line_residuals_pct(POINTS, [got[n] for n in names]), "o-", label=c)
-    ax.axhspan(-1, 1, color="0.9", zorder=0)
-    ax.set_xlabel("synaptic current (nA)")
-    ax.set_ylabel("residual (% of 10 nA rate)")
-    ax.set_title("Nonlinearity at the trimmed code", fontsize=9)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "inl.png"))
+        rates.append((c, np.array(POINTS) * 1e9, line_residuals_pct(POINTS, [got[n] for n in names])))
+    draw(os.path.join(out, "gain_vs_temp.png"), gains, "Gain over temperature, trim at 27 C",
+         "temperature (C)", "trimmed gain (kHz/nA)", (4.9, 5.1))
+    draw(os.path.join(out, "inl.png"), rates, "Nonlinearity at the trimmed code",
+         "synaptic current (nA)", "residual (% of 10 nA rate)", (-1, 1), logx=True)
     print(f"wrote {os.path.join(out, 'gain_vs_temp.png')} and {os.path.join(out, 'inl.png')}")
 
 
