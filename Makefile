@@ -53,9 +53,10 @@ SWEEP_CMD = signoff sim signoff/soma.toml model linearity --corner tt,slow,fast 
 sweep: layout model
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install matplotlib
 	@mkdir -p build runs; set -o pipefail; \
+	started=$$(python3 benches/mismatch_report.py --commit); \
 	$(SWEEP_CMD) 2>&1 | tee build/sweep.log; status=$$?; \
 	python3 benches/sweep.py --out $(SWEEP_OUT) --log build/sweep.log --status $$status \
-	  --command "$(SWEEP_CMD)" --png docs/rate_vs_current.png > runs/sweep.md; rep=$$?; \
+	  --command "$(SWEEP_CMD)" --png docs/rate_vs_current.png --started "$$started" > runs/sweep.md; rep=$$?; \
 	echo "wrote runs/sweep.md"; [ $$status -eq 0 ] && [ $$rep -eq 0 ]
 
 # ---- sign-off status, mismatch and crossings records ---------------------------------------------

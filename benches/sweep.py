@@ -12,7 +12,7 @@ missing or the simulation's status is not zero; what could be read is still writ
 """
 import argparse
 import os
-import subprocess
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -20,21 +20,11 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure.errors import MeasureError  # noqa: E402
 from measure.spice import parse_figures  # noqa: E402
+from mismatch_report import commit  # noqa: E402
 from model import SWEEP  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 TRAN = (1e-10, 3e-10, 1e-9, 3e-9, 1e-8)
-
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               check=True, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as err:
-        return f"unknown ({err})"
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def read(out, bench, corner, required):
@@ -56,12 +46,13 @@ def main():
     ap.add_argument("--status", type=int, required=True)
     ap.add_argument("--command", required=True)
     ap.add_argument("--png", required=True)
+    ap.add_argument("--started", help="the commit the simulations ran on (default: now)")
     a = ap.parse_args()
     model_names = [f"sweep_{k:02d}_hz" for k in range(len(SWEEP))] + ["inl25_pct", "code",
                                                                        "rate_err_pct"]
     tran_names = [f"rate_{c * 1e12:.0f}pa_hz" for c in TRAN] + ["inl_pct", "code"]
     lines = ["# The model's 25-point sweep beside the transistors", "",
-             f"Commit {commit()}; command `{a.command}` (exit {a.status}); its log is {a.log}.",
+             f"Commit {a.started or commit()}; command `{a.command}` (exit {a.status}); its log is {a.log}.",
              "Model: benches/model.py at each corner, its parameters from the block benches at that "
              "corner, swept at the trimmed code (the shared production trim). Transistors: the "
              "linearity bench's 5 points at the same trimmed code, schematic with the extracted "
@@ -98,7 +89,14 @@ def main():
             lines.append("| " + " | ".join(cells) + " |")
         lines.append("")
     if a.status != 0:
-        failures.append(f"the command exited with {a.status}")
+        # signoff sim also exits non-zero when a row it prints is missed: name those rows
+        try:
+            with open(a.log, encoding="utf-8", errors="replace") as f:
+                missed = sorted({m.group(1) for m in re.finditer(r"^row (\S+), missed", f.read(), re.M)})
+        except OSError as err:
+            missed, failures = [], failures + [f"its log {a.log} is unreadable: {err}"]
+        why = f" (rows missed in it: {', '.join(missed)})" if missed else ""
+        failures.append(f"the command exited with {a.status}{why}")
     lines += ["## Failures", ""] + ([f"- {f}" for f in failures] or ["none"]) + [""]
     try:
         import matplotlib
@@ -116,7 +114,7 @@ def main():
         ax.loglog([0.1, 10], [500, 50000], ":", color="grey", lw=1, label="5.00 kHz/nA")
         ax.set_xlabel("synapse current (nA)")
         ax.set_ylabel("spike rate (Hz)")
-        ax.set_title("sopifn rate at the trimmed code (schematic, model)", fontsize=9)
+        ax.set_title("sopifn rate at the trimmed code: transistors (core extracted), model", fontsize=9)
         ax.grid(True, which="both", lw=0.3)
         ax.legend(fontsize=6)
         fig.tight_layout()

@@ -76,8 +76,8 @@ The table below holds every row of the specification (the locked limits) and the
 block rows, with each row's limit and its figure at the three corners. Figures are from the
 sign-off run of `.ci/run` on a clean clone of 560d1a9 (2026-12-25 05:40): transistor level, the integrator core drawn and extracted (capacitance
 only) in every soma bench, every other block its schematic with estimated wire loads. The block
-rows of the OTA, comparator, one-shot, booster, threshold and spike buffer judge those blocks'
-schematics; model_match and inl25 compare the Verilog-A model (model/soma.va) with the
+rows of the OTA, comparator, one-shot, threshold and spike buffer judge those blocks' schematics,
+the integrator's rows the extracted core; model_match and inl25 compare the Verilog-A model (model/soma.va) with the
 transistors. "n/a" marks a corner that the row does not name; a range is the spread over the
 row's conditions (MIM factor, temperature, mismatch samples). The table is printed by
 benches/datasheet_table.py from that run's spec/values.csv. Rows marked missed are open and

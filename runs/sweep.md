@@ -1,109 +1,109 @@
 # The model's 25-point sweep beside the transistors
 
-Commit 689d435; command `signoff sim signoff/soma.toml model linearity --corner tt,slow,fast --samples 0 -j 1 --out build/sweep` (exit 1); its log is build/sweep.log.
+Commit ebfe69a (the decks' inputs unchanged through 0bb19be, when the report was first written); command `signoff sim signoff/soma.toml model linearity --corner tt,slow,fast --samples 0 -j 1 --out build/sweep` (exit 1); its log is build/sweep.log.
 Model: benches/model.py at each corner, its parameters from the block benches at that corner, swept at the trimmed code (the shared production trim). Transistors: the linearity bench's 5 points at the same trimmed code, schematic with the extracted core. Rates in Hz; INL as the linearity bench defines it (least-squares line with intercept, % of the 10 nA rate).
 
 ## tt
 
-transistors: code 15, inl_pct = 1.474
+model: code 15, inl25_pct = 2.248, rate_err_pct at 1 nA (default code) = 0.2148
+transistors: code 15, inl_pct = 1.471
 
 | current (nA) | model (Hz) | transistors (Hz) | model/transistors - 1 (%) |
 |---|---|---|---|
-| 0.1 | failed | 548.196 |  |
-| 0.1212 | failed |  |  |
-| 0.1468 | failed |  |  |
-| 0.1778 | failed |  |  |
-| 0.2154 | failed |  |  |
-| 0.261 | failed |  |  |
-| 0.3162 | failed |  |  |
-| 0.3831 | failed |  |  |
-| 0.4642 | failed |  |  |
-| 0.5623 | failed |  |  |
-| 0.6813 | failed |  |  |
-| 0.8254 | failed |  |  |
-| 1 | failed | 5448.86 |  |
-| 1.212 | failed |  |  |
-| 1.468 | failed |  |  |
-| 1.778 | failed |  |  |
-| 2.154 | failed |  |  |
-| 2.61 | failed |  |  |
-| 3.162 | failed |  |  |
-| 3.831 | failed |  |  |
-| 4.642 | failed |  |  |
-| 5.623 | failed |  |  |
-| 6.813 | failed |  |  |
-| 8.254 | failed |  |  |
-| 10 | failed | 49597.1 |  |
+| 0.1 | 547.952 | 547.74 | +0.039 |
+| 0.1212 | 663.703 |  |  |
+| 0.1468 | 803.869 |  |  |
+| 0.1778 | 973.574 |  |  |
+| 0.2154 | 1179.03 |  |  |
+| 0.261 | 1427.7 |  |  |
+| 0.3162 | 1728.64 |  |  |
+| 0.3831 | 2092.75 |  |  |
+| 0.4642 | 2533.13 |  |  |
+| 0.5623 | 3065.65 |  |  |
+| 0.6813 | 3709.26 |  |  |
+| 0.8254 | 4486.76 |  |  |
+| 1 | 5425.48 | 5444.32 | -0.346 |
+| 1.212 | 6557.78 |  |  |
+| 1.468 | 7922.76 |  |  |
+| 1.778 | 9565.94 |  |  |
+| 2.154 | 11542.6 |  |  |
+| 2.61 | 13914.9 |  |  |
+| 3.162 | 16758.8 |  |  |
+| 3.831 | 20159.9 |  |  |
+| 4.642 | 24213.9 |  |  |
+| 5.623 | 29036.4 |  |  |
+| 6.813 | 34753.7 |  |  |
+| 8.254 | 41486 |  |  |
+| 10 | 49389.2 | 49559.9 | -0.344 |
 
 ## slow
 
-model: code 7, inl25_pct = 5.045, rate_err_pct at 1 nA (default code) = 0.0309
-transistors: code 7, inl_pct = 3.44
+model: code 7, inl25_pct = 4.721, rate_err_pct at 1 nA (default code) = 0.03055
+transistors: code 7, inl_pct = 3.228
 
 | current (nA) | model (Hz) | transistors (Hz) | model/transistors - 1 (%) |
 |---|---|---|---|
-| 0.1 | 643.53 | 653.702 | -1.556 |
-| 0.1212 | 779.236 |  |  |
-| 0.1468 | 943.442 |  |  |
-| 0.1778 | 1142.07 |  |  |
-| 0.2154 | 1382.27 |  |  |
-| 0.261 | 1672.64 |  |  |
-| 0.3162 | 2023.46 |  |  |
-| 0.3831 | 2447.13 |  |  |
-| 0.4642 | 2958.4 |  |  |
-| 0.5623 | 3574.79 |  |  |
-| 0.6813 | 4317.25 |  |  |
-| 0.8254 | 5210.64 |  |  |
-| 1 | 6283.67 | 6335.7 | -0.821 |
-| 1.212 | 7570.78 |  |  |
-| 1.468 | 9110.89 |  |  |
-| 1.778 | 10949.6 |  |  |
-| 2.154 | 13139.7 |  |  |
-| 2.61 | 15733.5 |  |  |
-| 3.162 | 18801.5 |  |  |
-| 3.831 | 22407.4 |  |  |
-| 4.642 | 26622.3 |  |  |
-| 5.623 | 31508.3 |  |  |
-| 6.813 | 37140 |  |  |
-| 8.254 | 43572.8 |  |  |
-| 10 | 50825.6 | 50587.3 | +0.471 |
+| 0.1 | 623.856 | 633.662 | -1.548 |
+| 0.1212 | 755.418 |  |  |
+| 0.1468 | 914.624 |  |  |
+| 0.1778 | 1107.23 |  |  |
+| 0.2154 | 1340.17 |  |  |
+| 0.261 | 1621.79 |  |  |
+| 0.3162 | 1962.13 |  |  |
+| 0.3831 | 2373.22 |  |  |
+| 0.4642 | 2869.34 |  |  |
+| 0.5623 | 3467.83 |  |  |
+| 0.6813 | 4188.96 |  |  |
+| 0.8254 | 5056.86 |  |  |
+| 1 | 6100.23 | 6153.94 | -0.873 |
+| 1.212 | 7352.52 |  |  |
+| 1.468 | 8852.4 |  |  |
+| 1.778 | 10644 |  |  |
+| 2.154 | 12779 |  |  |
+| 2.61 | 15315.2 |  |  |
+| 3.162 | 18314.4 |  |  |
+| 3.831 | 21855.2 |  |  |
+| 4.642 | 25982.5 |  |  |
+| 5.623 | 30822.7 |  |  |
+| 6.813 | 36389.3 |  |  |
+| 8.254 | 42740.8 |  |  |
+| 10 | 49993 | 49763.9 | +0.460 |
 
 ## fast
 
-model: code 22, inl25_pct = 1.546, rate_err_pct at 1 nA (default code) = 0.6779
-transistors: code 22, inl_pct = 0.8415
+model: code 22, inl25_pct = 1.557, rate_err_pct at 1 nA (default code) = 0.7361
+transistors: code 22, inl_pct = 0.8555
 
 | current (nA) | model (Hz) | transistors (Hz) | model/transistors - 1 (%) |
 |---|---|---|---|
-| 0.1 | 508.733 | 488.843 | +4.069 |
-| 0.1212 | 616.271 |  |  |
-| 0.1468 | 746.511 |  |  |
-| 0.1778 | 904.232 |  |  |
-| 0.2154 | 1095.22 |  |  |
-| 0.261 | 1326.46 |  |  |
-| 0.3162 | 1606.41 |  |  |
-| 0.3831 | 1945.27 |  |  |
-| 0.4642 | 2355.35 |  |  |
-| 0.5623 | 2851.51 |  |  |
-| 0.6813 | 3451.65 |  |  |
-| 0.8254 | 4177.36 |  |  |
-| 1 | 5054.43 | 4933.62 | +2.449 |
-| 1.212 | 6114.03 |  |  |
-| 1.468 | 7393.49 |  |  |
-| 1.778 | 8936.87 |  |  |
-| 2.154 | 10797.2 |  |  |
-| 2.61 | 13037.8 |  |  |
-| 3.162 | 15732.3 |  |  |
-| 3.831 | 18967 |  |  |
-| 4.642 | 22846.4 |  |  |
-| 5.623 | 27484.5 |  |  |
-| 6.813 | 33016.4 |  |  |
-| 8.254 | 39598.2 |  |  |
-| 10 | 47392.3 | 46929.1 | +0.987 |
+| 0.1 | 510.318 | 489.988 | +4.149 |
+| 0.1212 | 618.167 |  |  |
+| 0.1468 | 748.781 |  |  |
+| 0.1778 | 906.959 |  |  |
+| 0.2154 | 1098.49 |  |  |
+| 0.261 | 1330.41 |  |  |
+| 0.3162 | 1611.16 |  |  |
+| 0.3831 | 1950.98 |  |  |
+| 0.4642 | 2362.23 |  |  |
+| 0.5623 | 2859.84 |  |  |
+| 0.6813 | 3461.66 |  |  |
+| 0.8254 | 4189.34 |  |  |
+| 1 | 5068.92 | 4944.9 | +2.508 |
+| 1.212 | 6131.41 |  |  |
+| 1.468 | 7414.24 |  |  |
+| 1.778 | 8961.73 |  |  |
+| 2.154 | 10827.2 |  |  |
+| 2.61 | 13073.4 |  |  |
+| 3.162 | 15774.7 |  |  |
+| 3.831 | 19017.9 |  |  |
+| 4.642 | 22904.8 |  |  |
+| 5.623 | 27553.3 |  |  |
+| 6.813 | 33097.3 |  |  |
+| 8.254 | 39689 |  |  |
+| 10 | 47499.9 | 46983 | +1.100 |
 
 ## Failures
 
-- tt: build/sweep/spec/model/tt/command.log: log lacks figure(s) sweep_00_hz, sweep_01_hz, sweep_02_hz, sweep_03_hz, sweep_04_hz, sweep_05_hz, sweep_06_hz, sweep_07_hz, sweep_08_hz, sweep_09_hz, sweep_10_hz, sweep_11_hz, sweep_12_hz, sweep_13_hz, sweep_14_hz, sweep_15_hz, sweep_16_hz, sweep_17_hz, sweep_18_hz, sweep_19_hz, sweep_20_hz, sweep_21_hz, sweep_22_hz, sweep_23_hz, sweep_24_hz, inl25_pct, code
-- the command exited with 1
+- the command exited with 1 (rows missed in it: inl, inl25)
 
 Drawn as docs/rate_vs_current.png.
