@@ -106,9 +106,10 @@ the core reset by the real one-shot and boosters; comparator; the divider's DC r
 transistor rate is never used to set a parameter. `make sweep` records the model's 25-point sweep
 beside the transistors in runs/sweep.md (docs/rate_vs_current.png).
 
-Records: the 30-sample mismatch run of the trimmed gain is in runs/mismatch.md (on commit 323322b,
-before S_sh's booster became boostsh; CI's gain_mismatch row holds six samples on this circuit);
-the blocks' benches at the corners' crossings are in runs/crossings.md; the recorded attempts on
+Records: `make mismatch` ran 30 fixed-seed samples of the trimmed gain at tt on 81309c8 (30 of 30
+within the row, 4.962..5.028 kHz/nA, sigma 0.021; runs/mismatch.md); the blocks' benches at the
+corners' crossings are in runs/crossings.md (booster, boostsh, oneshot, integrator and stability
+run again on these circuits); the recorded attempts on
 each unmet row are in runs/ (ota, switches, cmp_delay, cmp_offset, oneshot, drift, dead_time,
 lowend, supply_slow, model). An OTA of improved composite transistors with pseudo-resistor wells
 and 1 pF of MIM was built, recorded and taken out: it met the speed budget at tt (tau2 0.51 us)

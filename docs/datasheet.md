@@ -27,7 +27,7 @@ n-well, pfet_01v8 stacks in n-wells of their own.
           VREF 0.3 V                                  IBIAS (10 nA sunk by the host)
              |        |                                    |
              |   +----+------------+                  +----+----+
-             |   | threshold       |<-- T4..T0        |  bias   |--> PB, NB to every block
+             |   | threshold       |<-- T4..T0        |  bias   |--> PB, NB to every block, NS
              |   | res_xhigh_po    |    (trim pins)   +---------+
              |   +--------+--------+
              |            | VTHR 0.05..0.15 V
@@ -57,8 +57,8 @@ The macro has eleven pins; the table gives each one's direction and level.
 
 ## 3. Operating conditions
 
-The rows of section 4 hold over the conditions below; the corners that judge them are the
-typical corner and the two extremes.
+The rows of section 4 are judged over the conditions below, at the typical corner and the two
+extremes; section 10 says which rows this release does not meet.
 
 | condition | value |
 |---|---|

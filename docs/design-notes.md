@@ -431,3 +431,11 @@ a step bound near the threshold and during the reset. Later, in `make sweep` at 
 switches' step sat at the latch's own regeneration point (0.5), so S_ref released the comparator
 while the latch was still deciding. Fix: the step at 0.75; all 25 points then give periods equal
 to 0.06 % (scratch rerun of the sweep's deck).
+
+## planted faults: two patches no longer applied after the house-style pass
+The CI run of 560d1a9 failed its faults check: the patches of the comparator's and the divider's
+faults were written against the files before the style pass had realigned their device lines, and
+the pass's new patches had been made but not committed. Cause: patches are text, so any edit of the
+lines they touch breaks them; a dry run (`patch -p1 --dry-run` on `git archive HEAD`) was made on
+the working tree, not on the commit. Fix: the patches made again and committed (ebfe69a); the dry
+run is taken on the commit that CI clones.
