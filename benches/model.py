@@ -267,7 +267,7 @@ def main():
     print(f"model_vthr_trim_mv = {p1['vthr'] * 1e3:.6g}")
     print(f"model_q_fc = {q * 1e15:.6g}")
     print(f"model_t0_us = {t0 * 1e6:.6g}")
-    # the brief's pair at 1 nA: Q there and T0 = tcmp + tfire_int (the same period at 1 nA)
+    # the pair at 1 nA: Q there and T0 = tcmp + tfire_int (the same period at 1 nA)
     print(f"model_q_1na_fc = {q1 * 1e15:.6g}")
     print(f"model_t0_1na_us = {(p0['tcmp'] + p0['tfire_int']) * 1e6:.6g}")
     rate_model = model_rates(corner, p0, [1e-9], "model_1na")[1e-9]

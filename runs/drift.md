@@ -243,7 +243,7 @@ Supply bench at tt (schematic), `signoff sim signoff/soma.toml supply --corner t
 
 | settings | gain 0.55 / 0.60 / 0.65 V (kHz/nA) | code | drift_pct |
 |---|---|---|---|
-| attempt 2 (before this round; figure from the brief of this round, not run again here) | 5.0482 / 4.9998 / 4.969 | 16 | 1.584 |
+| attempt 2 (before this round; figure quoted at the start of this round, not run again here) | 5.0482 / 4.9998 / 4.969 | 16 | 1.584 |
 | E: wpd=0.42 wn6=0.42 ln6=1 wp0=0.42 lp0=1 | 5.0494 / 5.0104 / 4.9825 | 16 | 1.333 (missed) |
 | L: wpd=0.42 wn6=0.42 ln6=4 wp0=0.42 lp0=0.5 | 5.06 / 5.0306 / 5.0134 | 16 | 0.926 (met) |
 
