@@ -163,11 +163,13 @@ share one production trim per corner and MIM or mismatch setting (benches/somaru
 inputs, computed once under a lock), and a trim measures two or three codes (eight periods at 1 nA
 and 8 nA, the two currents side by side). The CI run of 560d1a9 (`.ci/run` on a clean clone with
 an empty HOME and a copy of shared/ beside it, nothing else running) took 1284 s (21.4 min) of wall
-time and 154 core-minutes (user plus sys): under the 45 minutes and 200 core-minutes that CI
-allows. Unit tests 148 passed; integrator.toml SIGNOFF PASS; soma.toml: spec OPEN (31 of 58 items
-met, the rest in signoff/pending), and its faults check failed because two fault patches had not
-been made again after the house-style pass (mended in the next commit); the final CI run is
-quoted below.
+time and 154 core-minutes (user plus sys), and its faults check failed: two fault patches had not
+been made again after the house-style pass (mended in ebfe69a). The final CI run, on a clean clone
+of 1da2636 (2026-12-25 06:49, the same conditions), took 1221 s (20.4 min) of wall time and 145
+core-minutes (user plus sys): under the 45 minutes and 200 core-minutes that CI allows. Unit tests
+149 passed; integrator.toml SIGNOFF PASS (its layout fault caught by LVS); soma.toml SIGNOFF OPEN
+(31 of 58 spec items met, the rest in signoff/pending; both circuit faults caught). Its figures
+equal those of the run of 560d1a9 quoted above, value for value (spec/values.csv compared).
 
 ## Layout of the repository
 
