@@ -102,13 +102,13 @@ Other rows with attempt 1 (schematic cells, core extracted where the bench uses 
 - `signoff sim signoff/soma.toml supply --corner tt`: 5.0303 / 5.0016 / 4.9897 kHz/nA at 0.55 /
   0.60 / 0.65 V, code 15, drift_pct 0.8123 (0.764 % before): row supply met at tt (1 %).
 - `signoff sim signoff/soma.toml tempco --corner fast`: 4.9917 / 4.9787 / 4.7703 kHz/nA at 0 / 27 /
-  70 C, code 22, drift_pct 4.445, against 4.292 % in the CI run of 1da2636 (not run again here on
-  the committed cell): the fast corner is made worse by 0.15 % and passes the 4.3 % the brief
-  allows. From the bench's rates at fast: Q 184.40 / 186.65 / 199.36 fC and T0 1.7554 / 1.5668 /
-  1.1354 us at 0 / 27 / 70 C; the fall from 27 to 70 C is Q's (+6.8 %), the mechanism of
-  runs/drift.md (round 3). Which part the smaller clamp adds there (its twin's match at ff, 70 C,
-  where the clamp still conducts at the balance, runs/cmp_offset.md) was not taken apart: no
-  fast-corner decks of the committed cell were run for lack of time.
+  70 C, code 22, drift_pct 4.445. The committed cell, same command run here after it: 4.9826 /
+  4.9736 / 4.7692, code 22, drift_pct 4.292 (the CI figure). So attempt 1 makes fast worse by
+  0.15 % and passes the 4.3 % allowed. From the bench's rates at fast (committed / attempt 1):
+  T0 1.7975 / 1.7554 us at 0 C, 1.5907 / 1.5668 at 27 C, 1.1437 / 1.1354 at 70 C; Q within
+  0.03 fC. At fast the gain is highest at 0 C and falls to 70 C (Q +6.8 % from 27 to 70 C,
+  runs/drift.md round 3), so the same T0 cut at 0 C that lifts slow's lowest gain lifts fast's
+  highest: a change that shortens T0 more at 0 C than at 70 C helps slow and hurts fast.
 - Not run: tempco at tt, neuron (function), trim, deadtime, lowend, the block benches.
 
 Result: not kept; cells/comparator.spice is as committed.
@@ -120,14 +120,15 @@ Result: not kept; cells/comparator.spice is as committed.
 3. Clamp pair W=0.5 L=2 (table above): why: the least capacitance on X at the committed length;
    result: the move shrinks most (325 ns), but by a 42 ns slower comparator at 70 C; with
    attempt 1's fast-corner result (the fast row moves the wrong way from a change at the clamp),
-   a clamp that is slower at 70 C was not taken to the bench. W=0.42 L=0.5 was no better than
+   a clamp that is slower at 70 C (it would cut fast's 70 C gain further) was not taken to the bench. W=0.42 L=0.5 was no better than
    attempt 1 (349 ns).
 
 ## Best figure and what is open
 Best figure at slow: 2.927 % (attempt 1, met), not kept for the fast corner's 4.445 %. Kept:
 nothing; the row stays missed at slow by 0.035 % (3.035 %, baseline above). The comparator's
 clamp reaches about 25 ns of its 0.324 us move; the loop residue's 0.817 us (the drawn core's
-OTA at ss, 0 C, where its current is starved) is the term that sets the row. Not tried: a bias
+OTA at ss, 0 C, where its current is starved) is the term that sets the row. A change can serve both corners only if it leaves fast's T0 at 0 C alone (or fixes fast's Q
+move at 70 C with it). Not tried: a bias
 line with more current at 0 C for the OTA's tails (they share the current's setting with the
 composites at ss, runs/lowend.md), and a comparator tail with headroom at 0 C (S sits 56 mV
 below VDD there).
