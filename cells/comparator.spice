@@ -21,27 +21,24 @@ XMT4 S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XMT5 S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT6 S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- stage 1: input pair and mirror load ---------------------------------------------------------
-* pair W=6 L=8: 48 um2 each for mismatch (pfet Vt spread 2x the nfet's); W/L 0.75 lifts S, so
-* the pair and XMC keep 0.08..0.10 V of drain at ff 70 C (0.06..0.075 V at W=8 L=6): stage 1's gain
-XM1 X INP S   PB  sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM2 G INN S   PB  sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pair W=8 L=6: 48 um2 each for mismatch (pfet Vt spread 2x the nfet's); W=8: small drain on X
+XM1 X INP S   PB  sky130_fd_pr__pfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 G INN S   PB  sky130_fd_pr__pfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mirror load W=4 L=5: 20 um2 each for mismatch
 XN2 G G   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XN1 X G   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 * ---- clamp on X ----------------------------------------------------------------------------------
-* a quarter PB unit (W=1 L=2, about 2.5 nA) feeds H: at ff 70 C 0.65 V XMR holds H 35 mV below VDD
-* (19 mV on a full unit), so the clamp's current grows less with VDD; XMR/XMC W=1 L=2: a matched pair
-XMPR H PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one PB unit feeds H; XMR/XMC W=1 L=2: a matched pair, small on X
+XMPR H PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR  H H  G   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC  S H  X   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- stage 2 and its replica bias ----------------------------------------------------------------
 * XM5 W=0.42 L=1: small gate on X; XR5 its replica on G, a few nA
 XM5  Y  X  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR5  P5 G  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* replica mirror pfets W=0.42 L=2: the same pair of devices on both sides; L=2 for stage 2's gain
-* (less of inverter 1's trip, which moves with VDD unlike P5, referred to the input)
-XP5D P5 P5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP5  Y  P5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* replica mirror pfets W=0.42 L=1: the same pair of devices on both sides
+XP5D P5 P5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP5  Y  P5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- stages 3..5: inverters, OUT = NOT Y ---------------------------------------------------------
 * inverter 1, pfet W=0.5 L=0.5 / nfet W=0.42 L=0.35: small load on Y; pfet L=0.5 for leakage
 XM7  Y1  Y  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58

@@ -160,3 +160,39 @@ bench deck: l td 0.365 us, offset -0.980 mV, tmove 0.702, vmove 0.883 mV; m td 0
 -0.703 mV, tmove 0.530, vmove 0.835 mV (j: 0.314 us, 0.897 mV). About 0.01..0.06 mV of vmove
 (about 0.05 fC of Q, some 0.03 % of g) for 11..51 ns more delay at fast and, for m, less of the
 tail's headroom at slow (h above): not taken to the supply bench, not kept.
+
+## Rows checked with attempt 2
+- `signoff sim signoff/soma.toml supply --corner tt`: 5.0005 / 4.9810 / 4.9748 kHz/nA at 0.55 /
+  0.60 / 0.65 V, code 15, drift_pct 0.5165: met (baseline 0.764).
+- `signoff sim signoff/soma.toml comparator --corner tt -j 2` (nominal and 30 mismatch samples):
+  td 0.640 us (row cmp_delay 0.15 us, missed before and after; committed 0.615), offset -0.243 mV
+  (cmp_sysoff met), tmove 0.205 mV, vmove 0.201 mV (both met), idd 70.2 nA (met);
+  **cmp_offset: 3-sigma about the mean -10.13 / +8.45 mV (sigma 3.10 mV about a mean of -0.84 mV):
+  row broken by 0.13 mV.** The committed cell's tt samples in this worktree, same command with
+  all three corners: sigma 3.13 mV, range -5.45..+6.95 mV (that run left the row "not measured":
+  13 of 30 fast samples did not fire on the bench's slow ramp); runs/cmp_offset.md quotes 8.58 mV
+  for it. The spread is the same; the mean moved about -1.3 mV with the systematic offset.
+- Comparator decks at slow and fast (nominal, table above): cmp_sysoff -0.85 / -0.72 mV (met);
+  at fast tmove 0.54 and vmove 0.90 mV (cmp_offset_tmove now met at fast, vmove still missed,
+  1.91 before); td at slow 1.106 us (1.047), at fast 0.314 us (0.274).
+- `signoff sim signoff/soma.toml tempco --corner tt`: 4.9615 / 4.9810 / 5.0191 kHz/nA at 0 / 27 /
+  70 C, code 15, drift_pct 1.156: met (runs/supply_slow.md quotes 1.154 % before).
+- Not run: the supply bench at slow (the slow offset move goes -0.46/-0.56 -> -0.85/-0.70 mV
+  and the slow delay is longer at 0.55 V; both should lower the slow drift a little, not
+  verified), tempco at slow and fast, neuron, deadtime, the comparator's mismatch at slow/fast,
+  signoff's faults check with the refreshed comparator_mirror_nf2 patch.
+
+## Summary
+- Decomposition (fast, 70 C): Q carries the drift (+3.08 fC over 0.55..0.65 V, -1.46 % of g),
+  T0 +0.06 us (-0.26 %). Largest term: the comparator's static offset over supply at ff 70 C
+  (2.18 mV in the soma, about 1.9 fC); then the OTA's balance level net of phi2's partial
+  settling (core, about 1.2 fC) and S_fb's opening (about 0.4 fC).
+- Attempt 1 (comparator i): fast 1.059 %, tt 0.513 %. Attempt 2 (comparator j): fast 0.9735 %
+  (met), tt 0.5165 %, tempco tt 1.156 %; but cmp_offset at tt reads -10.13 mV (3-sigma about a
+  mean of -0.84 mV), 0.13 mV over its row. Attempt 3 (l, m): comparator decks only, no gain worth a
+  bench run.
+- Not kept: attempt 2 breaks the met row cmp_offset; cells/comparator.spice and the fault patch
+  are restored to the committed text in the commit after attempt 2's (attempt 2's commit stays in
+  the branch's history). Supply at fast stays missed on the committed cells (1.726 %); best
+  figure 0.9735 % (attempt 2). What it needs: the mean offset brought back near zero (or the
+  spread cut by about 2 %) with j's devices, checked on 30 samples.
