@@ -439,3 +439,21 @@ the pass's new patches had been made but not committed. Cause: patches are text,
 lines they touch breaks them; a dry run (`patch -p1 --dry-run` on `git archive HEAD`) was made on
 the working tree, not on the commit. Fix: the patches made again and committed (ebfe69a); the dry
 run is taken on the commit that CI clones.
+
+## soma: the trimmed gain rises 3 % from 0 to 70 C at the slow corner
+Taken apart from the tempco bench's rates at ss, 0.6 V, code 7 (runs/tempco_slow.md; core
+extracted, other blocks schematic): Q rises 3 % but T0 falls 1.22 us (3.30 to 2.08 us), and the
+chord's T0 term wins: 4.894, 4.979, 5.046 kHz/nA at 0, 27, 70 C (3.035 %). Of the fall, 0.82 us
+is the OTA loop's residue, 0.32 us the comparator (its clamp holds X a threshold below VDD, lower
+at 0 C, and its tail leaves saturation at 0 C), 0.08 us the one-shot. A smaller clamp pair (W=0.42
+L=1) met slow (2.927 %) but lifted the fast corner's 0 C gain with the same cut and took tempco at
+fast from 4.292 to 4.445 %. Not kept; a fix must leave fast's T0 at 0 C alone, or be in the core.
+
+## soma: the trimmed gain falls 1.7 % over supply at the fast corner
+Taken apart at ff, 70 C, code 22 (runs/supply_fast.md; core extracted, other blocks schematic): the
+charge per spike rises 3.1 fC from 0.55 to 0.65 V, most of it the comparator's offset, which moves
+from 0.43 to 2.61 mV with supply (its clamp's gate sits at VDD and the pair has about 2.5 kT/q of
+drain there), the rest the OTA's balance level and S_fb's opening. A pair at W=6 L=8, the clamp fed
+by a quarter PB unit and stage 2's replica pfets at L=2 halved the offset's move (0.90 mV) and met
+supply at fast (0.974 %, tt 0.517 %), but moved the offset's mean under mismatch by -1.3 mV, and
+3 sigma at tt reached -10.13 mV against 10. Not kept.
