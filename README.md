@@ -63,8 +63,8 @@ each unmet row's records. docs/datasheet.md holds every row.
 | dead_time | <= 1.4 us | 2.00 us | 4.205 us | 1.188 us | pending (runs/dead_time.md) |
 | lowend_hot | <= 10 % at 70 C, slow and fast | - | 12.11 % | 1.481 % | pending (slow; runs/lowend.md) |
 | lowend_hot_fast | <= 5 % at 70 C, fast (stretch) | - | - | 1.481 % | met |
-| tempco | <= 3 % over 0..70 C | 1.155 % | 3.035 % | 4.292 % | pending (slow, fast; runs/drift.md) |
-| supply | <= 1 % over 0.55..0.65 V | 0.764 % | 2.62 % | 1.726 % | pending (slow, fast; runs/supply_slow.md) |
+| tempco | <= 3 % over 0..70 C | 1.155 % | 3.035 % | 4.292 % | pending (slow, fast; runs/drift.md, runs/tempco_slow.md) |
+| supply | <= 1 % over 0.55..0.65 V | 0.764 % | 2.62 % | 1.726 % | pending (slow, fast; runs/supply_slow.md, runs/supply_fast.md) |
 | power | <= 260 nW, tt | 198.2 nW | - | - | met |
 | model_match (model) | <= 3 % at 1 nA | 0.215 % | 0.031 % | 0.736 % | met |
 | inl25 (model, stretch) | <= 1 %, 25 points | 2.248 % | 4.721 % | 1.557 % | printed |
@@ -111,7 +111,7 @@ within the row, 4.962..5.028 kHz/nA, sigma 0.021; runs/mismatch.md); the blocks'
 corners' crossings are in runs/crossings.md (booster, boostsh, oneshot, integrator and stability
 run again on these circuits); the recorded attempts on
 each unmet row are in runs/ (ota, switches, cmp_delay, cmp_offset, oneshot, drift, dead_time,
-lowend, supply_slow, model). An OTA of improved composite transistors with pseudo-resistor wells
+lowend, supply_slow, supply_fast, tempco_slow, model). An OTA of improved composite transistors with pseudo-resistor wells
 and 1 pF of MIM was built, recorded and taken out: it met the speed budget at tt (tau2 0.51 us)
 but lost its gain below OUT = 0.2 V at the fast corner (runs/ota.md). The same headroom limit of
 the OTA in the product sets the slow corner's dead time and most misses above
@@ -183,5 +183,5 @@ equal those of the run of 560d1a9 quoted above, value for value (spec/values.csv
 | tests/ | pytest tests of measure/ and benches/, with inputs in tests/cases/; the planted faults in tests/faults/ |
 | signoff/ | soma.toml (kind models, every row), soma.limits.toml (copy of the lock), integrator.toml (kind analog: the drawn core), pending |
 | docs/ | datasheet.md, review.md (the design review's findings and their checks), design-notes.md (failures, causes, fixes), the datasheet's plots and integrator_layout.png |
-| runs/ | records of attempts (dead_time, ota, switches, cmp_delay, cmp_offset, oneshot, drift, lowend, supply_slow, model), crossings (crossings.toml, crossings.md), the mismatch report (mismatch.md), the model's sweep (sweep.md) |
+| runs/ | records of attempts (dead_time, ota, switches, cmp_delay, cmp_offset, oneshot, drift, lowend, supply_slow, supply_fast, tempco_slow, model), crossings (crossings.toml, crossings.md), the mismatch report (mismatch.md), the model's sweep (sweep.md) |
 | doc/ | design_review.rst (cases from the second review of the plan) |
