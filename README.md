@@ -169,7 +169,10 @@ of 1da2636 (2026-12-25 06:49, the same conditions), took 1221 s (20.4 min) of wa
 core-minutes (user plus sys): under the 45 minutes and 200 core-minutes that CI allows. Unit tests
 149 passed; integrator.toml SIGNOFF PASS (its layout fault caught by LVS); soma.toml SIGNOFF OPEN
 (31 of 58 spec items met, the rest in signoff/pending; both circuit faults caught). Its figures
-equal those of the run of 560d1a9 quoted above, value for value (spec/values.csv compared).
+equal those of the run of 560d1a9 quoted above, value for value (spec/values.csv compared). A last CI
+run on a clean clone of 5a12149 (2026-12-25 07:53; after it only records, docs and comments changed
+from 1da2636) exited 0 in 1095 s (18.3 min) with 130 core-minutes, with the same verdicts and the
+same figures.
 
 ## Layout of the repository
 
