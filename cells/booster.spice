@@ -10,14 +10,13 @@
 * nfets at L=0.35 and a pfet on the turn-off edge: LVT nfets are weak at slow (design notes).
 * MPS, MPC in one n-well tied to T, the highest node; largest device voltage 2*VDD = 1.3 V.
 * Off pfets are long (MPS, MPC L=1; MP6, MPD L=0.5) for leakage.
-* wp0, lp0, wpd, wn6, ln6 set the turn-off edge; the defaults are the fast edge.
 * S_sh's slower, bias-limited turn-off is boostsh's (cells/boostsh.spice).
-.subckt booster IN G VDD VSS wpd=6 wn6=4 ln6=0.35 wp0=1 lp0=0.35
+.subckt booster IN G VDD VSS
 * ---- INN = NOT IN: drives MP6 and MN6 (about 25 fF) ----------------------------------------------
 * MN0 W=4 L=0.35: its fall starts B's rise; about 1.4 uA at slow
 XMN0 INN IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MP0 W=wp0 L=lp0: only starts MN6; the turn-off edge is MPD's
-XMP0 INN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wp0} l={lp0} ad={0.29*wp0} as={0.29*wp0} pd={2*(wp0+0.29)} ps={2*(wp0+0.29)}
+* MP0 W=1 L=0.35: only starts MN6; the turn-off edge is MPD's
+XMP0 INN IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- INB = NOR(IN, B): falls with IN, rises after B ----------------------------------------------
 * series pfets W=1 L=0.5: close MNP only after the switch is open; L=0.5 for leakage
 XMP1 n1  IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -29,10 +28,10 @@ XMN2 INB B  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 p
 * ---- B driver ------------------------------------------------------------------------------------
 * MP6 W=12 L=0.5: lifts the 350 fF plate in about 40 ns at slow; idle leakage near 0.3 nA at tt
 XMP6 B INN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* MPD W=wpd L=0.5: pfet pull-down gated by IN, first 0.2..0.3 V of B in about 15 ns at slow
-XMPD VSS IN B VDD sky130_fd_pr__pfet_01v8_lvt w={wpd} l=0.5 ad={0.29*wpd} as={0.29*wpd} pd={2*(wpd+0.29)} ps={2*(wpd+0.29)}
-* MN6 W=wn6 L=ln6: takes B to VSS (about 1.4 uA at slow), holds it there while idle
-XMN6 B INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn6} l={ln6} ad={0.29*wn6} as={0.29*wn6} pd={2*(wn6+0.29)} ps={2*(wn6+0.29)}
+* MPD W=6 L=0.5: pfet pull-down gated by IN, first 0.2..0.3 V of B in about 15 ns at slow
+XMPD VSS IN B VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* MN6 W=4 L=0.35: takes B to VSS (about 1.4 uA at slow), holds it there while idle
+XMN6 B INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- boost capacitor: 13 x 13 um MIM, about 350 fF -----------------------------------------------
 * G >= 1.8*VDD at cap low (design notes); T on the top plate (c0)
 XCB T B sky130_fd_pr__cap_mim_m3_1 w=13 l=13

@@ -230,9 +230,9 @@ schematic figures from the runs named with them.
 - CB, 13 x 13 um MIM, about 350 fF: G's load (10 fF gate, 3 fF wire, about 8 fF of MPC gate and
   MNP/MPS drains) and T's parasitics (about 15 fF) take 10 % of it, so G >= 1.8*VDD at cap low
   (-11 %). T is on the top plate (c0, low parasitic).
-- Turn-off parameters: wp0 and lp0 (MP0's W and L), wpd (MPD's W), wn6 and ln6 (MN6's W and L) set
-  how fast the turn-off edge is; the defaults are the fast edge. S_sh's booster is boostsh, with a
-  bias-limited turn-off of its own.
+- Turn-off edge: MP0 (W=1 L=0.35), MPD (W=6) and MN6 (W=4 L=0.35) make the fast edge. S_sh's
+  booster is boostsh, with a bias-limited turn-off of its own; the booster's size parameters, whose
+  only other values were S_sh's slow turn-off, went with it.
 
 ### boostsh (cells/boostsh.spice)
 
