@@ -42,37 +42,40 @@ XFN2A BN2A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436
 * n-well feeds: W=0.84 L=4 on NB, about 1 nA each
 XFP1A BP1A NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XFP2A BP2A NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XFP1B BP1B NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XFP2B BP2B NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ---- edge dummies --------------------------------------------------------------------------------
-* one at each end of each stack array: W=1, same L, off (all terminals on the source rail)
-XDMN1Aa SNA SNA SNA BN1A sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMN1Ab SNA SNA SNA BN1A sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMN2Aa SNA SNA SNA BN2A sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMN2Ab SNA SNA SNA BN2A sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMNBa  VSS VSS VSS VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMNBb  VSS VSS VSS VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMP1Aa SPA SPA SPA BP1A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMP1Ab SPA SPA SPA BP1A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMP2Aa SPA SPA SPA BP2A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMP2Ab SPA SPA SPA BP2A sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMP1Ba SPB SPB SPB BP1B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMP1Bb SPB SPB SPB BP1B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMP2Ba SPB SPB SPB BP2B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDMP2Bb SPB SPB SPB BP2B sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a dummy column at each end (a: left, b: right) of each pair's array, one finger at each device's
+* place: the cinv fingers' W and L (pfets 32/0.15, nfets 40/0.35), so that the outer columns see
+* the inner ones' neighbours; every terminal on the well (off, no junction bias, no current)
+* input pair: in the fed wells
+XDMP2Aa BP2A BP2A BP2A BP2A sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDMP2Ab BP2A BP2A BP2A BP2A sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDMP1Aa BP1A BP1A BP1A BP1A sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDMP1Ab BP1A BP1A BP1A BP1A sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDMN1Aa BN1A BN1A BN1A BN1A sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDMN1Ab BN1A BN1A BN1A BN1A sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDMN2Aa BN2A BN2A BN2A BN2A sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDMN2Ab BN2A BN2A BN2A BN2A sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* load pair: pfets in its VDD n-well, nfets in the substrate
+XDMP2Ba VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDMP2Bb VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDMP1Ba VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDMP1Bb VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDMN1Ba VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDMN1Bb VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDMN2Ba VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDMN2Bb VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ---- parasitic well junctions --------------------------------------------------------------------
-* areas in um2, perimeters in um, from the arrays as drawn (layout/integrator.py)
+* areas in um2, perimeters in um, summed over the wells' pieces as drawn (layout/integrator.py,
+* six columns a pair with the dummy columns)
 * Trap: returned to VSS, not VDD: the kit's diode models find no operating point otherwise.
-* isolated p-wells to deep n-well: MN1 about 595 um2, MN2 about 960 um2
-XDPW1A VSS BN1A sky130_fd_pr__model__parasitic__diode_pw2dn area=600  perim=110
-XDPW2A VSS BN2A sky130_fd_pr__model__parasitic__diode_pw2dn area=960  perim=140
+* isolated p-wells to deep n-well: MN1's six pieces, MN2's six
+XDPW1A VSS BN1A sky130_fd_pr__model__parasitic__diode_pw2dn area=874  perim=583
+XDPW2A VSS BN2A sky130_fd_pr__model__parasitic__diode_pw2dn area=1423 perim=607
 * deep n-well (VDD ring) to the substrate
-XDDNA  VSS VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=2360 perim=196
-* pfet n-wells to the substrate: MP1 about 505 um2, MP2 about 370 um2; B wells hold dummies only
-XDNW1A VSS BP1A sky130_fd_pr__model__parasitic__diode_pd2nw area=500  perim=100
-XDNW2A VSS BP2A sky130_fd_pr__model__parasitic__diode_pd2nw area=370  perim=89
-XDNW1B VSS BP1B sky130_fd_pr__model__parasitic__diode_pd2nw area=4    perim=8
-XDNW2B VSS BP2B sky130_fd_pr__model__parasitic__diode_pd2nw area=4    perim=8
+XDDNA  VSS VDD  sky130_fd_pr__model__parasitic__diode_ps2dn area=3326 perim=234
+* pfet n-wells to the substrate: MP1's six pieces, MP2's six
+XDNW1A VSS BP1A sky130_fd_pr__model__parasitic__diode_pd2nw area=757  perim=486
+XDNW2A VSS BP2A sky130_fd_pr__model__parasitic__diode_pd2nw area=557  perim=475
 * ---- estimated wire loads (0.1 fF/um of route) ---------------------------------------------------
 Cw_x   X   VSS 3f
 Cw_out OUT VSS 5f

@@ -11,12 +11,13 @@ pair (fed wells, A), both in one VDD n-well for the load pair (B); a channel of 
 tracks; the input pair's nfets, in each column MN1 in a BN1A p-well beside MN2a, MN2b in a BN2A
 p-well, over a deep n-well with its VDD ring, the load pair's nfets in the substrate beside them;
 the NB sink; S_int's transmission gate. Every cinv device is two fingers (pfets 32 um, nfets 40 um,
-poly vertical). The eight cinv halves stand in columns I1a I4a I4b I1b | I2a I3a I3b I2b (ABBA for
-each pair). The wells' current feeds (XFN*, XFP*) sit beside their taps at the array ends.
-Cf (2x2 MIM) sits above the channel on the right, the switch row below it. The schematic's shorted
-edge dummies (XDM* of the OTA) are not drawn.
+poly vertical). The eight cinv halves stand in columns D I1a I4a I4b I1b D | D I2a I3a I3b I2b D
+(ABBA for each pair), D being a dummy column: the same wells and taps, and one finger at each
+device's place with every terminal on its well (the OTA's XDM*). The wells' current feeds (XFN*,
+XFP*) sit beside their taps at the array's left end. Cf (2x2 MIM) sits above the channel on the
+right, the switch row (with its edge dummies XDM1, XDM2) below it.
 Wires: met1 inside devices, met2 horizontal (tracks, channel), met3 vertical (column lines);
-PB (met4) and NB (met3) come down spines at the left edge and reach the far end in met4.
+PB (met4) and NB (met3) come down spines at the left edge; PB reaches the load pair's tail in met4.
 """
 import sys
 import klayout.db as db
@@ -80,13 +81,14 @@ def row(n, pitch, length, first):  # lower edges of up to n cuts of 0.17 um cent
     return [first + (length - span) / 2 + k * pitch for k in range(n)]
 
 
-def mos(x0, y0, w, l, nf, p, lvt=False, inner="D", side=False, to=None):
+def mos(x0, y0, w, l, nf, p, lvt=False, inner="D", side=False, to=None, via=True):
     """A transistor of nf fingers of width w, length l: poly vertical, source/drain strips alternate
     (S first). Gates joined by a poly bar below, contacted to a met1 bar; strips of the inner net
     end on a met2 bus at w+0.55, the others on one at w+1.25 (met1 up, via1). side=True turns it
     on its side (x and y swapped): buses on the right, gate bar on the left. to = {"S": y, "D": y}
-    takes each net's strips up to a met2 track at that height instead of the buses. Returns the
-    global boxes of the two buses, the gate bar and the diffusion."""
+    takes each net's strips up to a met2 track at that height instead of the buses (via=False: in
+    met1 only, without the via). Returns the global boxes of the two buses, the gate bar and the
+    diffusion."""
     sd, old = 0.29, T[:]
     pitch, T[:] = l + sd, [side, x0, y0]
     X = nf * pitch + sd
@@ -119,8 +121,9 @@ def mos(x0, y0, w, l, nf, p, lvt=False, inner="D", side=False, to=None):
         for y in row(99, .36, hi - lo, lo):
             box("mcon", xc - .085, y, xc + .085, y + .17)
         yb = to[net] - y0 if to else w + (.55 if net == inner else 1.25)
-        box("m1", xc - .13, lo - .06, xc + .13, yb + .2)
-        box("via", xc - .075, yb - .075, xc + .075, yb + .075)
+        box("m1", xc - .13, min(lo - .06, yb - .2), xc + .13, max(hi + .06, yb + .2))
+        if via:
+            box("via", xc - .075, yb - .075, xc + .075, yb + .075)
         ends.setdefault(net, []).append(xc)
     buses = {}
     for net, xs in ends.items() if not to else ():
@@ -159,13 +162,18 @@ def vbar(layer, x, y1, y2, h=.4):  # a vertical wire centred on x
     return box(layer, x - h / 2, min(y1, y2), x + h / 2, max(y1, y2))
 
 
-def tap_rows(ta, ya, tb, yb, n):  # two rows of well taps in columns 0..3, each row joined in met2
-    for c in range(4):
+def tap_rows(ta, ya, tb, yb, n):  # two rows of well taps in the input pair's slots, each joined in met2
+    for x in SA:
         for t, y in ((ta, ya), (tb, yb)):
-            tap(XC[c] + t[0], y - .225, XC[c] + t[1], y + .225, n)
-            v1(XC[c] + sum(t) / 2, y)
+            tap(x + t[0], y - .225, x + t[1], y + .225, n)
+            v1(x + sum(t) / 2, y)
     for t, y in ((ta, ya), (tb, yb)):
-        hbar("m2", XC[0] + sum(t) / 2, XC[3] + sum(t) / 2, y)
+        hbar("m2", SA[0] + sum(t) / 2, SA[-1] + sum(t) / 2, y)
+
+
+def vtap(x, k, y0, h, n, yr):  # the tap strip along device k's fingers in the column at x, to its row
+    tap(x + VT[k][0], y0, x + VT[k][1], y0 + h, n, side=True)
+    vbar("m1", x + sum(VT[k]) / 2, y0 + (h if yr > y0 else 0), yr, .26)
 
 
 def cx(b):
@@ -181,14 +189,17 @@ def cy(b):
 # pfet fingers 32 um (the kit's widest pfet_01v8 bin, as the schematic's W=64), nfet fingers 40 um.
 # In each column the two stack devices of a side stand next to each other in their own wells:
 # pfets [MP2 in BP2 | MP1 in BP1], nfets [MN1 in BN1A | MN2a MN2b in BN2A] (input pair); the
-# load pair draws the same devices in one VDD n-well and in the substrate.
+# load pair draws the same devices in one VDD n-well and in the substrate. Each pair's four columns
+# stand between two dummy columns (slots SA[0], SA[5], SB[0], SB[5]): see "edge dummies" below.
 P, GAP = 10.0, 6.0                       # column pitch; room for the deep n-well's ring between pairs
 ORDER = ["I1a", "I4a", "I4b", "I1b", "I2a", "I3a", "I3b", "I2b"]
 A_NET = dict(I1="VREF", I4="IN", I2="X", I3="X")    # each inverter's input
 Y_NET = dict(I1="X", I4="OUT", I2="X", I3="OUT")    # and output
-XC = [c * P + (GAP if c >= 4 else 0) for c in range(8)]
-XE = XC[7] + P                          # right end of the array
-XBL = XC[4] - 1.2                       # the load pair's pfet n-well starts here
+SA = [c * P for c in range(6)]                      # input pair's slots: dummy, I1a .. I1b, dummy
+SB = [SA[-1] + P + GAP + c * P for c in range(6)]   # load pair's slots: dummy, I2a .. I2b, dummy
+XC = SA[1:5] + SB[1:5]                  # the eight columns in ORDER
+XE = SB[-1] + P                         # right end of the array
+XBL = SB[0] - 1.2                       # the load pair's pfet n-well starts here
 WP, WN = 32.0, 40.0                     # finger widths: pfets (W=64, 2 fingers), nfets (W=80, 2 fingers)
 # column offsets (x from the column's left edge): devices, wells, met3 lines
 OX = dict(MP2=.6, MP1=4.4, MN1=1.45, MN2a=4.66, MN2b=6.66)
@@ -222,7 +233,7 @@ TN = [Y_BN1TAP - .8 - .7 * k for k in range(3)]  # nfet tracks: Y and SN, NM, NM
 Y_MN = TN[2] - .55 - WN                 # nfets' diffusion bottom
 Y_NBTAP = Y_MN - 1.3                    # BN2A taps
 DNW_BOT = Y_NBTAP - .6 - 1.5
-DNW_X = (XC[0] - 7.0, XC[3] + P + 1.8)
+DNW_X = (SA[0] - 7.0, SA[-1] + P + 1.8)
 Y_SNA = DNW_BOT - 1.5                   # SNA track under the deep n-well
 Y_SINK = Y_SNA - 1.5 - 9.45             # the NB sink (XMKA) on its side
 Y_VSSTAP = Y_SINK - 1.2
@@ -231,7 +242,7 @@ Y_VSS = Y_VSSTAP - 1.0                  # VSS rail
 XL = DNW_X[0] - 3.0                     # left edge: VDD line
 X_VDDL = XL + 1.0
 X_NB, X_PB = XL - 1.0, XL - 2.0        # bias spines: NB (met3), PB (met4), stubs in met3/met4
-X_VSSL, X_VSSR = XL - .2, XE + 9.8      # VSS lines of the well feeds: met2 on the left, met3 on the right
+X_VSSL = XL - .2                        # VSS line (met2) of the pfet wells' feeds
 
 
 def v123(x, y):  # met1 up to met4
@@ -241,37 +252,28 @@ def v123(x, y):  # met1 up to met4
 
 
 def feeder(x0, ytie, top_tie, p, bias, tie_x, rail_x):
-    """A well feed (XFN*/XFP*: W=0.84 L=4 LVT on its side): the strip at ytie goes to the well tap
-    starting at tie_x (met1 if to the right, met2 if to the left), the other to a tap of the rail
-    beside it (p: n-tap, VDD well; else p-tap, substrate); gate up to the bias spine."""
+    """A well feed (XFN*/XFP*: W=0.84 L=4 LVT on its side, left of the array): the strip at ytie
+    goes in met1 to the well tap starting at tie_x, the other to a tap of the rail beside it (p:
+    n-tap, VDD well; else p-tap, substrate) and on to the rail's line at rail_x; gate up to the
+    bias spine."""
     y0 = ytie - (4.435 if top_tie else .145)
     m = mos(x0, y0, .84, 4, 1, p, lvt=True, inner="S", side=True)
     ry = y0 + (.145 if top_tie else 4.435)
     ty = (y0, y0 + 2.0) if top_tie else (y0 + 2.58, y0 + 4.58)
     tap(x0 + 2.6, ty[0], x0 + 3.05, ty[1], p, side=True)
     hbar("m1", x0 + 1.3, x0 + 2.9, ry, .26)
-    v12(x0 + 2.83, ry)                                  # the rail in met3 to its line (met2 or met3)
+    v12(x0 + 2.83, ry)                                  # the rail in met3 to its met2 line
     hbar("m3", rail_x, x0 + 2.83, ry)
-    if rail_x < 0:
-        v2(rail_x, ry)
-    if tie_x > x0:
-        hbar("m1", x0 + 1.3, tie_x, ytie, .26)
-    else:
-        bx = x0 + (2.09 if top_tie else 1.39)
-        hbar("m2", tie_x - .2, bx, ytie)
-        v1(tie_x, ytie)
+    v2(rail_x, ry)
+    hbar("m1", x0 + 1.3, tie_x, ytie, .26)
     gx, gy = cx(m["G"]), cy(m["G"])
     if bias == "PB":
         v123(gx, gy)
         hbar("m4", X_PB - .2, gx, gy)
         vbar("m4", X_PB, gy, Y_PBS)
-    elif gx < 0:
+    else:
         v12(gx, gy)
         hbar("m3", X_NB - .2, gx, gy)
-    else:
-        v123(gx, gy)
-        v3(X_NB, gy)
-        hbar("m4", X_NB, gx, gy)
     return gy
 
 
@@ -283,7 +285,7 @@ for x in row(400, 1.0, XE - XL - 3.0, XL + 2.6):
     v1(x + .085, Y_VDD - .775)
 hbar("m2", X_VDDL - .4, XE + 30, Y_VDD - .775, .6)
 tails = {}
-for name, x0, w, nf in (("XMSA", XC[0] + 2.5, 36, 4), ("XMSB", XC[4] + 2.5, 24, 1)):
+for name, x0, w, nf in (("XMSA", SA[0] + 2.5, 36, 4), ("XMSB", XC[4] + 2.5, 24, 1)):
     t = mos(x0, Y_TAIL, w, 2, nf, True, lvt=True, inner="D", side=True)
     tails[name] = t
     vbar("m2", cx(t["S"]), t["S"][1], Y_VDD - .775)            # source up to the VDD rail
@@ -299,9 +301,9 @@ label("m4", "PB", X_PB, Y_PBS)
 box("nwell", XBL, NW_PF[0], XE + .5, NW_PF[1])
 tap(XBL + .3, Y_PBTAP - .225, XE, Y_PBTAP + .225, True)
 tap(XBL + .3, Y_BP1TAP - .225, XE, Y_BP1TAP + .225, True)
-for c in range(4):
-    box("nwell", XC[c] + NW2[0], NW_PF[0], XC[c] + NW2[1], NW_PF[1])
-    box("nwell", XC[c] + NW1[0], NW_PF[0], XC[c] + NW1[1], NW_PF[1])
+for x in SA:
+    box("nwell", x + NW2[0], NW_PF[0], x + NW2[1], NW_PF[1])
+    box("nwell", x + NW1[0], NW_PF[0], x + NW1[1], NW_PF[1])
 tap_rows(TP2, Y_PBTAP, TP1, Y_BP1TAP, True)                             # BP2A, BP1A
 X_TD = {}
 for name, t in tails.items():  # the tails' drains come down in met3 to the SP tracks (SPA, SPB)
@@ -324,21 +326,16 @@ for c, inst in enumerate(ORDER):
     hbar("m1", cx(mp2["G"]), cx(mp1["G"]), cy(mp2["G"]), .29)               # gates to the A line
     v12(gx(LN["A"]), cy(mp2["G"]))
     for k, yr in (("MP2", Y_PBTAP), ("MP1", Y_BP1TAP)):   # n-taps along the fingers, to their row
-        tap(gx(VT[k][0]), Y_MP, gx(VT[k][1]), Y_MP + WP, True, side=True)
-        vbar("m1", gx(sum(VT[k]) / 2), Y_MP + (WP if yr > Y_MP else 0), yr, .26)
+        vtap(x, k, Y_MP, WP, True, yr)
     col[c] = dict(sp=xs2["S"], gy=cy(mp2["G"]))
 # the SP tracks run across each pair: SPA (columns 0-3, to XMSA's drain), SPB (columns 4-7)
 hbar("m2", col[0]["sp"][0] - .2, max(col[3]["sp"][-1], X_TD["XMSA"]) + .2, TP[0])
 hbar("m2", col[4]["sp"][0] - .2, max(col[7]["sp"][-1], X_TD["XMSB"]) + .2, TP[0])
-# well feeds of the pfet wells (XFP*: nfet LVT on NB, in the substrate beside each well's tap)
-# A: into the BP2A, BP1A taps; B: the load pair's pfets sit in VDD (the B wells' taps go up to the
-# VDD rail), and BP2B, BP1B hold only the schematic's edge dummies: drawn as two small n-wells
-Y_NBS = feeder(XL + 6.0, Y_PBTAP, True, False, "NB", XC[0] + sum(TP2) / 2, X_VSSL)   # top of the NB spine
-feeder(XL + 6.0, Y_BP1TAP, False, False, "NB", XC[0] + sum(TP1) / 2, X_VSSL)
-for y, top_tie in ((Y_PBTAP, True), (Y_BP1TAP, False)):
-    box("nwell", XE + 2.0, y - 1.0, XE + 4.0, y + 1.0)
-    tap(XE + 2.4, y - .225, XE + 3.6, y + .225, True)
-    feeder(XE + 6.0, y, top_tie, False, "NB", XE + 3.0, X_VSSR)
+# well feeds of the input pair's pfet wells (XFP*: nfet LVT on NB, in the substrate beside the
+# BP2A, BP1A taps); the load pair's pfets sit in VDD: their well's taps go up to the VDD rail
+Y_NBS = feeder(XL + 6.0, Y_PBTAP, True, False, "NB", SA[0] + sum(TP2) / 2, X_VSSL)   # top of the NB spine
+feeder(XL + 6.0, Y_BP1TAP, False, False, "NB", SA[0] + sum(TP1) / 2, X_VSSL)
+for y in (Y_PBTAP, Y_BP1TAP):
     hbar("m1", XE - .5, XE + 1.0, y, .29)
     v12(XE + 1.0, y)
 vbar("m3", XE + 1.0, Y_BP1TAP, Y_VDD - .775)
@@ -346,12 +343,12 @@ v2(XE + 1.0, Y_VDD - .775)
 
 # ---- channel: horizontal met2 tracks -------------------------------------------------------------
 # VREF IN X OUT through the OTA; CO MSH MFB MRF on the right
-X_SW = XE + 24.0                        # start of the switch region
+X_SW = XE + 16.0                        # start of the switch region
 X_I1 = XC[4] + 57.5 + 2.7 + 24.0          # S_int's nfet (its diffusion's right end): CO and OUT reach its lines
-TR_X = dict(VREF=(XC[0] + .5, X_SW + 16.0), IN=(XC[1] + .5, X_SW + 8.0), X=(XC[0] + 2.2, XE),
+TR_X = dict(VREF=(XC[0] + .5, X_SW + 16.0), IN=(XC[1] + .5, X_SW + 8.0), X=(XC[0] + 2.2, XC[7] + P),
             OUT=(XC[1] + 2.2, max(X_SW + 10.0, X_I1 + 1.8)),
-            CO=(XC[6] + 14.0, max(X_SW + 12.0, X_I1 + 1.2)), MSH=(XE + 19.5, X_SW + 6.0),
-            MFB=(XE + 19.5, X_SW + 10.0), MRF=(X_SW + 10.0, X_SW + 14.0))   # each as far as its users
+            CO=(XC[6] + 14.0, max(X_SW + 12.0, X_I1 + 1.2)), MSH=(X_SW - 4.5, X_SW + 6.0),
+            MFB=(X_SW - 4.5, X_SW + 10.0), MRF=(X_SW + 10.0, X_SW + 14.0))   # each as far as its users
 for n in TRACKS:
     hbar("m2", TR_X[n][0], TR_X[n][1], Y_TR[n], .34)
     label("m2", n, TR_X[n][1] - .5, Y_TR[n]) if n in ("VREF", "IN", "OUT", "CO") else None
@@ -361,11 +358,11 @@ for n in TRACKS:
 box("dnwell", DNW_X[0], DNW_BOT, DNW_X[1], DNW_TOP)
 box("nwell", DNW_X[0] - .5, DNW_TOP - 1.5, DNW_X[1] + .5, DNW_TOP + .5)
 box("nwell", DNW_X[0] - .5, DNW_BOT - .5, DNW_X[1] + .5, DNW_BOT + 1.5)
-box("nwell", DNW_X[0] - .5, DNW_BOT, XC[0] - .5, DNW_TOP)       # left side (holds XFN1A, XFN2A)
+box("nwell", DNW_X[0] - .5, DNW_BOT, SA[0] - .5, DNW_TOP)       # left side (holds XFN1A, XFN2A)
 box("nwell", DNW_X[1] - 1.5, DNW_BOT, DNW_X[1] + .5, DNW_TOP)    # right side
-for c in range(4):                                               # strips between the p-wells
-    for s in ((NS1, NS2) if c < 3 else (NS1,)):
-        box("nwell", XC[c] + s[0], DNW_BOT + 1.0, XC[c] + s[1], DNW_TOP - 1.0)
+for x in SA:                                                     # strips between the p-wells
+    for s in ((NS1, NS2) if x < SA[-1] else (NS1,)):
+        box("nwell", x + s[0], DNW_BOT + 1.0, x + s[1], DNW_TOP - 1.0)
 rt = tap(DNW_X[0] + .6, DNW_TOP - .725, DNW_X[1] - .6, DNW_TOP - .275, True)
 rb = tap(DNW_X[0] + .6, DNW_BOT + .275, DNW_X[1] - .6, DNW_BOT + .725, True)
 for y in (cy(rt), cy(rb)):
@@ -375,11 +372,11 @@ vbar("m2", X_VDDL, Y_VDD - .775, DNW_BOT, .6)                      # VDD line on
 label("m2", "VDD", X_VDDL, Y_VDD - .775)
 tap_rows(TN1, Y_BN1TAP, TN2, Y_NBTAP, False)     # p-taps: BN1A top row, BN2A bottom row
 # the p-wells' feeds (XFN1A, XFN2A: pfet LVT on PB from VDD) in the ring's left side
-feeder(DNW_X[0] + 3.0, Y_BN1TAP, True, True, "PB", XC[0] + sum(TN1) / 2, X_VDDL)
-feeder(DNW_X[0] + 3.0, Y_NBTAP, False, True, "PB", XC[0] + sum(TN2) / 2, X_VDDL)
+feeder(DNW_X[0] + 3.0, Y_BN1TAP, True, True, "PB", SA[0] + sum(TN1) / 2, X_VDDL)
+feeder(DNW_X[0] + 3.0, Y_NBTAP, False, True, "PB", SA[0] + sum(TN2) / 2, X_VDDL)
 # the load pair's substrate ties (VSS), in the same rows
-lt1 = tap(XC[4] + .3, Y_BN1TAP - .225, XE + 1.5, Y_BN1TAP + .225, False)
-lt2 = tap(XC[4] + .3, Y_NBTAP - .225, XE + 4.0, Y_NBTAP + .225, False)
+lt1 = tap(SB[0] + .3, Y_BN1TAP - .225, XE + 1.5, Y_BN1TAP + .225, False)
+lt2 = tap(SB[0] + .3, Y_NBTAP - .225, XE + 4.0, Y_NBTAP + .225, False)
 box("m1", XE + .6, Y_NBTAP, XE + .9, Y_BN1TAP)                    # join the two
 
 for c, inst in enumerate(ORDER):
@@ -398,8 +395,7 @@ for c, inst in enumerate(ORDER):
     v2(gx(LN["SN"]), TN[0])
     box("nsdm", gx(OX["MN2a"]), Y_MN - .13, gx(OX["MN2b"]) + .1, Y_MN + WN + .13)   # one implant
     for k, yr in (("MN1", Y_BN1TAP), ("MN2", Y_NBTAP)):   # p-taps along the fingers, to their row
-        tap(gx(VT[k][0]), Y_MN, gx(VT[k][1]), Y_MN + WN, False, side=True)
-        vbar("m1", gx(sum(VT[k]) / 2), Y_MN + (WN if yr > Y_MN else 0), yr, .26)
+        vtap(x, k, Y_MN, WN, False, yr)
     hbar("m1", cx(mn1["G"]), cx(mn2b["G"]), cy(mn1["G"]), .29)              # gates to the A line
     v12(gx(LN["A"]), cy(mn1["G"]))
     vbar("m3", gx(LN["A"]), col[c]["gy"], cy(mn1["G"]))                     # A: pfet to nfet gates
@@ -410,10 +406,41 @@ for c, inst in enumerate(ORDER):
     vbar("m3", gx(LN["SN"]), TN[0], Y_SNA if c < 4 else Y_VSS)
     v2(gx(LN["SN"]), Y_SNA if c < 4 else Y_VSS)
 
+# ---- edge dummies: a dummy column at each end of each pair's array --------------------------------
+# The same wells, taps and pitch as a real column, so that the outer columns (I1a, I1b, I2a, I2b)
+# see the same neighbours as the inner ones; at each device's place one finger of its W and L, on
+# the side facing the array, its gate, drain and source joined in met1 under the diffusion and taken
+# to the well's tap (cells/ota.spice, XDM*: every terminal on the well, off and with no junction
+# bias). Input pair: in BP2A, BP1A, BN1A, BN2A; load pair: in its VDD n-well and in the substrate.
+def span(start, nf, l):  # the x range of a device of nf fingers starting at start
+    return start, start + nf * (l + .29) + .29
+
+
+SPAN = dict(MP2=span(OX["MP2"], 2, .15), MP1=span(OX["MP1"], 4, .15), MN1=span(OX["MN1"], 2, .35),
+            MN2=(OX["MN2a"], span(OX["MN2b"], 2, .35)[1]))
+ROW = dict(MP2=Y_PBTAP, MP1=Y_BP1TAP, MN1=Y_BN1TAP, MN2=Y_NBTAP)
+
+
+def dummy(x, k, faces_right):
+    p = k[1] == "P"
+    y0, w, l = (Y_MP, WP, .15) if p else (Y_MN, WN, .35)
+    vtap(x, k, y0, w, p, ROW[k])
+    x0 = x + (SPAN[k][1] - (l + .58) if faces_right else SPAN[k][0])
+    m = mos(x0, y0, w, l, 1, p, to={"S": y0 - .5, "D": y0 - .5}, via=False)   # strips down to the gate
+    tx, yg = x + sum(VT[k]) / 2, cy(m["G"])
+    hbar("m1", min(x0, tx), max(x0 + l + .58, tx), yg, .29)                     # gate, strips, tap
+    if ROW[k] > y0:                                          # this tap's met1 goes up: bring it down
+        vbar("m1", tx, yg - .145, y0 + .5, .26)
+
+
+for x, faces_right in ((SA[0], True), (SA[-1], False), (SB[0], True), (SB[-1], False)):
+    for k in ("MP2", "MP1", "MN1", "MN2"):
+        dummy(x, k, faces_right)
+
 # ---- NB sink -------------------------------------------------------------------------------------
 # XMKA, 4 x 36 = 144, under the deep n-well, on its side
-mk = mos(XC[0] + 2.8, Y_SINK, 36, 2, 4, False, lvt=True, inner="D", side=True)
-hbar("m2", XC[0], max(XC[3] + P, cx(mk["D"]) + .2), Y_SNA)          # SNA
+mk = mos(SA[0] + 2.8, Y_SINK, 36, 2, 4, False, lvt=True, inner="D", side=True)
+hbar("m2", SA[0], max(XC[3] + P, cx(mk["D"]) + .2), Y_SNA)          # SNA
 vbar("m2", cx(mk["D"]), mk["D"][3], Y_SNA)                          # drain to SNA
 vbar("m2", cx(mk["S"]), mk["S"][1], Y_VSS)                          # source to VSS
 v12(cx(mk["G"]), cy(mk["G"]))
@@ -422,15 +449,13 @@ vbar("m3", X_NB, Y_NBS, cy(mk["G"]))
 label("m3", "NB", X_NB, cy(mk["G"]))
 vt = tap(XL + 2.5, Y_VSSTAP - .225, X_SW + 26.0, Y_VSSTAP + .225, False)
 hbar("m2", X_VSSL - .3, X_SW + 26.0, Y_VSS, .6)
-vbar("m2", X_VSSL, Y_VSS, Y_PBTAP - 4.09)                            # VSS lines of the pfet wells' feeds
-vbar("m3", X_VSSR, Y_VSS, Y_PBTAP - 4.09)
-v2(X_VSSR, Y_VSS)
+vbar("m2", X_VSSL, Y_VSS, Y_PBTAP - 4.09)                            # VSS line of the pfet wells' feeds
 for x in row(400, 1.0, X_SW + 26.0 - XL - 3.0, XL + 2.6):
     box("m1", x - .13, Y_VSS, x + .13, Y_VSSTAP)
     v1(x, Y_VSS)
 label("m2", "VSS", XL + 3.0, Y_VSS)
 # ---- intnet: Cf, switches, S_int -----------------------------------------------------------------
-X_VDDR = XE + 17.5                      # VDD line (met3) down the right side of the OTA
+X_VDDR = X_SW - 6.5                     # VDD line (met3) down the right side of the OTA
 v2(X_VDDR, Y_VDD - .775)
 
 # ---- Cf: four cap_mim_m3_1 units -----------------------------------------------------------------
@@ -466,9 +491,9 @@ SW = [("XDM1", 1, "VREF", "VREF", "VSS"), ("XSS1", 10, "IN", "MSH", "GSH"), ("XS
       ("XSF1", .42, "IN", "MFB", "GFB"), ("XSF2", 4, "MFB", "OUT", "GFB"), ("XSR1", 8, "CO", "MRF", "GREF"),
       ("XSR2", 8, "MRF", "VREF", "GREF"), ("XDM2", 1, "VREF", "VREF", "VSS")]
 LVT_SW = ("XSS1", "XSS2", "XSR1", "XSR2")  # S_sh and S_ref: nfet_01v8_lvt; S_fb and the dummies nfet_01v8
-PSW = [("XSST", XE + 20.1, "MSH", "VREF", "GSH"), ("XSFT", XE + 21.4, "MFB", "VREF", "GFB")]
+PSW = [("XSST", X_SW - 3.9, "MSH", "VREF", "GSH"), ("XSFT", X_SW - 2.6, "MFB", "VREF", "GFB")]
 for n, yy in Y_G.items():
-    hbar("m2", XE + 19.5, X_SW + 16.5, yy)
+    hbar("m2", X_SW - 4.5, X_SW + 16.5, yy)
     label("m2", n, X_SW + 16.0, yy)
 sw_tap = tap(X_SW + .5, Y_SWTAP - .225, X_SW + 16.5, Y_SWTAP + .225, False)
 vbar("m2", X_SW + 8.0, Y_SWTAP, Y_VSS, .6)                         # substrate tie to the VSS rail
@@ -485,15 +510,15 @@ def switch(x0, w, d, s_, gnet, p=False, lvt=False):
 
 for k, (name, w, d, s_, gnet) in enumerate(SW):
     switch(X_SW + 1.0 + 2.0 * k, w, d, s_, gnet, lvt=name in LVT_SW)
-box("nwell", XE + 18.5, Y_ST - 1.5, XE + 23.2, Y_ST + .4)
+box("nwell", X_SW - 5.5, Y_ST - 1.5, X_SW - .8, Y_ST + .4)
 for name, x0, d, s_, gnet in PSW:
     switch(x0, 1, d, s_, gnet, p=True)
-box("psdm", XE + 19.97, Y_ST - 1.13, XE + 22.46, Y_ST + .13)      # one implant over both
-box("lvtn", XE + 19.9, Y_ST - 1.2, XE + 22.53, Y_ST + .2)
-st = tap(XE + 19.1, Y_ST - 1.0, XE + 19.55, Y_ST, True, side=True)
+box("psdm", X_SW - 4.03, Y_ST - 1.13, X_SW - 1.54, Y_ST + .13)      # one implant over both
+box("lvtn", X_SW - 4.1, Y_ST - 1.2, X_SW - 1.47, Y_ST + .2)
+st = tap(X_SW - 4.9, Y_ST - 1.0, X_SW - 4.45, Y_ST, True, side=True)
 hbar("m1", X_VDDR, cx(st), cy(st), .3)
 v12(X_VDDR, cy(st))
-hbar("m2", XE + 19.5, X_SW, Y_TR["VREF"], .34)                    # VREF for the pfet shunts
+hbar("m2", X_SW - 4.5, X_SW, Y_TR["VREF"], .34)                    # VREF for the pfet shunts
 
 # ---- S_int ---------------------------------------------------------------------------------------
 # pfet LVT (W=48) in an n-well on CO, nfet LVT (W=24) in a p-well on CO over a deep n-well with

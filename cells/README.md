@@ -103,10 +103,15 @@ schematic figures from the runs named with them.
   bias (more when cold, less when hot, which is the direction needed). A well tied to a 0.3 V line
   through a hard resistor drew about 0.2 uA from it at 70 C (ff), which starved the sink and moved
   the trip by 50 mV; a current feed cannot. The p-well feeds (pfet_01v8_lvt on PB, W=0.84 L=4,
-  0.105 of a PB unit, about 1 nA) settle a 0.5 pF well in about 0.2 ms; the six fed wells cost
-  6 nA in all.
-- Edge dummies: gate, drain and source on the array's source rail (off, no current); the load
-  pair's nfet array (in the substrate) has its own pair.
+  0.105 of a PB unit, about 1 nA) settle a 0.5 pF well in about 0.2 ms; the four fed wells cost
+  4 nA in all.
+- Edge dummies: a dummy column at each end of each pair's array (layout/integrator.py), with the
+  real columns' wells and taps and one finger at each device's place: the cinv fingers' W and L,
+  so that the outer columns (I1a, I1b, I2a, I2b) see the same neighbours as the inner ones. Every
+  terminal sits on the dummy's well (BP2A, BP1A, BN1A, BN2A; the load pair's VDD n-well and the
+  substrate): off, with no junction biased and no current, so the dummies leave the wells' feed
+  balance as it is. Row int_dummies (signoff/integrator.toml) holds the drawn core's dummies to
+  these, since LVS sets dummies aside.
 - Well diodes: the junction lies between the p-well and the deep n-well (at VDD). The kit's level-3
   diode models give ngspice 45 no operating point when neither terminal is ground (a p-well held
   0.3 V below VDD drifts above VDD or never converges), so each junction is returned to VSS
