@@ -457,3 +457,27 @@ drain there), the rest the OTA's balance level and S_fb's opening. A pair at W=6
 by a quarter PB unit and stage 2's replica pfets at L=2 halved the offset's move (0.90 mV) and met
 supply at fast (0.974 %, tt 0.517 %), but moved the offset's mean under mismatch by -1.3 mV, and
 3 sigma at tt reached -10.13 mV against 10. Not kept.
+
+## layout: the OTA array's edge dummies were not drawn
+The drawn core held only the switch row's two dummies; the OTA schematic's 14 (W=1, drain, gate
+and source on the source rails, the load pair's pfet dummies in two NB-fed wells of their own) were
+not drawn, so the outer columns I1a, I1b, I2a, I2b had no neighbour on their outer side. Cause: LVS
+sets devices with drain and source on one net aside before it compares, and no row counted them.
+Fix: row int_dummies (benches/dummies.py, signoff/integrator.toml) compares the dummies of the
+extraction and of the schematic by model, size, well and net (14 missing before the fix); each
+pair's array gained a dummy column at each end, with a real column's wells and taps and one finger
+of the cinv devices' W and L at each device's place, every terminal on its well, so that no
+junction is biased and the wells' feed balance stays as it was (16 dummies). The load pair's pfet
+dummies sit in its VDD n-well, so the wells BP1B, BP2B, their feeds and their diodes went, and the
+OTA's well diodes took the wells' drawn areas and perimeters (six pieces each; the old perimeters
+were about a quarter of the drawn ones). Core 18,089 -> 21,991 um2. Against the same commit's
+parent run here (3da9877, `signoff run signoff/soma.toml`, both on this machine): 31 of 58 items
+met in both, and no row that held before fails. C_IN + C_OUT rose 1.248 -> 1.288 pF at tt (+2..4 %
+at each corner; the wells' junction perimeters: 1.249 pF with the old ones) and the trip moved
++0.209 -> +0.225 mV (the B feeds gone); the untrimmed gain 4.698 -> 4.707 kHz/nA at tt. Rows that
+moved by over 2 % and over 0.02 of their unit: function 6.74 -> 6.56 % (tt), 5.81 -> 6.06 %
+(fast); int_qinj -0.544 -> -0.511 fC (fast); model_match 0.212 -> 0.237 % (tt), 0.728 -> 0.771 %
+(fast); ota_move_tmove 0.941 -> 0.966 mV (slow, limit 1); ota_trip_tmove 1.49 -> 1.46 mV and
+ota_trip_vmove 1.28 -> 1.21 mV (tt); supply 0.764 -> 0.815 % (tt, limit 1). Tempco at slow went
+3.036 -> 2.995 % and now meets 3 %. No listed miss is worse by a tenth. The soma run took 12 % more
+CPU (137 transistors in the extraction instead of 123).

@@ -23,22 +23,23 @@ line says so and gives what was run there.
 ## Review of the first landing (L1..L7) and of plan version 3 (V1..V5)
 
 One line per finding of the design review's sections "Review of the first landing" and "Review of
-plan version 3". Figures are from the sign-off run of `.ci/run` on a clean clone of 560d1a9
-(2026-12-25 05:40; its report; the integrator core extracted in every soma bench, the other blocks
+plan version 3". Figures are from the sign-off run `signoff run signoff/soma.toml` of 738ff40
+(2026-12-25 18:21; its spec/values.csv; the integrator core extracted in every soma bench, the other blocks
 schematic; the ota, comparator and one-shot block benches on their schematics), unless the line
 names another run.
 
 | finding | check | figure | holds? |
 |---|---|---|---|
-| L1 IN does not settle in phi2 | integrator bench `int_t0loop_us` (core extracted); rows dead_time, inl, tempco, supply | T0_loop 0.71 us tt, 0.85 slow, 0.54 fast; T0 2.00 us tt, 4.21 slow; INL 1.47 % tt, 3.23 slow | no: the faster composite OTA (tau2 0.51 us, T0_loop 0.49 us at tt, runs/ota.md) was taken out for the fast corner; the first landing's OTA stays, and its gain below OUT 0.2 V sets the slow corner's dead time (design notes) |
-| L2 no body-bias difference, no pseudo-resistors | ota bench: each well's voltage, `ota_a0_db_min_hi` | A0 35.5 dB over OUT 0.2..0.32 V at tt, 12.5 at fast | no: the composite OTA with pseudo-resistor wells and 0.2 V between its wells was built, measured (runs/ota.md) and taken out (design notes) |
-| L3 Cf 0.74 pF, not 1 pF | the netlist; untrimmed gain inside the trim window | 0.74 pF of MIM; untrimmed 4.70 kHz/nA tt, 4.24 slow, 5.24 fast, all trimmed to 4.97..5.00 | no (pending cf_1pf) |
+| L1 IN does not settle in phi2 | integrator bench `int_t0loop_us` (core extracted); rows dead_time, inl, tempco, supply | T0_loop 0.72 us tt, 0.85 slow, 0.55 fast; T0 2.00 us tt, 4.21 slow; INL 1.48 % tt, 3.24 slow | no: the faster composite OTA (tau2 0.51 us, T0_loop 0.49 us at tt, runs/ota.md) was taken out for the fast corner; the first landing's OTA stays, and its gain below OUT 0.2 V sets the slow corner's dead time (design notes) |
+| L2 no body-bias difference, no pseudo-resistors | ota bench: each well's voltage, `ota_a0_db_min_hi` | A0 35.6 dB over OUT 0.2..0.32 V at tt, 12.6 at fast | no: the composite OTA with pseudo-resistor wells and 0.2 V between its wells was built, measured (runs/ota.md) and taken out (design notes) |
+| L3 Cf 0.74 pF, not 1 pF | the netlist; untrimmed gain inside the trim window | 0.74 pF of MIM; untrimmed 4.71 kHz/nA tt, 4.24 slow, 5.25 fast, all trimmed to 4.98..5.00 | no (pending cf_1pf) |
 | L4 comparator delay and offset mixed | comparator bench: two ramp slopes, offset at 0/70 C and 0.55/0.65 V | delay 0.615 us tt; offset -0.01 mV tt, moves 0.01 / 0.44 mV tt, 2.25 / 1.91 mV fast; 3-sigma -10.20..+8.60 mV (30 seeds; 8.58 mV before the bias cell gained its NS branch, runs/cmp_offset.md) | partly: the measurement holds and the offset rows hold at tt and slow; the 3-sigma offset misses by 0.2 mV; the delay misses 0.15 us and the moves miss at fast, each after three recorded attempts (runs/cmp_delay.md) |
-| L5 trim over four periods | trim bench; tests/test_trim.py | eight periods at 1 nA and 8 nA, predict and verify, two or three codes a trim; gain 4.97..5.00 at every corner, trim_mim met, 30 mismatch samples in runs/mismatch.md | yes |
-| L6 no neuron row at slow | rates from SPIKE; counter_misses its own row at tt and fast; the slow operating point | function 15.1 % at slow; every rate row measured at slow (the fixture now holds OUT and CO with IN for the operating point: design notes, "the slow corner's operating point") | yes: measured; dead_time, inl, lowend_hot, tempco and supply miss at slow (pending) |
+| L5 trim over four periods | trim bench; tests/test_trim.py | eight periods at 1 nA and 8 nA, predict and verify, two or three codes a trim; gain 4.98..5.00 at every corner, trim_mim met, 30 mismatch samples in runs/mismatch.md | yes |
+| L6 no neuron row at slow | rates from SPIKE; counter_misses its own row at tt and fast; the slow operating point | function 14.9 % at slow; every rate row measured at slow (the fixture now holds OUT and CO with IN for the operating point: design notes, "the slow corner's operating point") | yes: measured; dead_time, inl, lowend_hot, tempco and supply miss at slow (pending) |
 | L7 CI time | `.ci/run` on a clean clone, wall and CPU time | CI on a clean clone of 5a12149: 1095 s wall, 130 core-minutes (1da2636: 1221 s, 145) (user plus sys), with the model's bench and the planted faults; shared trims, shorter rate runs, two-finger array | yes: under 45 minutes and 200 core-minutes |
-| V1 OTA speed budget at slow | ota bench at slow; rows inl, dead_time at slow | gm 1.20 uS, tau2 2.12 us at slow (composite OTA: 1.55 uS, 1.19 us) | no |
-| V2 trim_mim scales the nominal MIM | trim bench (its comment says why) | trim_mim met at every corner: 4.967..5.029 kHz/nA | yes |
-| V3 phi1 against the switch budgets | integrator bench (core extracted): R_sh, R_ref at slow; IN at the end of phi1 | R_sh 4.34, R_ref 4.92 kOhm at slow (S_sh and S_ref as LVT, runs/switches.md; S_sh driven by boostsh); phi1 0.20 us at slow | yes |
-| V4 phase margin with a faster loop | stability at slow; R_int | 86.3 deg at slow, 83.1 tt, 96.8 fast; R_int 787 kOhm at slow (budget 250; three wider S_int moved the rate, runs/switches.md) | the margin holds on this loop; R_int misses |
+| V1 OTA speed budget at slow | ota bench at slow; rows inl, dead_time at slow | gm 1.21 uS, tau2 2.13 us at slow (composite OTA: 1.55 uS, 1.19 us) | no |
+| V2 trim_mim scales the nominal MIM | trim bench (its comment says why) | trim_mim met at every corner: 4.984..5.038 kHz/nA | yes |
+| V3 phi1 against the switch budgets | integrator bench (core extracted): R_sh, R_ref at slow; IN at the end of phi1 | R_sh 4.34, R_ref 4.93 kOhm at slow (S_sh and S_ref as LVT, runs/switches.md; S_sh driven by boostsh); phi1 0.20 us at slow | yes |
+| V4 phase margin with a faster loop | stability at slow; R_int | 86.1 deg at slow, 83.4 tt, 97.4 fast; R_int 787 kOhm at slow (budget 250; three wider S_int moved the rate, runs/switches.md) | the margin holds on this loop; R_int misses |
 | V5 no spike width lets the flop count at slow | counter row at tt and fast, soma.toml and README say why | 0 missed toggles at tt and fast | yes |
+| I17 OTA array's edge dummies undrawn (LVS sets dummies aside) | row int_dummies, signoff/integrator.toml; planted fault dummy_column_left_out | 0 differing (14 before); dummy columns at both ends of each pair | yes |
