@@ -161,23 +161,20 @@ when missing; it fails if ngspice, signoff, magic, netgen, klayout or openvaf is
 `make test` and prints signoff/pending. `make sweep` and benches/plots.py also need matplotlib
 (`make sweep` installs it from PyPI when missing); CI draws no plots.
 
-Run times on this machine (8 cores): the whole `signoff run signoff/soma.toml` of 2026-12-25 05:01
-(commit 598eacb, the same circuits) took 22 min 41 s of wall time and 160 core-minutes of CPU
-(user plus sys, as `time` prints it), with nothing else running. The command benches of one run
-share one production trim per corner and MIM or mismatch setting (benches/somarun.py: keyed on the
-inputs, computed once under a lock), and a trim measures two or three codes (eight periods at 1 nA
-and 8 nA, the two currents side by side). The CI run of 560d1a9 (`.ci/run` on a clean clone with
-an empty HOME and a copy of shared/ beside it, nothing else running) took 1284 s (21.4 min) of wall
-time and 154 core-minutes (user plus sys), and its faults check failed: two fault patches had not
-been made again after the house-style pass (mended in ebfe69a). The final CI run, on a clean clone
-of 1da2636 (2026-12-25 06:49, the same conditions), took 1221 s (20.4 min) of wall time and 145
-core-minutes (user plus sys): under the 45 minutes and 200 core-minutes that CI allows. Unit tests
-149 passed; integrator.toml SIGNOFF PASS (its layout fault caught by LVS); soma.toml SIGNOFF OPEN
-(31 of 58 spec items met, the rest in signoff/pending; both circuit faults caught). Its figures
-equal those of the run of 560d1a9 quoted above, value for value (spec/values.csv compared). A last CI
-run on a clean clone of 5a12149 (2026-12-25 07:53; after it only records, docs and comments changed
-from 1da2636) exited 0 in 1095 s (18.3 min) with 130 core-minutes, with the same verdicts and the
-same figures.
+Run times. The command benches of one run share one production trim per corner and MIM or
+mismatch setting (benches/somarun.py: keyed on the inputs, computed once under a lock), and a trim
+measures two or three codes (eight periods at 1 nA and 8 nA, the two currents side by side). The
+last CI run, `.ci/run` on a clean clone of 3f437d8 with an empty HOME and a copy of shared/ beside
+it (2026-12-25 19:35, nothing else running; 8 cores of a 2.0 GHz Xeon), exited 0 in 2928 s (48.8
+min) of wall time with 352 core-minutes (user plus sys): unit tests 153 passed; integrator.toml
+SIGNOFF PASS (both layout faults caught: LVS, int_dummies); soma.toml SIGNOFF OPEN (31 of 58 spec
+items met, the rest in signoff/pending; both circuit faults caught); its figures equal those of the
+run of 738ff40 quoted above, value for value (spec/values.csv compared). **That is over the 45
+minutes and 200 core-minutes that CI allows.** On this machine the soma run of the commit before
+the dummy columns (3da9877) already took 47 min 26 s and 335 core-minutes, where the same circuits
+took 22 min 41 s and 160 core-minutes on the machine of the earlier CI runs (1095 s, 130
+core-minutes for the whole CI of 5a12149); the dummy columns add about 12 % of CPU (137 transistors
+in the extraction instead of 123).
 
 ## Layout of the repository
 

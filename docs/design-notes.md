@@ -470,7 +470,7 @@ of the cinv devices' W and L at each device's place, every terminal on its well,
 junction is biased and the wells' feed balance stays as it was (16 dummies). The load pair's pfet
 dummies sit in its VDD n-well, so the wells BP1B, BP2B, their feeds and their diodes went, and the
 OTA's well diodes took the wells' drawn areas and perimeters (six pieces each; the old perimeters
-were about a quarter of the drawn ones). Core 18,089 -> 21,991 um2. Against the same commit's
+were about a fifth of the drawn ones). Core 18,089 -> 21,991 um2. Against the same commit's
 parent run here (3da9877, `signoff run signoff/soma.toml`, both on this machine): 31 of 58 items
 met in both, and no row that held before fails. C_IN + C_OUT rose 1.248 -> 1.288 pF at tt (+2..4 %
 at each corner; the wells' junction perimeters: 1.249 pF with the old ones) and the trip moved

@@ -36,7 +36,7 @@ names another run.
 | L4 comparator delay and offset mixed | comparator bench: two ramp slopes, offset at 0/70 C and 0.55/0.65 V | delay 0.615 us tt; offset -0.01 mV tt, moves 0.01 / 0.44 mV tt, 2.25 / 1.91 mV fast; 3-sigma -10.20..+8.60 mV (30 seeds; 8.58 mV before the bias cell gained its NS branch, runs/cmp_offset.md) | partly: the measurement holds and the offset rows hold at tt and slow; the 3-sigma offset misses by 0.2 mV; the delay misses 0.15 us and the moves miss at fast, each after three recorded attempts (runs/cmp_delay.md) |
 | L5 trim over four periods | trim bench; tests/test_trim.py | eight periods at 1 nA and 8 nA, predict and verify, two or three codes a trim; gain 4.98..5.00 at every corner, trim_mim met, 30 mismatch samples in runs/mismatch.md | yes |
 | L6 no neuron row at slow | rates from SPIKE; counter_misses its own row at tt and fast; the slow operating point | function 14.9 % at slow; every rate row measured at slow (the fixture now holds OUT and CO with IN for the operating point: design notes, "the slow corner's operating point") | yes: measured; dead_time, inl, lowend_hot, tempco and supply miss at slow (pending) |
-| L7 CI time | `.ci/run` on a clean clone, wall and CPU time | CI on a clean clone of 5a12149: 1095 s wall, 130 core-minutes (1da2636: 1221 s, 145) (user plus sys), with the model's bench and the planted faults; shared trims, shorter rate runs, two-finger array | yes: under 45 minutes and 200 core-minutes |
+| L7 CI time | `.ci/run` on a clean clone, wall and CPU time | CI on a clean clone of 3f437d8 (8 cores of a 2.0 GHz Xeon): 2928 s wall, 352 core-minutes (user plus sys); the soma run of 3da9877 took 47 min and 335 core-minutes on the same machine, against 1095 s and 130 core-minutes for the whole CI of 5a12149 on the earlier one | no on this machine: over 45 minutes and 200 core-minutes; the dummy columns add about 12 % of CPU, the rest is the machine |
 | V1 OTA speed budget at slow | ota bench at slow; rows inl, dead_time at slow | gm 1.21 uS, tau2 2.13 us at slow (composite OTA: 1.55 uS, 1.19 us) | no |
 | V2 trim_mim scales the nominal MIM | trim bench (its comment says why) | trim_mim met at every corner: 4.984..5.038 kHz/nA | yes |
 | V3 phi1 against the switch budgets | integrator bench (core extracted): R_sh, R_ref at slow; IN at the end of phi1 | R_sh 4.34, R_ref 4.93 kOhm at slow (S_sh and S_ref as LVT, runs/switches.md; S_sh driven by boostsh); phi1 0.20 us at slow | yes |
