@@ -8,7 +8,8 @@ this counts them in the schematic and in the extracted netlist, kind by kind:
     kind = (model, W, L, body net, drain-source net)
 Nets are named as in a flat extracted netlist: an inner net BN1A of instance XOTA is xota_bn1a,
 one level further down xota_xi1a_pm; the top cell's ports keep their names; all in lower case.
-Only kit MOSFETs (sky130_fd_pr__nfet_*, __pfet_*) count; subcircuits are followed down.
+Only kit MOSFETs (sky130_fd_pr__nfet_*, __pfet_*, as X or M elements) count; subcircuits are
+followed down.
 """
 from collections import Counter
 
@@ -75,7 +76,7 @@ def dummies(cell, subckts, nets=None, prefix="", seen=()):
 
     found = Counter()
     for words in body:
-        if words[0][0] != "x":
+        if words[0][0] not in "xm":
             continue                                    # C, R and the like hold no MOSFET
         names = [w for w in words[1:] if "=" not in w]
         if not names:

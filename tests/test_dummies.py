@@ -46,6 +46,9 @@ def test_inner_nets_take_the_instance_path():
             ".subckt mid P\nXL P INNER leaf\n.ends\n.subckt top T\nXM T mid\n.ends\n")
     got = dummies("top", read_subckts(text))
     assert got == Counter({("sky130_fd_pr__pfet_01v8", 2.0, 0.15, "xm_inner", "t"): 1})
+    # an M element counts as an X element does
+    got = dummies("a", read_subckts(".subckt a X\nM1 X X X X sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"))
+    assert got == Counter({(N, 1.0, 1.0, "x", "x"): 1})
 
 
 def test_missing_and_garbled_inputs_fail():

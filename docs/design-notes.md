@@ -480,4 +480,7 @@ moved by over 2 % and over 0.02 of their unit: function 6.74 -> 6.56 % (tt), 5.8
 (fast); ota_move_tmove 0.941 -> 0.966 mV (slow, limit 1); ota_trip_tmove 1.49 -> 1.46 mV and
 ota_trip_vmove 1.28 -> 1.21 mV (tt); supply 0.764 -> 0.815 % (tt, limit 1). Tempco at slow went
 3.036 -> 2.995 % and now meets 3 %. No listed miss is worse by a tenth. The soma run took 12 % more
-CPU (137 transistors in the extraction instead of 123).
+CPU (137 transistors in the extraction instead of 123). On the way, the first draw of the dummies
+failed DRC (3008 m1.4 errors in KLayout's deck, LVS open): mos() drew a strip's met1 from the
+diffusion's bottom to its track, so strips taken down to a track below the diffusion left their
+contacts bare; mos() now spans the whole strip and the track whichever side the track lies.

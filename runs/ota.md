@@ -46,3 +46,26 @@ with 50..80 mV, and the gain over OUT 0.2..0.32 V is 10..17 dB, so the static in
 trip move by tens of mV over temperature and supply there. Best figures: gm 3.82 uS tt (attempt 3,
 over the current row), tau2 0.47 us tt, 1.01 us slow (attempt 3), A0hi 35.2 dB tt (attempt 3),
 17.5 dB fast (attempt 5).
+
+## The array's edge dummies (2026-12-25): the ota bench before and after
+
+Not an attempt on a row: the OTA's schematic followed the drawn core when its dummy columns were
+drawn (issue of the undrawn edge dummies; docs/design-notes.md, "the OTA array's edge dummies").
+Dummies moved from W=1 on the source rails to one finger of the cinv devices' W and L with every
+terminal on its well; the NB-fed wells BP1B, BP2B, their feeds XFP1B, XFP2B and their diodes went
+(the load pair's pfet dummies sit in its VDD n-well); the well diodes took the drawn areas and
+perimeters. Ota bench, schematic, `signoff sim signoff/soma.toml ota --corner tt,slow,fast`, on
+3da9877 (before) and on the working tree of 738ff40 (after), run before any soma deck:
+
+| corner | gm uS | C_IN + C_OUT pF | tau2 us | A0 dB | A0hi dB | trip mV | trip tmove mV | trip vmove mV | I nA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt before | 3.422 | 1.248 | 0.715 | 10.52 | 35.54 | +0.209 | 1.493 | 1.277 | 203.7 |
+| tt after | 3.438 | 1.288 | 0.723 | 10.48 | 35.61 | +0.225 | 1.457 | 1.213 | 203.2 |
+| slow before | 1.199 | 1.341 | 2.120 | 13.62 | 36.98 | -13.31 | 12.44 | 14.00 | 66.7 |
+| slow after | 1.209 | 1.371 | 2.127 | 13.59 | 37.09 | -13.15 | 12.32 | 13.83 | 67.0 |
+| fast before | 2.524 | 1.439 | 1.045 | 4.44 | 12.52 | -9.207 | 9.355 | 2.514 | 278.9 |
+| fast after | 2.532 | 1.489 | 1.062 | 4.41 | 12.57 | -9.092 | 9.285 | 2.553 | 278.9 |
+
+C_IN + C_OUT comes from the wells' junction perimeters: with the old diode values and everything
+else new, 1.249 pF at tt. The trip's move comes with the dummies and the B feeds, not the diodes:
+the same +0.225 mV at tt with the old diode values.
