@@ -425,10 +425,11 @@ def dummy(x, k, faces_right):
     p = k[1] == "P"
     y0, w, l = (Y_MP, WP, .15) if p else (Y_MN, WN, .35)
     vtap(x, k, y0, w, p, ROW[k])
-    x0 = x + (SPAN[k][1] - (l + .58) if faces_right else SPAN[k][0])
+    fw = span(0, 1, l)[1]                                    # one finger's width
+    x0 = x + (SPAN[k][1] - fw if faces_right else SPAN[k][0])
     m = mos(x0, y0, w, l, 1, p, to={"S": y0 - .5, "D": y0 - .5}, via=False)   # strips down to the gate
     tx, yg = x + sum(VT[k]) / 2, cy(m["G"])
-    hbar("m1", min(x0, tx), max(x0 + l + .58, tx), yg, .29)                     # gate, strips, tap
+    hbar("m1", min(x0, tx), max(x0 + fw, tx), yg, .29)                          # gate, strips, tap
     if ROW[k] > y0:                                          # this tap's met1 goes up: bring it down
         vbar("m1", tx, yg - .145, y0 + .5, .26)
 
